@@ -1,0 +1,81 @@
+jinrow-regfile write time through the control's own wordline pulse
+.include $ROOT/netlist/column.sp
+.include $ROOT/netlist/row_decoder.sp
+.include $ROOT/netlist/control.sp
+
+* SUPPLY AND INPUTS
+vdd vdd 0 {vdd}
+vclk clk_source 0 pulse(0 {vdd} 1n 0.1n 0.1n 2.4n 5n)
+rclk clk_source clk 1k
+vwe we_source 0 pwl(0 0 0.3n 0 0.4n {vdd})
+rwe we_source we 1k
+rwa wa_low 0 1k
+
+* REGISTER BITS
+* WE and the write word come from flops of the input register, clocked by the control's CK
+xwe we ck ckb we_q vdd 0 flop
+xdata we ck ckb data vdd 0 flop
+
+* CONTROL WITH BOTH READ REPLICAS
+xcontrol clk we_q done0 done1 ck ckb rwlen0 rwlen1 pch_b0 pch_b1 sae0 saeb0 sae1 saeb1 wwlen wden vdd 0
++ control
+xrpre0 vdd vdd rwlen0 rnc0_0 rnc0_1 rnc0_2 rpre0 vdd 0 predecoder
+xrwl0 vdd rpre0 rrwl0 vdd 0 wordline_driver
+xreplica0 rrwl0 pch_b0 done0 vdd 0 replica
+xrpre1 vdd vdd rwlen1 rnc1_0 rnc1_1 rnc1_2 rpre1 vdd 0 predecoder
+xrwl1 vdd rpre1 rrwl1 vdd 0 wordline_driver
+xreplica1 rrwl1 pch_b1 done1 vdd 0 replica
+
+* WRITE ROW 0 OF ONE COLUMN
+xdecoder wa_low wa_low wa_low wa_low wwlen wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10
++ wwl11 wwl12 wwl13 wwl14 wwl15 vdd 0 row_decoder
+xdriver data wden wbl wblb vdd 0 write_driver
+xcolumn wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ rbl0 rbl1 wbl wblb vdd 0 column
+
+* LOADS
+* Wires as the array estimates them, and the gates of the row's 15 other cells on wwl0
+cwbl wbl 0 9f
+cwblb wblb 0 9f
+crbl0 rbl0 0 9f
+crbl1 rbl1 0 9f
+cwwl0 wwl0 0 12f
+mrow 0 wwl0 0 0 sg13_lv_nmos w=3.0u l=0.13u ng=2
+
+* START STATE
+* The cell under test holds 0 and is written with 1; the other rows hold alternate values.
+.ic v(xcolumn.xcell0.q)=0 v(xcolumn.xcell0.qb)={vdd}
+.ic v(xcolumn.xcell1.q)={vdd} v(xcolumn.xcell1.qb)=0
+.ic v(xcolumn.xcell2.q)=0 v(xcolumn.xcell2.qb)={vdd}
+.ic v(xcolumn.xcell3.q)={vdd} v(xcolumn.xcell3.qb)=0
+.ic v(xcolumn.xcell4.q)=0 v(xcolumn.xcell4.qb)={vdd}
+.ic v(xcolumn.xcell5.q)={vdd} v(xcolumn.xcell5.qb)=0
+.ic v(xcolumn.xcell6.q)=0 v(xcolumn.xcell6.qb)={vdd}
+.ic v(xcolumn.xcell7.q)={vdd} v(xcolumn.xcell7.qb)=0
+.ic v(xcolumn.xcell8.q)=0 v(xcolumn.xcell8.qb)={vdd}
+.ic v(xcolumn.xcell9.q)={vdd} v(xcolumn.xcell9.qb)=0
+.ic v(xcolumn.xcell10.q)=0 v(xcolumn.xcell10.qb)={vdd}
+.ic v(xcolumn.xcell11.q)={vdd} v(xcolumn.xcell11.qb)=0
+.ic v(xcolumn.xcell12.q)=0 v(xcolumn.xcell12.qb)={vdd}
+.ic v(xcolumn.xcell13.q)={vdd} v(xcolumn.xcell13.qb)=0
+.ic v(xcolumn.xcell14.q)=0 v(xcolumn.xcell14.qb)={vdd}
+.ic v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0
+* Control idle after a cycle with no write
+.ic v(xcontrol.rq0)=0 v(xcontrol.rqb0)={vdd} v(xcontrol.rq1)=0 v(xcontrol.rqb1)={vdd}
+.ic v(xcontrol.fin0)={vdd} v(xcontrol.finb0)=0 v(xcontrol.fin1)={vdd} v(xcontrol.finb1)=0
+.ic v(xcontrol.cyc)={vdd} v(xcontrol.cycb)=0 v(xcontrol.wdone)=0 v(xcontrol.wdoneb)={vdd}
+.ic v(xcontrol.xrwcell.q)=0 v(xcontrol.xrwcell.qb)={vdd}
+.ic v(we_q)=0 v(data)=0
+
+.control
+set num_threads=1
+tran 5p 6n
+meas tran supply find v(vdd) at=0.5n
+let half = supply / 2
+meas tran wordline_rise when v(wwl0)=$&half rise=1
+meas tran cell_cross when v(xcolumn.xcell0.q)=v(xcolumn.xcell0.qb) cross=1
+let time_ns = (cell_cross - wordline_rise) * 1e9
+print time_ns
+.endc
+.end

@@ -1,0 +1,191 @@
+"""Figures of a whole-macro bench from the waveforms that its deck wrote.
+
+usage: python3 -m regfile.readout BENCH STIMULUS RUN_FOLDER VDD
+"""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+from . import scenario
+from .scenario import BITS, PERIOD_NS, SETTLE_NS, WORDS
+
+FIGURES = {"cycle": ("access_ns", "errors", "same_address_errors"),
+           "checkerboard": ("errors", "flips"),
+           "power": ("errors",)}
+
+
+class ReadoutError(Exception):
+    pass
+
+
+def read_table(path):
+    """{name: [values]} of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReadoutError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise ReadoutError(f"{path} holds no data")
+    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in lines[0]]
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise ReadoutError(f"{path}, line {number}: {len(words)} values under {len(names)} names")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise ReadoutError(f"{path}, line {number}: not a number") from None
+        for name, value in zip(names, values):
+            if not math.isfinite(value):
+                raise ReadoutError(f"{path}, line {number}: {name} is {value}")
+            columns[name].append(value)
+    time = columns.get("time")
+    if not time or any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise ReadoutError(f"{path} has no rising time column")
+    return columns
+
+
+def column(table, name, path="the table"):
+    if name not in table:
+        raise ReadoutError(f"{path} has no {name}")
+    return table[name]
+
+
+def value_at(time, values, when):
+    if not time[0] <= when <= time[-1]:
+        raise ReadoutError(f"no sample at {when * 1e9:g} ns")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = (when - time[low]) / span if span else 0.0
+    return values[low] + share * (values[high] - values[low])
+
+
+def crossings(time, values, level, start, stop, rising=None):
+    """Times in [start, stop) where the waveform passes through level."""
+    found = []
+    for index in range(1, len(time)):
+        if time[index] < start or time[index - 1] >= stop:
+            continue
+        before, after = values[index - 1] - level, values[index] - level
+        if (before < 0) != (after < 0) and (rising is None or rising == (after > before)):
+            when = time[index - 1] + (time[index] - time[index - 1]) * before / (before - after)
+            if start <= when < stop:
+                found.append(when)
+    return found
+
+
+def rd_names(port):
+    return [f"rd{port}_{bit}" for bit in range(BITS)]
+
+
+def word_at(table, port, when, vdd):
+    time = table["time"]
+    return sum((value_at(time, column(table, name), when) > vdd / 2) << bit for bit, name in enumerate(rd_names(port)))
+
+
+# FIGURES
+
+def read_errors(table, cycles, expected, vdd):
+    """(bits read wrong, of which in reads of the row being written) over the judged cycles."""
+    errors = same_address = 0
+    for index, (cycle, words) in enumerate(zip(cycles, expected)):
+        if not cycle.checked:
+            continue
+        when = (scenario.edge_ns(index) + SETTLE_NS) * 1e-9
+        for port, (address, word) in enumerate(zip((cycle.ra0, cycle.ra1), words)):
+            wrong = bin(word_at(table, port, when, vdd) ^ word).count("1")
+            errors += wrong
+            if cycle.we and address == cycle.wa:
+                same_address += wrong
+    return errors, same_address
+
+
+def access_ns(table, cycles, vdd):
+    """Worst time from the CLK rise to the last RD bit of either port passing VDD/2, over the timed cycles."""
+    time, clock = table["time"], column(table, "clk")
+    worst = None
+    for index, cycle in enumerate(cycles):
+        if not cycle.timed:
+            continue
+        edge = scenario.edge_ns(index) * 1e-9
+        window = (edge - PERIOD_NS * 0.2e-9, edge + PERIOD_NS * 0.2e-9)
+        rises = crossings(time, clock, vdd / 2, *window, rising=True)
+        if len(rises) != 1:
+            raise ReadoutError(f"cycle {index}: {len(rises)} clock rises near {edge * 1e9:g} ns")
+        last = None
+        for port in (0, 1):
+            for name in rd_names(port):
+                found = crossings(time, column(table, name), vdd / 2, rises[0], edge + PERIOD_NS * 1e-9)
+                if not found:
+                    raise ReadoutError(f"cycle {index}: {name} does not change")
+                last = max(found[-1], last if last is not None else found[-1])
+        delay = (last - rises[0]) * 1e9
+        worst = delay if worst is None else max(worst, delay)
+    if worst is None:
+        raise ReadoutError("no cycle is timed")
+    return worst
+
+
+def flips(cells, cycles, vdd):
+    """Stored bits that change during a cycle in which their row is not written, from the end of the first cycle on."""
+    time = cells["time"]
+    states = []
+    for index in range(len(cycles)):
+        when = (scenario.edge_ns(index) + SETTLE_NS) * 1e-9
+        states.append([[value_at(time, column(cells, f"xdut.xarray.xcol{bit}.xcell{row}.q", "cells"), when) > vdd / 2
+                        for bit in range(BITS)] for row in range(WORDS)])
+    count = 0
+    for index in range(1, len(cycles)):
+        written = cycles[index].wa if cycles[index].we else None
+        count += sum(before != after for row in range(WORDS) if row != written
+                     for before, after in zip(states[index - 1][row], states[index][row]))
+    return count
+
+
+def start_seed(stimulus):
+    """The seed of the start pattern that the stimulus include loaded."""
+    path = Path(stimulus)
+    if not path.is_file():
+        raise ReadoutError(f"{path} is missing")
+    found = re.match(r"\* start seed (\d+)\n", path.read_text())
+    if not found:
+        raise ReadoutError(f"{path} does not begin with its start seed")
+    return int(found[1])
+
+
+def figures(bench, seed, folder, vdd):
+    cycles = scenario.BENCHES[bench]()
+    expected = scenario.expected_reads(cycles, scenario.start_pattern(seed))
+    table = read_table(Path(folder) / "readout.txt")
+    for name in ["clk"] + rd_names(0) + rd_names(1):
+        column(table, name, "readout.txt")
+    errors, same_address = read_errors(table, cycles, expected, vdd)
+    found = {"errors": errors, "same_address_errors": same_address}
+    if "access_ns" in FIGURES[bench]:
+        found["access_ns"] = access_ns(table, cycles, vdd)
+    if "flips" in FIGURES[bench]:
+        found["flips"] = flips(read_table(Path(folder) / "cells.txt"), cycles, vdd)
+    return {name: found[name] for name in FIGURES[bench]}
+
+
+def main(argv):
+    if len(argv) != 4 or argv[0] not in FIGURES:
+        sys.exit(f"usage: python3 -m regfile.readout {{{','.join(FIGURES)}}} STIMULUS RUN_FOLDER VDD")
+    try:
+        found = figures(argv[0], start_seed(argv[1]), argv[2], float(argv[3]))
+    except (ReadoutError, ValueError) as error:
+        sys.exit(f"readout: {error}")
+    for name, value in found.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

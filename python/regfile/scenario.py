@@ -1,0 +1,93 @@
+"""Cycle sequences of the whole-macro benches and the words that they must read back."""
+
+import dataclasses
+import random
+
+WORDS = 16
+BITS = 16
+PERIOD_NS = 5.0
+FIRST_EDGE_NS = 3.0  # first CLK rise, after the supply ramp
+RAMP_NS = 1.0
+SETTLE_NS = 4.9  # where in a cycle RD and the cells are sampled
+FULL = (1 << BITS) - 1
+
+
+@dataclasses.dataclass(frozen=True)
+class Cycle:
+    we: int
+    wa: int
+    wd: int
+    ra0: int
+    ra1: int
+    checked: bool = True  # reads of a power-up cycle are not judged
+    timed: bool = False  # every RD bit of both ports changes here
+
+
+def checkerboard_word(row, inverse=False):
+    word = sum(((row + bit) % 2) << bit for bit in range(BITS))
+    return word ^ FULL if inverse else word
+
+
+# BENCHES
+
+def cycle():
+    """Writes and dual reads with all-0, all-1 and checkerboard words, and a read of the row being written."""
+    return [
+        Cycle(1, 2, 0x0000, 7, 9, checked=False),
+        Cycle(1, 4, FULL, 2, 2),
+        Cycle(1, 6, 0x5555, 4, 4, timed=True),
+        Cycle(1, 8, 0xAAAA, 2, 2, timed=True),
+        Cycle(1, 4, 0x1234, 4, 4, timed=True),
+        Cycle(1, 2, FULL, 4, 6),
+        Cycle(1, 10, 0x0F0F, 6, 8),
+        Cycle(1, 12, 0xF0F0, 8, 6, timed=True),
+    ]
+
+
+def checkerboard():
+    """Checkerboard, then its inverse, each word read back on both ports before it is overwritten."""
+    cycles = []
+    for index in range(2 * WORDS + 2):
+        if index < WORDS:
+            we, wa, wd = 1, index, checkerboard_word(index)
+        elif index < 2 * WORDS:
+            we, wa, wd = 1, index - WORDS, checkerboard_word(index - WORDS, inverse=True)
+        else:
+            we, wa, wd = 0, 0, 0
+        ra0 = (index - 1) % WORDS if index <= WORDS else (index - WORDS - 1) % WORDS
+        ra1 = (index - 2) % WORDS if index <= WORDS + 1 else (index - WORDS - 2) % WORDS
+        if index == 1:
+            ra1 = 0  # the start pattern of row 15 may be lost to a power-up write
+        cycles.append(Cycle(we, wa, wd, ra0, ra1, checked=index > 0))
+    return cycles
+
+
+def power():
+    """A write and two reads every cycle, with data that alternates from one cycle to the next."""
+    return [Cycle(1, index % WORDS, 0x5555 if index % 2 else 0xAAAA, (index - 1) % WORDS, (index - 2) % WORDS,
+                  checked=index > 1) for index in range(10)]
+
+
+BENCHES = {"cycle": cycle, "checkerboard": checkerboard, "power": power}
+
+
+# START STATE
+
+def start_pattern(seed):
+    """Seeded random words that the cells hold when the supply ramp begins."""
+    generator = random.Random(seed)
+    return [generator.getrandbits(BITS) for _ in range(WORDS)]
+
+
+def expected_reads(cycles, start):
+    """(RD0, RD1) of every cycle. Reads are latched before the write, so a read of the row being written returns the old word."""
+    memory, reads = list(start), []
+    for cycle in cycles:
+        reads.append((memory[cycle.ra0], memory[cycle.ra1]))
+        if cycle.we:
+            memory[cycle.wa] = cycle.wd
+    return reads
+
+
+def edge_ns(index):
+    return FIRST_EDGE_NS + index * PERIOD_NS

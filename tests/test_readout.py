@@ -1,0 +1,169 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from regfile import readout, scenario
+from regfile.scenario import BITS, PERIOD_NS, WORDS
+
+VDD = 1.2
+CASES = Path(__file__).parent / "cases" / "readout"
+RAMP_NS = 0.05
+
+
+def waveforms(cycles, words, delays):
+    """readout.txt columns: clock rising at each edge, every RD bit ramping to its word delays[k] ns after edge k."""
+    times = [0.0]
+    for index in range(len(cycles)):
+        edge = scenario.edge_ns(index)
+        times += [edge - 0.05, edge + 0.05, edge + PERIOD_NS / 2 - 0.05, edge + PERIOD_NS / 2 + 0.05,
+                  edge + delays[index] - RAMP_NS, edge + delays[index] + RAMP_NS]
+    times = sorted(set(times + [scenario.edge_ns(len(cycles))]))
+
+    def clock(time):
+        if time < scenario.FIRST_EDGE_NS - 0.05:
+            return 0.0
+        phase = (time - scenario.FIRST_EDGE_NS + 0.05) % PERIOD_NS
+        return VDD * min(phase / 0.1, 1.0) if phase < PERIOD_NS / 2 else VDD * max(1 - (phase - PERIOD_NS / 2) / 0.1, 0.0)
+
+    def level(port, bit, time):
+        value = 0.0
+        for index, pair in enumerate(words):
+            switch = scenario.edge_ns(index) + delays[index]
+            target = VDD * ((pair[port] >> bit) & 1)
+            if time >= switch + RAMP_NS:
+                value = target
+            elif time > switch - RAMP_NS:
+                share = (time - switch + RAMP_NS) / (2 * RAMP_NS)
+                value = value + share * (target - value)
+                break
+            else:
+                break
+        return value
+
+    table = {"time": [time * 1e-9 for time in times], "clk": [clock(time) for time in times]}
+    for port in (0, 1):
+        for bit in range(BITS):
+            table[f"rd{port}_{bit}"] = [level(port, bit, time) for time in times]
+    return table
+
+
+def save(table, path, names=None):
+    names = names or list(table)
+    rows = [" ".join(f"v({name})" if name != "time" else name for name in names)]
+    rows += [" ".join(f"{table[name][index]:.9e}" for name in names) for index in range(len(table["time"]))]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def cycle_run(tmp_path, delays=None, words=None):
+    cycles = scenario.cycle()
+    words = words or scenario.expected_reads(cycles, scenario.start_pattern(1))
+    save(waveforms(cycles, words, delays or [2.0] * len(cycles)), tmp_path / "readout.txt")
+    return readout.figures("cycle", 1, tmp_path, VDD)
+
+
+# ACCESS TIME
+
+def test_access_known_answer(tmp_path):
+    assert cycle_run(tmp_path)["access_ns"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_access_takes_the_slowest_cycle_in_either_order(tmp_path):
+    timed = [index for index, cycle in enumerate(scenario.cycle()) if cycle.timed]
+    early, late = [2.0] * 8, [2.0] * 8
+    early[timed[0]], late[timed[-1]] = 2.9, 2.9
+    assert cycle_run(tmp_path, early)["access_ns"] == pytest.approx(2.9, abs=0.02)
+    assert cycle_run(tmp_path, late)["access_ns"] == pytest.approx(2.9, abs=0.02)
+
+
+def test_access_fails_when_a_bit_does_not_change(tmp_path):
+    cycles = scenario.cycle()
+    words = scenario.expected_reads(cycles, scenario.start_pattern(1))
+    timed = next(index for index, cycle in enumerate(cycles) if cycle.timed)
+    words[timed] = (words[timed][0] ^ 1, words[timed][1])
+    with pytest.raises(readout.ReadoutError, match="does not change"):
+        cycle_run(tmp_path, words=words)
+
+
+# READ ERRORS
+
+def test_errors_count_wrong_bits_of_judged_cycles(tmp_path):
+    cycles = scenario.cycle()
+    words = scenario.expected_reads(cycles, scenario.start_pattern(1))
+    words[0] = (words[0][0] ^ 0xFF, words[0][1])  # power-up cycle, not judged
+    words[5] = (words[5][0], words[5][1] ^ 0x0003)
+    figures = cycle_run(tmp_path, words=words)
+    assert (figures["errors"], figures["same_address_errors"]) == (2, 0)
+
+
+def test_same_address_read_must_return_the_old_word(tmp_path):
+    cycles = scenario.cycle()
+    words = scenario.expected_reads(cycles, scenario.start_pattern(1))
+    index = next(index for index, cycle in enumerate(cycles) if cycle.we and cycle.ra0 == cycle.wa)
+    expected = list(words)
+    words[index] = (cycles[index].wd, words[index][1])
+    errors, same_address = readout.read_errors(waveforms(cycles, words, [2.0] * len(cycles)), cycles, expected, VDD)
+    wrong = bin(cycles[index].wd ^ expected[index][0]).count("1")
+    assert same_address == errors == wrong > 0
+
+
+# FLIPS
+
+def cell_table(cycles, flipped=None):
+    """cells.txt columns holding the written words, with one bit changed at the end of a chosen cycle."""
+    memory = scenario.start_pattern(1)
+    times, states = [0.0], [list(memory)]
+    for index, cycle in enumerate(cycles):
+        if cycle.we:
+            memory[cycle.wa] = cycle.wd
+        if flipped and flipped[0] == index:
+            memory[flipped[1]] ^= 1 << flipped[2]
+        times.append(scenario.edge_ns(index) + 4.0)
+        states.append(list(memory))
+    times.append(scenario.edge_ns(len(cycles)))
+    states.append(list(memory))
+    table = {"time": [time * 1e-9 for time in times]}
+    for row in range(WORDS):
+        for bit in range(BITS):
+            table[f"xdut.xarray.xcol{bit}.xcell{row}.q"] = [VDD * ((state[row] >> bit) & 1) for state in states]
+    return table
+
+
+def test_flips_count_changes_in_rows_not_written():
+    cycles = scenario.checkerboard()
+    assert readout.flips(cell_table(cycles), cycles, VDD) == 0
+    unwritten = (cycles[5].wa + 3) % WORDS
+    assert readout.flips(cell_table(cycles, (5, unwritten, 7)), cycles, VDD) == 1
+    assert readout.flips(cell_table(cycles, (5, cycles[5].wa, 7)), cycles, VDD) == 0
+
+
+# GARBLED INPUT
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(readout.ReadoutError, match="missing"):
+        readout.figures("cycle", 1, tmp_path, VDD)
+
+
+@pytest.mark.parametrize("case", ["not_a_number.txt", "short_row.txt", "no_clock.txt", "empty.txt"])
+def test_garbled_file_fails(tmp_path, case):
+    shutil.copy(CASES / case, tmp_path / "readout.txt")
+    with pytest.raises(readout.ReadoutError):
+        readout.figures("cycle", 1, tmp_path, VDD)
+
+
+def test_command_exits_nonzero_on_a_garbled_file(tmp_path):
+    shutil.copy(CASES / "not_a_number.txt", tmp_path / "readout.txt")
+    (tmp_path / "cycle.inc").write_text("* start seed 1\n")
+    with pytest.raises(SystemExit) as stop:
+        readout.main(["cycle", str(tmp_path / "cycle.inc"), str(tmp_path), "1.2"])
+    assert stop.value.code != 0
+
+
+def test_start_seed_is_read_from_the_stimulus(tmp_path):
+    (tmp_path / "good.inc").write_text("* start seed 3\n\n* SUPPLY RAMP AND CLOCK\n")
+    (tmp_path / "bad.inc").write_text("* SUPPLY RAMP AND CLOCK\n")
+    assert readout.start_seed(tmp_path / "good.inc") == 3
+    with pytest.raises(readout.ReadoutError):
+        readout.start_seed(tmp_path / "bad.inc")
+    with pytest.raises(readout.ReadoutError):
+        readout.start_seed(tmp_path / "absent.inc")
