@@ -41,7 +41,7 @@ cwblb wblb 0 9f
 crbl0 rbl0 0 9f
 crbl1 rbl1 0 9f
 cwwl0 wwl0 0 12f
-mrow 0 wwl0 0 0 sg13_lv_nmos w=3.0u l=0.13u ng=2
+xrowload 0 wwl0 0 0 sg13_lv_nmos w=3.0u l=0.13u ng=2
 
 * START STATE
 * The cell under test holds 0 and is written with 1; the other rows hold alternate values.
@@ -64,7 +64,7 @@ mrow 0 wwl0 0 0 sg13_lv_nmos w=3.0u l=0.13u ng=2
 * Control idle after a cycle with no write
 .ic v(xcontrol.rq0)=0 v(xcontrol.rqb0)={vdd} v(xcontrol.rq1)=0 v(xcontrol.rqb1)={vdd}
 .ic v(xcontrol.fin0)={vdd} v(xcontrol.finb0)=0 v(xcontrol.fin1)={vdd} v(xcontrol.finb1)=0
-.ic v(xcontrol.cyc)={vdd} v(xcontrol.cycb)=0 v(xcontrol.wdone)=0 v(xcontrol.wdoneb)={vdd}
+.ic v(xcontrol.wdone)=0 v(xcontrol.wdoneb)={vdd}
 .ic v(xcontrol.xrwcell.q)=0 v(xcontrol.xrwcell.qb)={vdd}
 .ic v(we_q)=0 v(data)=0
 

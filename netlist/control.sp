@@ -6,28 +6,36 @@ xclk1 CLK clkn VDD VSS inv_1
 xclk2 clkn CK VDD VSS inv_4
 xclk3 CK CKB VDD VSS inv_1
 
+* CLOCK DELAY LINE
+xc1 CK c1 VDD VSS inv_1
+xc2 c1 c2 VDD VSS inv_1
+xc3 c2 c3 VDD VSS inv_1
+xc4 c3 c4 VDD VSS inv_1
+xc5 c4 c5 VDD VSS inv_1
+xc6 c5 c6 VDD VSS inv_1
+xc7 c6 c7 VDD VSS inv_1
+xc8 c7 c8 VDD VSS inv_1
+xc9 c8 c9 VDD VSS inv_1
+xc10 c9 c10 VDD VSS inv_1
+xc11 c10 c11 VDD VSS inv_1
+
 * EARLY START PULSE
-* Taken from the first clock stage, so the read-finished and cycle latches clear before any
-* register output moves and WWLEN can't open on the new write address early.
-xc1 CK c1 VDD VSS inv_delay
-xc2 c1 c2 VDD VSS inv_delay
-xc3 c2 c3 VDD VSS inv_delay
-xstp0 clkn c2 STP0 VDD VSS nor2
+* Clears the read-finished latches, and holds WDEN low, before any register output moves, so
+* neither WWLEN nor the write drivers act on the new address and word early.
+xstp0n CK c5 stp0n VDD VSS nand2
+xstp0 stp0n STP0 VDD VSS inv_4
 
 * START PULSE
-* Starts the reads and the write phase once the addresses have settled.
-xc4 c3 c4 VDD VSS inv_delay
-xc5 c4 c5 VDD VSS inv_delay
-xc6 c5 c6 VDD VSS inv_delay
-xc7 c6 c7 VDD VSS inv_delay
-xstpn c4 c7 stpn VDD VSS nand2
-xstp stpn STP VDD VSS inv_1
+* Starts the reads and clears the write latch once the register outputs and the lower
+* predecoders have settled. It may overlap STP0, since no latch takes one as set and the other
+* as reset.
+xstpn c6 c11 stpn VDD VSS nand2
+xstp stpn STP VDD VSS inv_4
 
 * READ PORT 0
 xrlat0a DONE0 rqb0 rq0 VDD VSS nor2
 xrlat0b STP rq0 rqb0 VDD VSS nor2
-xren0a rq0 ren0n VDD VSS inv_1
-xren0b ren0n RWLEN0 VDD VSS inv_4
+xren0 rqb0 RWLEN0 VDD VSS inv_4
 xd0_1 DONE0 d0_1 VDD VSS inv_1
 xd0_2 d0_1 d0_2 VDD VSS inv_1
 xd0_3 d0_2 d0_3 VDD VSS inv_1
@@ -43,15 +51,14 @@ xidle0 DONE0 d0_7 idle0 VDD VSS nand2
 xpch0n rqb0 idle0 pch0n VDD VSS nand2
 xpch0a pch0n pch0p VDD VSS inv_1
 xpch0 pch0p PCH_B0 VDD VSS inv_4
-xfin0s d0_1 d0_7 fset0 VDD VSS nor2
+xfin0s d0_1 d0_5 fset0 VDD VSS nor2
 xfin0a STP0 finb0 fin0 VDD VSS nor2
 xfin0b fset0 fin0 finb0 VDD VSS nor2
 
 * READ PORT 1
 xrlat1a DONE1 rqb1 rq1 VDD VSS nor2
 xrlat1b STP rq1 rqb1 VDD VSS nor2
-xren1a rq1 ren1n VDD VSS inv_1
-xren1b ren1n RWLEN1 VDD VSS inv_4
+xren1 rqb1 RWLEN1 VDD VSS inv_4
 xd1_1 DONE1 d1_1 VDD VSS inv_1
 xd1_2 d1_1 d1_2 VDD VSS inv_1
 xd1_3 d1_2 d1_3 VDD VSS inv_1
@@ -67,21 +74,16 @@ xidle1 DONE1 d1_7 idle1 VDD VSS nand2
 xpch1n rqb1 idle1 pch1n VDD VSS nand2
 xpch1a pch1n pch1p VDD VSS inv_1
 xpch1 pch1p PCH_B1 VDD VSS inv_4
-xfin1s d1_1 d1_7 fset1 VDD VSS nor2
+xfin1s d1_1 d1_5 fset1 VDD VSS nor2
 xfin1a STP0 finb1 fin1 VDD VSS nor2
 xfin1b fset1 fin1 finb1 VDD VSS nor2
 
-* CYCLE LATCH
-xcyca STP0 cycb cyc VDD VSS nor2
-xcycb STP cyc cycb VDD VSS nor2
-
 * WRITE WORDLINE ENABLE
 * WWLEN waits for both read latches to close, so a read of the row being written returns the old word.
-xwgo1 WE_Q wdoneb wgo1 VDD VSS nand2
-xwgo2 fin0 fin1 wgo2 VDD VSS nand2
-xwwlen wgo1 wgo2 wwlen_int VDD VSS nor2
-xwwlenn wwlen_int wwlenb VDD VSS inv_1
-xwwlenb wwlenb WWLEN VDD VSS inv_4
+xweb WE_Q web VDD VSS inv_1
+xwgate web wdone wgate VDD VSS nor2
+xwwlenn fin0 fin1 wgate wwlenb VDD VSS nand3
+xwwlen wwlenb WWLEN VDD VSS inv_4
 
 * WRITE REPLICA
 * Written with the opposite of its stored value in every write, at the far end of a loaded row.
@@ -104,6 +106,6 @@ xwdoneb wset wdone wdoneb VDD VSS nor2
 * WDEN falls two stages after WWLEN, so the wordline closes before the bitlines return high.
 xwdd1 wdoneb wdd1 VDD VSS inv_delay
 xwdd2 wdd1 wdd2 VDD VSS inv_delay
-xwden WE_Q cyc wdd2 wdenn VDD VSS nand3
+xwden WE_Q stp0n wdd2 wdenn VDD VSS nand3
 xwdenb wdenn WDEN VDD VSS inv_4
 .ends control

@@ -13,7 +13,7 @@ EDGE_NS = 0.1
 SOURCE_OHMS = "1k"
 
 # Latch pairs of the control that power up in a random state
-LATCHES = [("rq0", "rqb0"), ("rq1", "rqb1"), ("fin0", "finb0"), ("fin1", "finb1"), ("cyc", "cycb"), ("wdone", "wdoneb")]
+LATCHES = [("rq0", "rqb0"), ("rq1", "rqb1"), ("fin0", "finb0"), ("fin1", "finb1"), ("wdone", "wdoneb")]
 
 
 def pins():

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading and hand calculation with the kit's
+Liberty, mismatch library and process specification. Each case below was shown against the plan,
+and the plan was fixed. The last column names the row, bench or recorded run that covers it, or
+says that the part is not built yet, in which case the case stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Power at typical, 200 MHz, alternating data, reaches 0.66 to 0.76 mW with the kit's
+       flip-flops as the input register and read bitlines left falling until the strobe.
+     - serious
+     - Input register of our own (``flop``, no reset, one shared clock driver). RWL ends at DONE.
+     - ``power`` row at tt, and the energy by block in the README.
+   * - R2
+     - About 5,500 PSP devices and 250 whole-macro cycles take 20 to 53 minutes of CI on 8 cores.
+     - serious
+     - Whole-macro benches kept to 52 cycles a corner (cycle 8, checkerboard 34, power 10).
+       Long benches set ``minutes``. A slower circuit is answered by splitting benches.
+     - Measured seconds a cycle and CI wall time, in the README.
+   * - R3
+     - An inverter-chain WWL pulse runs about a fifth shorter at -40 C, so a cell near the write
+       limit is not written in the macro while a bench with its own wordline passes.
+     - serious
+     - WWL ends when the replica write cell (``write_replica``, at the far end of a loaded row)
+       has flipped. The ``write`` bench takes its wordline from the control, so a short pulse
+       leaves no crossing and voids the run.
+     - ``write_time`` row (ss, -40 C and 125 C, 50 samples), and ``make record-write-sf``.
+   * - R4
+     - A symmetric cell started from a symmetric guess sits at mid-rail, so droop, write and flip
+       figures are wrong from the first step.
+     - serious
+     - Block benches set every storage node with ``.ic``. Whole-macro benches ramp the supply from
+       half of VDD and load a seeded random pattern onto cells and control latches. Flips are
+       counted as changes of a stored bit during a cycle that does not write its row.
+     - ``droop``, ``write_time`` and ``disturb`` rows, and ``make record-start-seeds``.
+   * - R5
+     - The read access budget at ss was 0.55 ns short, and a replica factor of 2 is more than
+       4 sigma of read current needs.
+     - serious
+     - Cycle table rebuilt with RD at 2.80 ns at ss. The replica factor is set from a mismatch
+       run of the read stack and the sense trip.
+     - ``access_time`` row at every corner, and ``make record-read-margin``.
+   * - R6
+     - With a non-inverting latch and an output inverter, both ports return the complement.
+     - minor
+     - ``rbl_sense`` gives OUTN (odd count of inversions from RBL) to port 0 and OUTP (even) to
+       port 1.
+     - ``function_typical`` row.
+   * - R7
+     - With WDEN held high across writes, each driver must overturn its cross-coupled pair, which
+       still moves the write bitlines after the read bitlines are released.
+     - minor
+     - WDEN falls two stages after WWLEN, and every write starts from both lines high.
+     - ``checkerboard`` and ``disturb`` rows, whose writes alternate data.
+   * - R8
+     - Pin hold time is measured nowhere, while a controller launches about 0.11 ns after the edge.
+     - minor
+     - A sweep of each input edge around the clock at ss and ff, outside CI, with setup and hold
+       in the datasheet.
+     - Not built yet (pending ``pin_timing``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - RBL1 of one column runs 45 um beside RBL0 of the next. Reading an all-0 word, RBL1 falls
+       while its neighbour floats high, and 3 to 4 fF of coupling dips the neighbour 0.13 to
+       0.18 V. A one-column extraction has no capacitance between columns, and a checkerboard
+       never excites the pair.
+     - serious
+     - ``array`` carries 3 fF of the two lines' wire load as coupling between them, the worst
+       case with no shield. The ``cycle`` bench reads all-0 and all-1 words on both ports. The
+       column layout will place a supply line on its edge between RBL1 and the next RBL0, and
+       will be extracted with its neighbours abutted.
+     - ``cycle`` and ``access_time`` rows. The shield and the abutted extraction wait for the
+       column layout (pending ``column_layout``).
+   * - 2
+     - Replica margin can vanish once the extracted column replaces the schematic bitline load,
+       and no row reads a cell with low read current, so every row passes with the 4 sigma cover
+       gone.
+     - serious
+     - The replica load is to follow the extracted column, and a mismatch row at ss and sf
+       (1.08 V) with the extracted column, sense and both replicas must show each bitline
+       tripping before its latch closes.
+     - Not built yet (pending ``replica_margin_row``).
+   * - 3
+     - The march-C controller's flow sees only a 5 ns clock, so a compare path that misses the
+       real RD arrival (up to 3.5 ns) still reports positive slack.
+     - serious
+     - The flow is to be constrained with RD input delays (3.5 ns maximum, the fastest measured
+       RD change as minimum) and output delays from the macro's measured pin setup and hold.
+     - Not built yet (pending ``march_c``).
