@@ -1,20 +1,7 @@
-* hold static noise margin of the bitcell: the transfer curves of its two inverters
-*
-* One bitcell in hold: write and read wordlines low, all four bitlines at {vdd}. Each storage
-* node is forced in turn while the other is left free, which gives the transfer curve of the
-* inverter that the forced node drives, with the leakage of the access and read devices as in
-* the array. Both sweeps run in one circuit, so both curves carry the same mismatch sample.
-*
-* Reaching the inner nodes: ngspice flattens the instance xcell, and its inner nets q and qb
-* become the nodes xcell.q and xcell.qb. A top-level element that names such a node is joined
-* to the cell's own net (the same name is the same node). Each forcing source reaches its node
-* through a resistor that is 1 mOhm while the node is forced and 1 TOhm while it is free.
-*
-* Output: butterfly.txt in the run's folder, one header line and then columns by name:
-*   r_in r_out  the right inverter (MPR, MNR): q forced, qb read
-*   l_in l_out  the left inverter (MPL, MNL): qb forced, q read
-* Inputs are the nodes' own voltages, not the sources', so the forcing resistor drops nothing.
-* python/regfile/snm.py reads it and prints hold_mv; this deck prints no figure of its own.
+jinrow-regfile hold static noise margin of the bitcell
+* Each storage node is forced in turn through its flattened name (xcell.q, xcell.qb), which
+* ngspice joins to the cell's own net. The forcing resistor is switched between 1 mOhm and
+* 1 TOhm, so both curves come from one circuit and one mismatch sample.
 
 .param vdd=1.2
 
@@ -44,6 +31,7 @@ dc vfq 0 $&top $&step
 let r_in = v(xcell.q)
 let r_out = v(xcell.qb)
 let r_force = v(fq)
+let r_amps = vecmax(abs(i(vfq)))
 * the left inverter: force qb, read q
 alter rfq 1e12
 alter rfqb 1e-3
@@ -51,19 +39,27 @@ dc vfqb 0 $&top $&step
 let l_in = v(xcell.qb)
 let l_out = v(xcell.q)
 let l_force = v(fqb)
+let l_amps = vecmax(abs(i(vfqb)))
 * both curves into this plot, on the same sweep
 let r_in = dc1.r_in
 let r_out = dc1.r_out
 let r_force = dc1.r_force
-* the forced node must follow its source, or the curves are of some other node
+let r_amps = dc1.r_amps
+* The forced node must follow its source, and the source must fight the inverter that drives the
+* node (microamps mid-sweep). A name that missed the cell's net would be a node of its own, which
+* follows the source but draws nothing from it.
 let r_miss = vecmax(abs(r_in - r_force))
 let l_miss = vecmax(abs(l_in - l_force))
 if r_miss > 1e-4 or l_miss > 1e-4
   echo ERROR: a forcing source does not hold its storage node
 else
-  set wr_singlescale
-  set wr_vecnames
-  wrdata butterfly.txt r_in r_out l_in l_out
+  if r_amps < 1e-8 or l_amps < 1e-8
+    echo ERROR: a forcing source drives no current - xcell.q or xcell.qb is not a net of the cell
+  else
+    set wr_singlescale
+    set wr_vecnames
+    wrdata butterfly.txt r_in r_out l_in l_out
+  end
 end
 .endc
 

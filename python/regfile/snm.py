@@ -2,26 +2,9 @@
 
 usage: python3 -m regfile.snm FILE [--lobes]
 
-FILE is what benches/snm.sp writes: a header line of column names, then one row of numbers for
-each point. The columns used are named, and others (such as ngspice's v-sweep) are ignored:
-    r_in r_out   the right inverter's transfer curve: q (its input) and qb (its output)
-    l_in l_out   the left inverter's transfer curve: qb (its input) and q (its output)
-In the plane (x = q, y = qb) the right inverter is the curve y = R(x) and the left one is x = L(y),
-and the two make the butterfly. The hold SNM is the side of the largest square with sides along the
-axes that fits inside the smaller of its two lobes. Prints 'hold_mv = N' (mV), and with --lobes the
-two lobes as well. Any file it can't read, or curves that don't make two lobes, end it with a
-message and exit status 1: it never prints a zero or a guess.
-
-The method (Seevinck, List and Lohstroh, JSSC 1987): turn the plane by 45 degrees, u = (x - y)/sqrt2
-and v = (x + y)/sqrt2. Both transfer curves fall, so along each u rises strictly and v is a function
-of u. A square in a lobe has its diagonal along v, its lower-left corner on one curve and its
-upper-right corner on the other, so at each u the largest square has diagonal dv(u) = vR(u) - vL(u)
-and side dv(u)/sqrt2; each lobe's square is the largest over its u. Where dv falls through zero the
-loop gain R'L' exceeds 1 (the metastable point); where it rises through zero, below 1 (a stable
-point). The two lobes are the stretches on either side of the one metastable crossing: dv > 0 in the
-upper-left one (q low, qb high) and dv < 0 in the lower-right one. Both curves are taken as straight
-between their points, and a largest difference of two such lines lies at a point of one of them, so
-the result is exact for the points as given.
+The plane is turned by 45 degrees (Seevinck, List and Lohstroh, IEEE JSSC 1987), so that at each
+u the largest square in a lobe has the diagonal vR(u) - vL(u). The lobes lie on either side of
+the one metastable crossing, and the smaller lobe's square is the hold SNM.
 """
 
 import bisect
