@@ -4,7 +4,7 @@ jinrow-regfile write time through the control's own wordline pulse
 .include $ROOT/netlist/control.sp
 
 * SUPPLY AND INPUTS
-vdd vdd 0 {vdd}
+vsupply supply 0 {vdd}
 vclk clk_source 0 pulse(0 {vdd} 1n 0.1n 0.1n 2.4n 5n)
 rclk clk_source clk 1k
 vwe we_source 0 pwl(0 0 0.3n 0 0.4n {vdd})
@@ -13,26 +13,26 @@ rwa wa_low 0 1k
 
 * REGISTER BITS
 * WE and the write word come from flops of the input register, clocked by the control's CK
-xwe we ck ckb we_q vdd 0 flop
-xdata we ck ckb data vdd 0 flop
+xwe we ck ckb we_q supply 0 flop
+xdata we ck ckb data supply 0 flop
 
 * CONTROL WITH BOTH READ REPLICAS
-xcontrol clk we_q done0 done1 ck ckb rwlen0 rwlen1 pch_b0 pch_b1 sae0 saeb0 sae1 saeb1 wwlen wden vdd 0
+xcontrol clk we_q done0 done1 ck ckb rwlen0 rwlen1 pch_b0 pch_b1 sae0 saeb0 sae1 saeb1 wwlen wden supply 0
 + control
-xrpre0 vdd vdd rwlen0 rnc0_0 rnc0_1 rnc0_2 rpre0 vdd 0 predecoder
-xrwl0 vdd rpre0 rrwl0 vdd 0 wordline_driver
-xreplica0 rrwl0 pch_b0 done0 vdd 0 replica
-xrpre1 vdd vdd rwlen1 rnc1_0 rnc1_1 rnc1_2 rpre1 vdd 0 predecoder
-xrwl1 vdd rpre1 rrwl1 vdd 0 wordline_driver
-xreplica1 rrwl1 pch_b1 done1 vdd 0 replica
+xrpre0 supply supply rwlen0 rnc0_0 rnc0_1 rnc0_2 rpre0 supply 0 predecoder
+xrwl0 supply rpre0 rrwl0 supply 0 wordline_driver
+xreplica0 rrwl0 pch_b0 done0 supply 0 replica
+xrpre1 supply supply rwlen1 rnc1_0 rnc1_1 rnc1_2 rpre1 supply 0 predecoder
+xrwl1 supply rpre1 rrwl1 supply 0 wordline_driver
+xreplica1 rrwl1 pch_b1 done1 supply 0 replica
 
 * WRITE ROW 0 OF ONE COLUMN
 xdecoder wa_low wa_low wa_low wa_low wwlen wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10
-+ wwl11 wwl12 wwl13 wwl14 wwl15 vdd 0 row_decoder
-xdriver data wden wbl wblb vdd 0 write_driver
++ wwl11 wwl12 wwl13 wwl14 wwl15 supply 0 row_decoder
+xdriver data wden wbl wblb supply 0 write_driver
 xcolumn wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ rbl0 rbl1 wbl wblb vdd 0 column
++ rbl0 rbl1 wbl wblb supply 0 column
 
 * LOADS
 * Wires as the array estimates them, and the gates of the row's 15 other cells on wwl0
@@ -71,8 +71,8 @@ xrowload 0 wwl0 0 0 sg13_lv_nmos w=3.0u l=0.13u ng=2
 .control
 set num_threads=1
 tran 5p 6n
-meas tran supply find v(vdd) at=0.5n
-let half = supply / 2
+meas tran supply_volts find v(supply) at=0.5n
+let half = supply_volts / 2
 meas tran wordline_rise when v(wwl0)=$&half rise=1
 meas tran cell_cross when v(xcolumn.xcell0.q)=v(xcolumn.xcell0.qb) cross=1
 let time_ns = (cell_cross - wordline_rise) * 1e9

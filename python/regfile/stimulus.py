@@ -47,7 +47,7 @@ def write(bench, seed, stream):
     cycles = scenario.BENCHES[bench]()
     stop_ns = scenario.edge_ns(len(cycles))
     lines = [f"* start seed {seed}", "", "* SUPPLY RAMP AND CLOCK",
-             f"vdd vdd 0 pwl(0 {{vdd/2}} {scenario.RAMP_NS}n {{vdd}})",
+             f"vsupply supply 0 pwl(0 {{vdd/2}} {scenario.RAMP_NS}n {{vdd}})",
              f"vclk clk_source 0 pulse(0 {{vdd}} {scenario.FIRST_EDGE_NS}n {EDGE_NS}n {EDGE_NS}n "
              f"{PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)",
              f"rclk clk_source clk {SOURCE_OHMS}", "", "* INPUTS"]

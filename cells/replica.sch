@@ -1,0 +1,83 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -200 0 0 0 {name=p1 lab=RWL}
+C {ipin.sym} -200 40 0 0 {name=p2 lab=PCH_B}
+C {opin.sym} -200 80 0 0 {name=p3 lab=DONE}
+C {iopin.sym} -200 120 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -200 160 0 0 {name=p5 lab=VSS}
+T {ROW LOAD} 0 -60 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MROW l=0.13u w=2.80u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=RWL}
+C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
+T {access gates of the other 14 cells in a row, one finger each} -20 50 0 0 0.2 0.2 {}
+C {capa.sym} 260 0 0 0 {name=CROW m=1 value=12f}
+C {lab_pin.sym} 260 -30 0 0 {name=l5 sig_type=std_logic lab=RWL}
+C {lab_pin.sym} 260 30 0 0 {name=l6 sig_type=std_logic lab=VSS}
+T {wordline wire, 60 um} 240 50 0 0 0.2 0.2 {}
+T {READ STACKS} 0 140 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MA1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l7 sig_type=std_logic lab=rbl}
+C {lab_pin.sym} -20 200 0 1 {name=l8 sig_type=std_logic lab=RWL}
+C {lab_pin.sym} 20 230 0 0 {name=l9 sig_type=std_logic lab=stack1}
+C {lab_pin.sym} 20 200 0 0 {name=l10 sig_type=std_logic lab=VSS}
+T {access as in the bitcell} -20 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=MD1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 170 0 0 {name=l11 sig_type=std_logic lab=stack1}
+C {lab_pin.sym} 240 200 0 1 {name=l12 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 230 0 0 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 200 0 0 {name=l14 sig_type=std_logic lab=VSS}
+T {driver as in the bitcell, gate tied high} 240 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MA2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 170 0 0 {name=l15 sig_type=std_logic lab=rbl}
+C {lab_pin.sym} 500 200 0 1 {name=l16 sig_type=std_logic lab=RWL}
+C {lab_pin.sym} 540 230 0 0 {name=l17 sig_type=std_logic lab=stack2}
+C {lab_pin.sym} 540 200 0 0 {name=l18 sig_type=std_logic lab=VSS}
+T {access as in the bitcell} 500 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=MD2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 170 0 0 {name=l19 sig_type=std_logic lab=stack2}
+C {lab_pin.sym} 760 200 0 1 {name=l20 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 230 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 200 0 0 {name=l22 sig_type=std_logic lab=VSS}
+T {driver as in the bitcell, gate tied high} 760 250 0 0 0.2 0.2 {}
+T {BITLINE LOAD} 0 340 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MDRAIN l=0.13u w=9.60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l23 sig_type=std_logic lab=rbl}
+C {lab_pin.sym} -20 400 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 430 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 400 0 0 {name=l26 sig_type=std_logic lab=VSS}
+T {off device standing for 48 access drains} -20 450 0 0 0.2 0.2 {}
+C {capa.sym} 260 400 0 0 {name=CWIRE m=1 value=33.5f}
+C {lab_pin.sym} 260 370 0 0 {name=l27 sig_type=std_logic lab=rbl}
+C {lab_pin.sym} 260 430 0 0 {name=l28 sig_type=std_logic lab=VSS}
+T {3.1 bitline wires of 9 fF and 2.1 more sense inverter gates, trimmed so that each stack sees 1.55 bitlines} 240 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MPRE l=0.13u w=1.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 430 0 0 {name=l29 sig_type=std_logic lab=rbl}
+C {lab_pin.sym} 500 400 0 1 {name=l30 sig_type=std_logic lab=PCH_B}
+C {lab_pin.sym} 540 370 0 0 {name=l31 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 400 0 0 {name=l32 sig_type=std_logic lab=VDD}
+T {3.1 precharge devices, so the replica restores as fast as a bitline} 500 450 0 0 0.2 0.2 {}
+T {SKEWED INVERTER} 0 540 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MSP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 0 {name=l33 sig_type=std_logic lab=DONE}
+C {lab_pin.sym} -20 600 0 1 {name=l34 sig_type=std_logic lab=rbl}
+C {lab_pin.sym} 20 570 0 0 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 600 0 0 {name=l36 sig_type=std_logic lab=VDD}
+T {same skewed inverter as rbl_sense} -20 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 600 0 0 {name=MSN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 570 0 0 {name=l37 sig_type=std_logic lab=DONE}
+C {lab_pin.sym} 240 600 0 1 {name=l38 sig_type=std_logic lab=rbl}
+C {lab_pin.sym} 280 630 0 0 {name=l39 sig_type=std_logic lab=sense_stack}
+C {lab_pin.sym} 280 600 0 0 {name=l40 sig_type=std_logic lab=VSS}
+T {same skewed inverter as rbl_sense} 240 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 600 0 0 {name=MSN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 570 0 0 {name=l41 sig_type=std_logic lab=sense_stack}
+C {lab_pin.sym} 500 600 0 1 {name=l42 sig_type=std_logic lab=rbl}
+C {lab_pin.sym} 540 630 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 600 0 0 {name=l44 sig_type=std_logic lab=VSS}
+T {same skewed inverter as rbl_sense} 500 650 0 0 0.2 0.2 {}
