@@ -35,3 +35,31 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# RECORDED RUNS
+# Longer than CI allows, or outside the rows. Each writes its log under build/records.
+
+.PHONY: record-read-margin record-write-sf record-start-seeds typical
+
+record-read-margin: netlists
+	@mkdir -p build/records
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/records/
+	cd build/records && (ngspice -b ../../benches/records/read_margin_ss.sp > read_margin_ss.log & \
+	  ngspice -b ../../benches/records/read_margin_sf.sp > read_margin_sf.log; wait)
+	for corner in tt ss sf ff fs; do \
+	  (cd build/records && ngspice -b ../../benches/records/read_path_$$corner.sp > read_path_$$corner.log) || exit 1; done
+
+record-write-sf: all
+	@mkdir -p build/records
+	signoff sim $(SIGNOFF) write --corner sf --at temp=-40 --samples 50 --out build/records/write_sf | tee build/records/write_sf.log
+
+record-start-seeds: netlists
+	@mkdir -p build/records
+	for seed in 1 2 3; do \
+	  $(PYTHON_PATH) python3 -m regfile.stimulus cycle $$seed build/stimulus/cycle.inc || exit 1; \
+	  signoff sim $(SIGNOFF) cycle --corner tt --out build/records/start_seed_$$seed \
+	    | tee build/records/start_seed_$$seed.log || exit 1; done
+	$(PYTHON_PATH) python3 -m regfile.stimulus cycle $(START_SEED) build/stimulus/cycle.inc
+
+typical: all
+	signoff sim $(SIGNOFF) checkerboard --corner tt --out build/typical

@@ -2,7 +2,7 @@ read bitline droop with precharge off
 .include $ROOT/netlist/column.sp
 
 * SUPPLY
-vdd vdd 0 {vdd}
+vsupply supply 0 {vdd}
 vss vss 0 0
 
 * CONTROLS
@@ -24,17 +24,17 @@ rsaeb saeb_in saeb 1k
 * The selected cell holds q low, so its stack is off, and the other 15 hold q high.
 xport0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rwl_port0 vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss rbl0_port0 rbl1_port0 vdd vdd vdd vss column
-xsense00 rbl0_port0 pch_b sae saeb out00 unused00 vdd vss rbl_sense
-xsense01 rbl1_port0 pch_b sae saeb unused01 out01 vdd vss rbl_sense
++ vss vss vss vss vss vss vss rbl0_port0 rbl1_port0 supply supply supply vss column
+xsense00 rbl0_port0 pch_b sae saeb out00 unused00 supply vss rbl_sense
+xsense01 rbl1_port0 pch_b sae saeb unused01 out01 supply vss rbl_sense
 
 * PORT 1 COLUMN
 * The selected cell holds qb low and the other 15 hold qb high.
 xport1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss rwl_port1 vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss rbl0_port1 rbl1_port1 vdd vdd vdd vss column
-xsense10 rbl0_port1 pch_b sae saeb out10 unused10 vdd vss rbl_sense
-xsense11 rbl1_port1 pch_b sae saeb unused11 out11 vdd vss rbl_sense
++ vss vss vss vss vss vss rbl0_port1 rbl1_port1 supply supply supply vss column
+xsense10 rbl0_port1 pch_b sae saeb out10 unused10 supply vss rbl_sense
+xsense11 rbl1_port1 pch_b sae saeb unused11 out11 supply vss rbl_sense
 
 * BITLINE WIRES
 * The two columns stand side by side as columns 0 and 1 of the array.
@@ -46,10 +46,10 @@ crbl1_port1 rbl1_port1 vss 9f
 
 * FLIP-FLOP LOADS
 vclk clk 0 0
-xflop00 q00 clk out00 vdd vdd vss sg13g2_dfrbpq_1
-xflop01 q01 clk out01 vdd vdd vss sg13g2_dfrbpq_1
-xflop10 q10 clk out10 vdd vdd vss sg13g2_dfrbpq_1
-xflop11 q11 clk out11 vdd vdd vss sg13g2_dfrbpq_1
+xflop00 q00 clk out00 supply supply vss sg13g2_dfrbpq_1
+xflop01 q01 clk out01 supply supply vss sg13g2_dfrbpq_1
+xflop10 q10 clk out10 supply supply vss sg13g2_dfrbpq_1
+xflop11 q11 clk out11 supply supply vss sg13g2_dfrbpq_1
 cout00 out00 vss 5f
 cout01 out01 vss 5f
 cout10 out10 vss 5f

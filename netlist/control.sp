@@ -1,111 +1,111 @@
 .subckt control CLK WE_Q DONE0 DONE1 CK CKB RWLEN0 RWLEN1 PCH_B0 PCH_B1 SAE0 SAEB0 SAE1 SAEB1
-+ WWLEN WDEN VDD VSS
++ WWLEN WDEN VPWR VSS
 
 * CLOCK BUFFER
-xclk1 CLK clkn VDD VSS inv_1
-xclk2 clkn CK VDD VSS inv_4
-xclk3 CK CKB VDD VSS inv_1
+xclk1 CLK clkn VPWR VSS inv_1
+xclk2 clkn CK VPWR VSS inv_4
+xclk3 CK CKB VPWR VSS inv_1
 
 * CLOCK DELAY LINE
-xc1 CK c1 VDD VSS inv_1
-xc2 c1 c2 VDD VSS inv_1
-xc3 c2 c3 VDD VSS inv_1
-xc4 c3 c4 VDD VSS inv_1
-xc5 c4 c5 VDD VSS inv_1
-xc6 c5 c6 VDD VSS inv_1
-xc7 c6 c7 VDD VSS inv_1
-xc8 c7 c8 VDD VSS inv_1
-xc9 c8 c9 VDD VSS inv_1
-xc10 c9 c10 VDD VSS inv_1
-xc11 c10 c11 VDD VSS inv_1
+xc1 CK c1 VPWR VSS inv_1
+xc2 c1 c2 VPWR VSS inv_1
+xc3 c2 c3 VPWR VSS inv_1
+xc4 c3 c4 VPWR VSS inv_1
+xc5 c4 c5 VPWR VSS inv_1
+xc6 c5 c6 VPWR VSS inv_1
+xc7 c6 c7 VPWR VSS inv_1
+xc8 c7 c8 VPWR VSS inv_1
+xc9 c8 c9 VPWR VSS inv_1
+xc10 c9 c10 VPWR VSS inv_1
+xc11 c10 c11 VPWR VSS inv_1
 
 * EARLY START PULSE
 * Clears the read-finished latches, and holds WDEN low, before any register output moves, so
 * neither WWLEN nor the write drivers act on the new address and word early.
-xstp0n CK c5 stp0n VDD VSS nand2
-xstp0 stp0n STP0 VDD VSS inv_4
+xstp0n CK c5 stp0n VPWR VSS nand2
+xstp0 stp0n STP0 VPWR VSS inv_4
 
 * START PULSE
 * Starts the reads and clears the write latch once the register outputs and the lower
 * predecoders have settled. It may overlap STP0, since no latch takes one as set and the other
 * as reset.
-xstpn c6 c11 stpn VDD VSS nand2
-xstp stpn STP VDD VSS inv_4
+xstpn c6 c11 stpn VPWR VSS nand2
+xstp stpn STP VPWR VSS inv_4
 
 * READ PORT 0
-xrlat0a DONE0 rqb0 rq0 VDD VSS nor2
-xrlat0b STP rq0 rqb0 VDD VSS nor2
-xren0 rqb0 RWLEN0 VDD VSS inv_4
-xd0_1 DONE0 d0_1 VDD VSS inv_1
-xd0_2 d0_1 d0_2 VDD VSS inv_1
-xd0_3 d0_2 d0_3 VDD VSS inv_1
-xd0_4 d0_3 d0_4 VDD VSS inv_1
-xd0_5 d0_4 d0_5 VDD VSS inv_1
-xd0_6 d0_5 d0_6 VDD VSS inv_1
-xd0_7 d0_6 d0_7 VDD VSS inv_1
-xsae0n DONE0 d0_5 sae0n VDD VSS nand2
-xsae0 sae0n SAE0 VDD VSS inv_4
-xsaeb0a sae0n sae0p VDD VSS inv_1
-xsaeb0 sae0p SAEB0 VDD VSS inv_4
-xidle0 DONE0 d0_7 idle0 VDD VSS nand2
-xpch0n rqb0 idle0 pch0n VDD VSS nand2
-xpch0a pch0n pch0p VDD VSS inv_1
-xpch0 pch0p PCH_B0 VDD VSS inv_4
-xfin0s d0_1 d0_5 fset0 VDD VSS nor2
-xfin0a STP0 finb0 fin0 VDD VSS nor2
-xfin0b fset0 fin0 finb0 VDD VSS nor2
+xrlat0a DONE0 rqb0 rq0 VPWR VSS nor2
+xrlat0b STP rq0 rqb0 VPWR VSS nor2
+xren0 rqb0 RWLEN0 VPWR VSS inv_4
+xd0_1 DONE0 d0_1 VPWR VSS inv_1
+xd0_2 d0_1 d0_2 VPWR VSS inv_1
+xd0_3 d0_2 d0_3 VPWR VSS inv_1
+xd0_4 d0_3 d0_4 VPWR VSS inv_1
+xd0_5 d0_4 d0_5 VPWR VSS inv_1
+xd0_6 d0_5 d0_6 VPWR VSS inv_1
+xd0_7 d0_6 d0_7 VPWR VSS inv_1
+xsae0n DONE0 d0_5 sae0n VPWR VSS nand2
+xsae0 sae0n SAE0 VPWR VSS inv_4
+xsaeb0a sae0n sae0p VPWR VSS inv_1
+xsaeb0 sae0p SAEB0 VPWR VSS inv_4
+xidle0 DONE0 d0_7 idle0 VPWR VSS nand2
+xpch0n rqb0 idle0 pch0n VPWR VSS nand2
+xpch0a pch0n pch0p VPWR VSS inv_1
+xpch0 pch0p PCH_B0 VPWR VSS inv_4
+xfin0s d0_1 d0_5 fset0 VPWR VSS nor2
+xfin0a STP0 finb0 fin0 VPWR VSS nor2
+xfin0b fset0 fin0 finb0 VPWR VSS nor2
 
 * READ PORT 1
-xrlat1a DONE1 rqb1 rq1 VDD VSS nor2
-xrlat1b STP rq1 rqb1 VDD VSS nor2
-xren1 rqb1 RWLEN1 VDD VSS inv_4
-xd1_1 DONE1 d1_1 VDD VSS inv_1
-xd1_2 d1_1 d1_2 VDD VSS inv_1
-xd1_3 d1_2 d1_3 VDD VSS inv_1
-xd1_4 d1_3 d1_4 VDD VSS inv_1
-xd1_5 d1_4 d1_5 VDD VSS inv_1
-xd1_6 d1_5 d1_6 VDD VSS inv_1
-xd1_7 d1_6 d1_7 VDD VSS inv_1
-xsae1n DONE1 d1_5 sae1n VDD VSS nand2
-xsae1 sae1n SAE1 VDD VSS inv_4
-xsaeb1a sae1n sae1p VDD VSS inv_1
-xsaeb1 sae1p SAEB1 VDD VSS inv_4
-xidle1 DONE1 d1_7 idle1 VDD VSS nand2
-xpch1n rqb1 idle1 pch1n VDD VSS nand2
-xpch1a pch1n pch1p VDD VSS inv_1
-xpch1 pch1p PCH_B1 VDD VSS inv_4
-xfin1s d1_1 d1_5 fset1 VDD VSS nor2
-xfin1a STP0 finb1 fin1 VDD VSS nor2
-xfin1b fset1 fin1 finb1 VDD VSS nor2
+xrlat1a DONE1 rqb1 rq1 VPWR VSS nor2
+xrlat1b STP rq1 rqb1 VPWR VSS nor2
+xren1 rqb1 RWLEN1 VPWR VSS inv_4
+xd1_1 DONE1 d1_1 VPWR VSS inv_1
+xd1_2 d1_1 d1_2 VPWR VSS inv_1
+xd1_3 d1_2 d1_3 VPWR VSS inv_1
+xd1_4 d1_3 d1_4 VPWR VSS inv_1
+xd1_5 d1_4 d1_5 VPWR VSS inv_1
+xd1_6 d1_5 d1_6 VPWR VSS inv_1
+xd1_7 d1_6 d1_7 VPWR VSS inv_1
+xsae1n DONE1 d1_5 sae1n VPWR VSS nand2
+xsae1 sae1n SAE1 VPWR VSS inv_4
+xsaeb1a sae1n sae1p VPWR VSS inv_1
+xsaeb1 sae1p SAEB1 VPWR VSS inv_4
+xidle1 DONE1 d1_7 idle1 VPWR VSS nand2
+xpch1n rqb1 idle1 pch1n VPWR VSS nand2
+xpch1a pch1n pch1p VPWR VSS inv_1
+xpch1 pch1p PCH_B1 VPWR VSS inv_4
+xfin1s d1_1 d1_5 fset1 VPWR VSS nor2
+xfin1a STP0 finb1 fin1 VPWR VSS nor2
+xfin1b fset1 fin1 finb1 VPWR VSS nor2
 
 * WRITE WORDLINE ENABLE
 * WWLEN waits for both read latches to close, so a read of the row being written returns the old word.
-xweb WE_Q web VDD VSS inv_1
-xwgate web wdone wgate VDD VSS nor2
-xwwlenn fin0 fin1 wgate wwlenb VDD VSS nand3
-xwwlen wwlenb WWLEN VDD VSS inv_4
+xweb WE_Q web VPWR VSS inv_1
+xwgate web wdone wgate VPWR VSS nor2
+xwwlenn fin0 fin1 wgate wwlenb VPWR VSS nand3
+xwwlen wwlenb WWLEN VPWR VSS inv_4
 
 * WRITE REPLICA
 * Written with the opposite of its stored value in every write, at the far end of a loaded row.
-xtgt qn_rep CK CKB tgt VDD VSS flop
-xtgtb tgt tgtb VDD VSS inv_1
-xrwpre VDD VDD WWLEN nc_p0 nc_p1 nc_p2 rwp VDD VSS predecoder
-xrwwl VDD rwp rwwl VDD VSS wordline_driver
-xrwdrv tgt WDEN rwbl rwblb VDD VSS write_driver
-xrwcell rwwl rwbl rwblb qn_rep qbn_rep VDD VSS write_replica
-xflip1 tgtb qn_rep flip1 VDD VSS nor2
-xflip0 tgt qbn_rep flip0 VDD VSS nor2
-xflipn flip1 flip0 flipn VDD VSS nor2
+xtgt qn_rep CK CKB tgt VPWR VSS flop
+xtgtb tgt tgtb VPWR VSS inv_1
+xrwpre VPWR VPWR WWLEN nc_p0 nc_p1 nc_p2 rwp VPWR VSS predecoder
+xrwwl VPWR rwp rwwl VPWR VSS wordline_driver
+xrwdrv tgt WDEN rwbl rwblb VPWR VSS write_driver
+xrwcell rwwl rwbl rwblb qn_rep qbn_rep VPWR VSS write_replica
+xflip1 tgtb qn_rep flip1 VPWR VSS nor2
+xflip0 tgt qbn_rep flip0 VPWR VSS nor2
+xflipn flip1 flip0 flipn VPWR VSS nor2
 
 * WRITE DONE LATCH
-xwset flipn wwlenb wset VDD VSS nor2
-xwdonea STP wdoneb wdone VDD VSS nor2
-xwdoneb wset wdone wdoneb VDD VSS nor2
+xwset flipn wwlenb wset VPWR VSS nor2
+xwdonea STP wdoneb wdone VPWR VSS nor2
+xwdoneb wset wdone wdoneb VPWR VSS nor2
 
 * WRITE DRIVER ENABLE
 * WDEN falls two stages after WWLEN, so the wordline closes before the bitlines return high.
-xwdd1 wdoneb wdd1 VDD VSS inv_delay
-xwdd2 wdd1 wdd2 VDD VSS inv_delay
-xwden WE_Q stp0n wdd2 wdenn VDD VSS nand3
-xwdenb wdenn WDEN VDD VSS inv_4
+xwdd1 wdoneb wdd1 VPWR VSS inv_delay
+xwdd2 wdd1 wdd2 VPWR VSS inv_delay
+xwden WE_Q stp0n wdd2 wdenn VPWR VSS nand3
+xwdenb wdenn WDEN VPWR VSS inv_4
 .ends control
