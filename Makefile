@@ -4,6 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 STIMULI := $(patsubst %,build/stimulus/%.inc,cycle checkerboard power)
 START_SEED := 1
+JOBS ?= 4
 SIGNOFF := signoff/regfile.toml
 PYTHON_PATH := PYTHONPATH=python
 
@@ -51,13 +52,13 @@ record-read-margin: netlists
 
 record-write-sf: all
 	@mkdir -p build/records
-	signoff sim $(SIGNOFF) write --corner sf --at temp=-40 --samples 50 --out build/records/write_sf | tee build/records/write_sf.log
+	signoff sim $(SIGNOFF) write --corner sf --at temp=-40 --samples 50 -j $(JOBS) --out build/records/write_sf | tee build/records/write_sf.log
 
 record-start-seeds: netlists
 	@mkdir -p build/records
 	for seed in 1 2 3; do \
 	  $(PYTHON_PATH) python3 -m regfile.stimulus cycle $$seed build/stimulus/cycle.inc || exit 1; \
-	  signoff sim $(SIGNOFF) cycle --corner tt --out build/records/start_seed_$$seed \
+	  signoff sim $(SIGNOFF) cycle --corner tt -j $(JOBS) --out build/records/start_seed_$$seed \
 	    | tee build/records/start_seed_$$seed.log || exit 1; done
 	$(PYTHON_PATH) python3 -m regfile.stimulus cycle $(START_SEED) build/stimulus/cycle.inc
 

@@ -1,6 +1,7 @@
 jinrow-regfile supply power at 200 MHz
 .include $ROOT/benches/macro.inc
 .include $ROOT/build/stimulus/power.inc
+.save i(vsupply) v(supply)
 
 .control
 set num_threads=1

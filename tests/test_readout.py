@@ -167,3 +167,9 @@ def test_start_seed_is_read_from_the_stimulus(tmp_path):
         readout.start_seed(tmp_path / "bad.inc")
     with pytest.raises(readout.ReadoutError):
         readout.start_seed(tmp_path / "absent.inc")
+
+
+def test_repeated_time_column_is_read_once(tmp_path):
+    (tmp_path / "cells.txt").write_text("time a time\n0 1 0\n1e-9 0 1e-9\n")
+    table = readout.read_table(tmp_path / "cells.txt")
+    assert table["time"] == [0.0, 1e-9] and table["a"] == [1.0, 0.0]

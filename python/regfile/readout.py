@@ -29,7 +29,9 @@ def read_table(path):
     if len(lines) < 2:
         raise ReadoutError(f"{path} holds no data")
     names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in lines[0]]
-    columns = {name: [] for name in names}
+    # wrdata of 'all' repeats the time column at the end
+    first = {name: index for index, name in reversed(list(enumerate(names)))}
+    columns = {name: [] for name in first}
     for number, words in enumerate(lines[1:], 2):
         if len(words) != len(names):
             raise ReadoutError(f"{path}, line {number}: {len(words)} values under {len(names)} names")
@@ -37,10 +39,10 @@ def read_table(path):
             values = [float(word) for word in words]
         except ValueError:
             raise ReadoutError(f"{path}, line {number}: not a number") from None
-        for name, value in zip(names, values):
-            if not math.isfinite(value):
-                raise ReadoutError(f"{path}, line {number}: {name} is {value}")
-            columns[name].append(value)
+        for name, index in first.items():
+            if not math.isfinite(values[index]):
+                raise ReadoutError(f"{path}, line {number}: {name} is {values[index]}")
+            columns[name].append(values[index])
     time = columns.get("time")
     if not time or any(later < earlier for earlier, later in zip(time, time[1:])):
         raise ReadoutError(f"{path} has no rising time column")
