@@ -61,20 +61,25 @@ xrowload 0 wwl0 0 0 sg13_lv_nmos w=3.0u l=0.13u ng=2
 .ic v(xcolumn.xcell13.q)={vdd} v(xcolumn.xcell13.qb)=0
 .ic v(xcolumn.xcell14.q)=0 v(xcolumn.xcell14.qb)={vdd}
 .ic v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0
-* Control idle after a cycle with no write
+* Control before its first cycle: reads not finished and no write done, so no wordline can open
+* before the reads of the first cycle have closed their latches
 .ic v(xcontrol.rq0)=0 v(xcontrol.rqb0)={vdd} v(xcontrol.rq1)=0 v(xcontrol.rqb1)={vdd}
-.ic v(xcontrol.fin0)={vdd} v(xcontrol.finb0)=0 v(xcontrol.fin1)={vdd} v(xcontrol.finb1)=0
+.ic v(xcontrol.fin0)=0 v(xcontrol.finb0)={vdd} v(xcontrol.fin1)=0 v(xcontrol.finb1)={vdd}
 .ic v(xcontrol.wdone)=0 v(xcontrol.wdoneb)={vdd}
 .ic v(xcontrol.xrwcell.q)=0 v(xcontrol.xrwcell.qb)={vdd}
 .ic v(we_q)=0 v(data)=0
 
 .control
 set num_threads=1
-tran 5p 6n
+* uic, since the operating point failed for most mismatch samples at ss and -40 C
+tran 5p 6n uic
 meas tran supply_volts find v(supply) at=0.5n
 let half = supply_volts / 2
-meas tran wordline_rise when v(wwl0)=$&half rise=1
+* The wordline rise is the last one before the crossing, so that a write in the power-up cycle,
+* which uic can let through, is timed by its own pulse
 meas tran cell_cross when v(xcolumn.xcell0.q)=v(xcolumn.xcell0.qb) cross=1
+let window_start = cell_cross - 1e-9
+meas tran wordline_rise when v(wwl0)=$&half rise=1 td=$&window_start
 let time_ns = (cell_cross - wordline_rise) * 1e9
 print time_ns
 .endc

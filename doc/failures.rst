@@ -24,3 +24,86 @@ Write phase too late at ss
    now uses unit inverters, RWLEN is driven from the latch's own complement through one 4x
    inverter, the read-finished latch is set five stages after DONE (when SAE closes), and WWLEN
    is a NAND3 with a 4x inverter. WDEN now falls 3.76 ns after CLK at ss.
+
+Sense strobe too short in a cycle without a write
+   With SAE five unit stages wide, the strobe NAND could not pull its 4x driver fully low in a
+   cycle that wrote nothing, and at tt the read of cycle 32 of the checkerboard bench left RD
+   as it was (32 errors). SAE is now seven stages wide, and the precharge and the read-finished
+   latch follow at nine.
+
+Read latch half set at sf and -40 C
+   The five-stage STP pulse left the read latch at 0.49 V and 0.64 V at sf, 1.08 V, -40 C, and
+   it fell back, so no read started and the write bench gave no wordline. STP is now nine stages
+   wide, and RWLEN is taken from the latch's true side through two stages, which keeps the 4x
+   driver off the latch node.
+
+WDEN fell before the wordline
+   At tt WDEN fell 0.16 ns before the write wordline, so the bitlines began to return high with
+   the row still open. WDEN now follows WDONE through four long-channel stages, and two drivers in
+   parallel carry its 55 fF.
+
+Register clock shorted by the case of a name
+   The register's internal clock nets ck and ckb were the port CK under another case, and SPICE
+   names ignore case. The second inverter drove the input. They are now called clock and clock_b.
+
+Flop could not be written
+   The first flop held its nodes with long-channel keepers. The reverse short-channel effect of
+   the kit's lv NMOS made the keeper stronger than the minimum pass gate, and the node stuck near
+   0.5 V. The flop now uses clocked feedback, at 0.95 fF of clock load a bit.
+
+Flop too slow
+   Clock to Q was 0.77 ns at ss with one 4x inverter on each clock line. Three 4x inverters a
+   line, a 4x pre-stage on CK and a larger output stage give 0.45 ns.
+
+Wordline fall too slow
+   Gates skewed towards the rising wordline left EN falling to wordline falling at 0.56 to 0.82 ns
+   at ss. A larger EN PMOS in the NAND3 and PB PMOS in the NAND2 give 0.47 ns.
+
+Decoder and write path over their energy budgets
+   The first sizes took 0.386 pJ a cycle for the three decoders and 0.55 pJ for the write path.
+   Minimum address-side PMOS and smaller predecoder outputs give 0.353 pJ, still 1 % over. A
+   0.2 um restore PMOS and two-finger data NMOS give 0.454 pJ for the write drivers and bitlines.
+
+Sense trip of 0.65 VDD out of reach
+   A static inverter's PMOS is near its threshold at the trip, so a wider one barely raises it,
+   and a longer device lowers it through the reverse short-channel effect. The sense inverter
+   trips near 0.60 VDD with a 1.5 um PMOS over two 0.15 um NMOS in series.
+
+Replica first loaded too lightly
+   With a first guess of 20 fF the replica bitline carried only 1.18 real bitlines a stack. It now
+   carries 33.5 fF of wire with a 9.6 um off device for 48 access drains, 1.55 bitlines a stack.
+
+Droop read as a missing unit prefix
+   The first droop figure was the fall below VDD, 1.1 mV, because the off precharge PMOS leaks
+   about as much as the fifteen cells. The figure is now the highest level after the precharge
+   is released minus the lowest, which includes the coupled kick of PCH_B and RWL (30.9 mV).
+
+Simulation
+----------
+
+Operating point of the whole macro
+   A DC operating point of the whole macro failed gmin stepping and took over ten minutes before
+   source stepping converged. Whole-macro benches start with ``uic`` from the seeded cell and
+   latch states and a supply ramp from half of VDD.
+
+Cells lost their supply
+   In the first whole-macro runs every cell sat at q = 0.3 V with qb at 0. A net called VDD,
+   passed down through a long subcircuit line beside the parameter ``vdd`` that every signoff
+   deck carries, was connected to nothing. SPICE levels now call the supply net VPWR, and the
+   benches name their supply node ``supply``.
+
+Readout stopped on a repeated column
+   ngspice's ``wrdata ... all`` writes the time column twice, and the readout took the second copy
+   as more samples. It now keeps the first column of each name.
+
+Power bench measured nothing
+   The stimulus saves only the probed nodes, so the supply current was not kept. The power deck
+   now saves ``i(vsupply)`` and ``v(supply)``.
+
+Power
+-----
+
+Supply power over the limit
+   At tt the macro takes 0.621 mW at 200 MHz against 0.6 mW (first whole-macro power run, before
+   the control's pulses were widened). A run with a zero-volt source in each block's supply gave
+   the control 0.92 pJ of the 3.11 pJ a cycle, against 0.20 pJ in the budget. Not mended yet.
