@@ -91,19 +91,23 @@ cout11 out11 vss 5f
 
 .control
 set num_threads=1
-save v(rbl0_port0) v(rbl1_port1)
+save v(rbl0_port0) v(rbl1_port1) v(supply)
 tran 10p 11.1n
 
 * DROOP
-* Taken from the highest level after release to the lowest, so the upward kick from PCH_B
-* and RWL adds to the figure instead of hiding the fall.
+* Taken from the supply or from the highest level after release, whichever is higher, to the
+* lowest. The upward kick from PCH_B and RWL then adds to the figure instead of hiding the fall,
+* and a bitline that never reaches the supply counts in full.
+meas tran supply_volts find v(supply) at=1.1n
 meas tran high0 max v(rbl0_port0) from=1.1n to=11.1n
 meas tran low0 min v(rbl0_port0) from=1.1n to=11.1n
 meas tran high1 max v(rbl1_port1) from=1.1n to=11.1n
 meas tran low1 min v(rbl1_port1) from=1.1n to=11.1n
-let droop_mv = (high0 - low0) * 1000
+compose tops0 values high0 supply_volts
+compose tops1 values high1 supply_volts
+let droop_mv = (vecmax(tops0) - low0) * 1000
 print droop_mv
-let droop_mv = (high1 - low1) * 1000
+let droop_mv = (vecmax(tops1) - low1) * 1000
 print droop_mv
 .endc
 .end

@@ -100,6 +100,17 @@ Power bench measured nothing
    The stimulus saves only the probed nodes, so the supply current was not kept. The power deck
    now saves ``i(vsupply)`` and ``v(supply)``.
 
+Droop figure missed a bitline that never rose
+   The planted fault that ties a read access gate to VDD left the droop row met (1.6 mV),
+   because the figure was the fall from the highest level after release and that bitline never
+   rose. The figure is now taken from the supply or the highest level, whichever is higher
+   (30.9 mV on the design, 1320 mV with the fault).
+
+Write bench started from an inconsistent state
+   Under mismatch at ss and -40 C the write bench's operating point failed for most samples, and
+   a few samples opened the wordline before the clock. The bench now starts with uic before any
+   read has finished, and times the wordline rise that precedes the crossing.
+
 Power
 -----
 

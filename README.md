@@ -32,7 +32,42 @@ behaviour of a read of the address being written are in the [datasheet](doc/data
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic with estimated wire loads, from one `signoff run` of this
+tree in a clean clone (`.ci/run`, 33 minutes of wall time on 8 cores, the spec check 1703 s).
+Mismatch rows are mean minus three sigma over 50 fixed-seed samples. Per-corner figures of the
+whole-macro benches come from the same run's `values.csv`.
+
+| Row | Limit | tt | ss | ff | sf | fs | Status |
+|---|---|---|---|---|---|---|---|
+| function_typical (checkerboard errors) | 0 | 0 | | | | | met |
+| checkerboard (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| disturb (flips) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| cycle (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| same_address (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| access_time | at most 3.5 ns | 1.64 | 2.70 | 1.08 | 2.23 | 1.41 | met |
+| hold_snm, 1.08 V | at least 120 mV | 419.3 | | | | | met |
+| hold_snm_corners (own row), 1.08 V | at least 120 mV | | 411.9 | 408.3 | 427.2 | 369.2 | met |
+| write_time, ss, 1.08 V, -40 C and 125 C | at most 1 ns | | 0.180 | | | | met |
+| droop, 1.32 V, 125 C | at most 100 mV | | | 30.9 | | | met |
+| power, 200 MHz | at most 0.6 mW | 0.630 | | | | | missed, pending |
+| model_access | at most 10 % | | | | | | not built, pending |
+| bist, bist_reset, flow_setup, flow_hold, flow_violations | | | | | | | not built, pending |
+| hold_snm_0v8 (stretch), 0.8 V, 125 C | at least 50 mV | 296.2 | | | | | met |
+| read_0v95 (stretch), ss, 0.95 V, -40 C | 0 errors | | failed | | | | not measured, see below |
+
+The hold SNM of the own row at ss, ff and sf is from the snm runs made while the bench was
+written (`signoff sim ... snm --corner X`, 50 samples each), and fs is the CI run's worst. The
+stretch read at 0.95 V, ss and -40 C did not read: one RD bit of a timed cycle never changed, so
+the readout gave no figure. It gates nothing and has not been looked at yet. At tt, 0.95 V and
+-40 C the cycle bench read correctly with 3.11 ns of access.
+
+Recorded runs outside CI (schematic):
+
+| Run | Command | Result |
+|---|---|---|
+| write at sf, 1.08 V, -40 C, 50 samples (review R3) | `make record-write-sf` | worst 0.116 ns, every sample written by the control's own pulse |
+| read stack and sense trip mismatch at ss and sf, 100 samples (R5) | `make record-read-margin` | replica factor 1.55 with two stacks, `doc/records/read_margin.rst` |
+| cycle bench at tt from three start seeds (R4) | `make record-start-seeds` | seeds 1, 2 and 3: 0 errors, 0 same-address errors, access 1.640, 1.648 and 1.648 ns |
 
 ## Energy by block
 
@@ -58,7 +93,8 @@ The control is the block to mend. Its fifteen-stage clock delay line, the two DO
 ## Simulation time
 
 A whole-macro cycle takes 42 s on one thread at tt (the `cycle` bench, 8 cycles in 5 min 39 s,
-schematic, with ngspice's default relative tolerance). CI_TIME_LINE
+schematic, with ngspice's default relative tolerance). The CI run of this tree took 33 minutes on 8 cores, with the checkerboard at the five corners
+as its longest runs.
 
 ## Getting started
 
