@@ -6,8 +6,8 @@
 .include $ROOT/netlist/regfile.sp
 
 * MACRO
-* The supply node is not called vdd: beside the parameter vdd, ngspice loses that node two
-* subcircuit levels down.
+* The supply node is not called vdd: beside the parameter vdd, ngspice left a net of that name
+* unconnected once it was passed through a long subcircuit line.
 xdut clk we wa0 wa1 wa2 wa3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15
 + ra0_0 ra0_1 ra0_2 ra0_3 ra1_0 ra1_1 ra1_2 ra1_3 rd0_0 rd0_1 rd0_2 rd0_3 rd0_4 rd0_5 rd0_6 rd0_7
 + rd0_8 rd0_9 rd0_10 rd0_11 rd0_12 rd0_13 rd0_14 rd0_15 rd1_0 rd1_1 rd1_2 rd1_3 rd1_4 rd1_5 rd1_6

@@ -75,8 +75,8 @@ set num_threads=1
 tran 5p 6n uic
 meas tran supply_volts find v(supply) at=0.5n
 let half = supply_volts / 2
-* The wordline rise is the last one before the crossing, so that a write in the power-up cycle,
-* which uic can let through, is timed by its own pulse
+* The wordline rise is the first one in the nanosecond before the crossing, so that a write in
+* the power-up cycle, which uic can let through, is timed by its own pulse
 meas tran cell_cross when v(xcolumn.xcell0.q)=v(xcolumn.xcell0.qb) cross=1
 let window_start = cell_cross - 1e-9
 meas tran wordline_rise when v(wwl0)=$&half rise=1 td=$&window_start

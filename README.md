@@ -32,8 +32,8 @@ behaviour of a read of the address being written are in the [datasheet](doc/data
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, from one `signoff run` of this
-tree in a clean clone (`.ci/run`, 33 minutes of wall time on 8 cores, the spec check 1703 s).
+All figures are from the schematic with estimated wire loads, from one `signoff run` in a clean
+clone of the commit before the droop bench took its figure from the supply (`.ci/run`, 33 minutes of wall time on 8 cores, the spec check 1703 s).
 Mismatch rows are mean minus three sigma over 50 fixed-seed samples. Per-corner figures of the
 whole-macro benches come from the same run's `values.csv`.
 
@@ -93,7 +93,7 @@ The control is the block to mend. Its fifteen-stage clock delay line, the two DO
 ## Simulation time
 
 A whole-macro cycle takes 42 s on one thread at tt (the `cycle` bench, 8 cycles in 5 min 39 s,
-schematic, with ngspice's default relative tolerance). The CI run of this tree took 33 minutes on 8 cores, with the checkerboard at the five corners
+schematic, with ngspice's default relative tolerance). That CI run took 33 minutes on 8 cores, with the checkerboard at the five corners
 as its longest runs.
 
 ## Getting started
