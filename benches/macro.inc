@@ -13,11 +13,14 @@ xdut clk we wa0 wa1 wa2 wa3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd
 + rd0_8 rd0_9 rd0_10 rd0_11 rd0_12 rd0_13 rd0_14 rd0_15 rd1_0 rd1_1 rd1_2 rd1_3 rd1_4 rd1_5 rd1_6
 + rd1_7 rd1_8 rd1_9 rd1_10 rd1_11 rd1_12 rd1_13 rd1_14 rd1_15 supply 0 regfile
 
-* START AND TOLERANCE
+* START, TOLERANCE AND SOLVER
 * Transients start from the seeded cell and latch states with uic. A DC operating point of
 * the whole macro took ngspice over ten minutes and ended in source stepping. The relative
-* tolerance is ngspice's default here, which ran the macro 2.3 times faster than 1e-4.
-.option reltol=1e-3
+* tolerance is ngspice's default here, which ran the macro 2.3 times faster than 1e-4; the
+* decks cap the time step at 20 ps instead, because a coarser step integrated the strobe chain
+* short in cycles without a write. KLU gave the same waveforms as the default solver at tt,
+* within 0.1 nV, in 83 % of its time.
+.option reltol=1e-3 klu
 
 * FLIP-FLOP LOADS
 * Each RD bit drives the D pin of a kit flip-flop on a supply of its own, clocked by the bench.

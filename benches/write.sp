@@ -35,13 +35,14 @@ xcolumn wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl1
 + rbl0 rbl1 wbl wblb supply 0 column
 
 * LOADS
-* Wires as the array estimates them, and the gates of the row's 15 other cells on wwl0
+* Wires as the array estimates them. The row's 15 other cells hang two 0.20 um access gates each
+* on wwl0, drawn here as one device of 30 such fingers with its channel held low, the heaviest case.
 cwbl wbl 0 9f
 cwblb wblb 0 9f
 crbl0 rbl0 0 9f
 crbl1 rbl1 0 9f
 cwwl0 wwl0 0 12f
-xrowload 0 wwl0 0 0 sg13_lv_nmos w=3.0u l=0.13u ng=2
+xrowload 0 wwl0 0 0 sg13_lv_nmos w=6.0u l=0.13u ng=30
 
 * START STATE
 * The cell under test holds 0 and is written with 1; the other rows hold alternate values.

@@ -70,19 +70,23 @@ def test_access_known_answer(tmp_path):
 
 def test_access_takes_the_slowest_cycle_in_either_order(tmp_path):
     timed = [index for index, cycle in enumerate(scenario.cycle()) if cycle.timed]
-    early, late = [2.0] * 8, [2.0] * 8
+    early, late = [2.0] * len(scenario.cycle()), [2.0] * len(scenario.cycle())
     early[timed[0]], late[timed[-1]] = 2.9, 2.9
     assert cycle_run(tmp_path, early)["access_ns"] == pytest.approx(2.9, abs=0.02)
     assert cycle_run(tmp_path, late)["access_ns"] == pytest.approx(2.9, abs=0.02)
 
 
-def test_access_fails_when_a_bit_does_not_change(tmp_path):
+@pytest.mark.parametrize("port", [0, 1])
+def test_read_that_never_arrives_counts_as_errors_and_leaves_access_out(tmp_path, port):
     cycles = scenario.cycle()
     words = scenario.expected_reads(cycles, scenario.start_pattern(1))
-    timed = next(index for index, cycle in enumerate(cycles) if cycle.timed)
-    words[timed] = (words[timed][0] ^ 1, words[timed][1])
-    with pytest.raises(readout.ReadoutError, match="does not change"):
-        cycle_run(tmp_path, words=words)
+    timed = [index for index, cycle in enumerate(cycles) if cycle.timed][-1]
+    stuck = list(words[timed])
+    stuck[port] ^= 0x0011
+    words[timed] = tuple(stuck)
+    figures = cycle_run(tmp_path, words=words)
+    assert "access_ns" not in figures
+    assert figures["errors"] == 2
 
 
 # READ ERRORS

@@ -111,7 +111,10 @@ def read_errors(table, cycles, expected, vdd):
 
 
 def access_ns(table, cycles, vdd):
-    """Worst time from the CLK rise to the last RD bit of either port passing VDD/2, over the timed cycles."""
+    """Worst time from the CLK rise to the last RD bit of either port passing VDD/2, over the timed cycles.
+
+    None where an RD bit of a timed cycle never changes. Every bit of a timed cycle must change, so such a bit
+    is also read wrong and counts in the errors."""
     time, clock = table["time"], column(table, "clk")
     worst = None
     for index, cycle in enumerate(cycles):
@@ -127,7 +130,7 @@ def access_ns(table, cycles, vdd):
             for name in rd_names(port):
                 found = crossings(time, column(table, name), vdd / 2, rises[0], edge + PERIOD_NS * 1e-9)
                 if not found:
-                    raise ReadoutError(f"cycle {index}: {name} does not change")
+                    return None
                 last = max(found[-1], last if last is not None else found[-1])
         delay = (last - rises[0]) * 1e9
         worst = delay if worst is None else max(worst, delay)
@@ -175,7 +178,7 @@ def figures(bench, seed, folder, vdd):
         found["access_ns"] = access_ns(table, cycles, vdd)
     if "flips" in FIGURES[bench]:
         found["flips"] = flips(read_table(Path(folder) / "cells.txt"), cycles, vdd)
-    return {name: found[name] for name in FIGURES[bench]}
+    return {name: found[name] for name in FIGURES[bench] if found[name] is not None}
 
 
 def main(argv):

@@ -31,7 +31,8 @@ def checkerboard_word(row, inverse=False):
 # BENCHES
 
 def cycle():
-    """Writes and dual reads with all-0, all-1 and checkerboard words, and a read of the row being written."""
+    """Writes and dual reads with all-0, all-1 and checkerboard words, a read of the row being written, and two
+    cycles that write nothing, where only the strobe chain sets the time step."""
     return [
         Cycle(1, 2, 0x0000, 7, 9, checked=False),
         Cycle(1, 4, FULL, 2, 2),
@@ -41,6 +42,8 @@ def cycle():
         Cycle(1, 2, FULL, 4, 6),
         Cycle(1, 10, 0x0F0F, 6, 8),
         Cycle(1, 12, 0xF0F0, 8, 6, timed=True),
+        Cycle(0, 2, 0x0000, 6, 8, timed=True),
+        Cycle(0, 2, 0x0000, 8, 6, timed=True),
     ]
 
 
