@@ -40,7 +40,7 @@ clean:
 # RECORDED RUNS
 # Longer than CI allows, or outside the rows. Each writes its log under build/records.
 
-.PHONY: record-read-margin record-write-sf record-start-seeds typical
+.PHONY: record-read-margin record-write-sf record-start-seeds record-convergence typical
 
 record-read-margin: netlists
 	@mkdir -p build/records
@@ -62,5 +62,45 @@ record-start-seeds: netlists
 	    | tee build/records/start_seed_$$seed.log || exit 1; done
 	$(PYTHON_PATH) python3 -m regfile.stimulus cycle $(START_SEED) build/stimulus/cycle.inc
 
+record-convergence: all
+	@mkdir -p build/records
+	for corner in ss ff; do \
+	  bash benches/records/convergence.sh $$corner build/records/convergence_$$corner \
+	    > build/records/convergence_$$corner.log || exit 1; \
+	  cat build/records/convergence_$$corner.log; done
+
 typical: all
 	signoff sim $(SIGNOFF) checkerboard --corner tt --out build/typical
+
+# LAYOUT RULES
+# LU.b and the wide line spaces, measured by our own script as well as by the PDK's DRC
+
+.PHONY: rules
+
+rules:
+	$(PYTHON_PATH) python3 -m regfile.rules build/layout/column.gds
+
+# LAYOUT
+# The column is drawn by our own Magic script and judged by signoff/column.toml.
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-plot record-column-pair
+
+all: layout
+
+layout: build/layout/column.gds
+
+build/layout/column.gds: layout/column.tcl
+	@mkdir -p build/layout
+	LAYOUT_DIR=build/layout $(MAGIC) layout/column.tcl > build/layout/column.log 2>&1
+	grep -q 'Generating output for cell column' build/layout/column.log
+
+# Coupling between RBL1 of one column and RBL0 of the next, across the shared edge shield.
+record-column-pair: layout
+	@mkdir -p build/records
+	cd build/layout && $(MAGIC) ../../layout/column_pair.tcl > column_pair.log 2>&1
+	grep '_af = ' build/layout/column_pair.log | tee build/records/column_pair.log
+
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/column.gds -rd png=doc/column_layout.png

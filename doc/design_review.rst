@@ -112,3 +112,66 @@ Second review
      - The flow is to be constrained with RD input delays (3.5 ns maximum, the fastest measured
        RD change as minimum) and output delays from the macro's measured pin setup and hold.
      - Not built yet (pending ``march_c``).
+
+Review of the first landing
+---------------------------
+
+The first landing was read cell by cell, one cycle at tt was plotted from its internal nodes,
+``.ci/run`` was timed on a clean clone, the SNM fit was compared with an independent fit, and a
+seeded random sequence of writes and dual reads was run at three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The write bench loaded WWL0 with 3.0 um of gate for the 15 other cells of the row, which
+       carry 6.0 um, so its wordline rose faster than the macro's.
+     - serious
+     - The row load is one device of 30 fingers of 0.20 um, the access gates of the 15 other
+       cells, with its channel held low.
+     - ``write_time`` row (ss, -40 C and 125 C, 50 samples).
+   * - R10
+     - With the time step capped at 0.1 ns and reltol 1e-3, the strobe chain was integrated about
+       20 % short in two cycles in a row without a write, and a read at tt kept its old word.
+     - serious
+     - Every whole-macro transient caps its step at 20 ps and solves with KLU. The cycle bench
+       ends in two cycles without a write, both timed.
+     - ``cycle`` and ``checkerboard`` rows, and ``make record-convergence`` (half the cap and
+       reltol 1e-4 at ss and ff).
+   * - R11
+     - At 0.95 V, ss and -40 C one RD bit of a timed cycle never changed, the readout stopped and
+       the stretch row had no figure.
+     - serious
+     - The readout counts such a bit as read wrong and leaves only the access figure out.
+     - ``read_0v95`` row and the readout's pytest case for a read that never arrives.
+   * - R12
+     - The replica's time ratio to a real bitline is 1.47 to 1.48, against the 1.54 that the sf
+       mismatch record asks for 4 sigma, so the rest of the margin rests on the strobe window.
+     - serious
+     - The replica's bitline load follows the extracted column.
+     - Row ``replica_margin`` of our own (ss and sf, 1.08 V, 50 samples).
+   * - R13
+     - Reading all-0 on RBL0 dips a high RBL1 of the neighbouring column by about 250 mV at tt
+       through 3 fF of coupling.
+     - minor
+     - A supply line on the column's edge separates RBL1 from the next column's RBL0.
+     - ``make record-column-pair`` (two abutted columns extracted), and the ``cycle`` row on the
+       extracted column.
+   * - R14
+     - SAEB is one inverter behind SAE and drives 32 gates. With SAE 0.20 ns wide it stopped at
+       0.48 V.
+     - minor
+     - See the control's strobe drive.
+     - Row ``strobe_rails`` of our own (control bench, ss, ff and sf, 50 samples).
+   * - R15
+     - Rows with samples ran at tt alone, so hold SNM was judged at one corner.
+     - minor
+     - The locked ``hold_snm`` and ``hold_snm_0v8`` rows name all five corners, and our own
+       duplicate row was removed.
+     - ``hold_snm`` and ``hold_snm_0v8`` rows.
