@@ -36,14 +36,6 @@ xport1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss v
 xsense10 rbl0_port1 pch_b sae saeb out10 unused10 supply vss rbl_sense
 xsense11 rbl1_port1 pch_b sae saeb unused11 out11 supply vss rbl_sense
 
-* BITLINE WIRES
-* The two columns stand side by side as columns 0 and 1 of the array.
-crbl0_port0 rbl0_port0 vss 9f
-crbl1_port0 rbl1_port0 vss 6f
-ccouple rbl1_port0 rbl0_port1 3f
-crbl0_port1 rbl0_port1 vss 6f
-crbl1_port1 rbl1_port1 vss 9f
-
 * FLIP-FLOP LOADS
 vclk clk 0 0
 xflop00 q00 clk out00 supply supply vss sg13g2_dfrbpq_1

@@ -34,14 +34,11 @@ xcolumn wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl1
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + rbl0 rbl1 wbl wblb supply 0 column
 
-* LOADS
-* Wires as the array estimates them. The row's 15 other cells hang two 0.20 um access gates each
-* on wwl0, drawn here as one device of 30 such fingers with its channel held low, the heaviest case.
-cwbl wbl 0 9f
-cwblb wblb 0 9f
-crbl0 rbl0 0 9f
-crbl1 rbl1 0 9f
-cwwl0 wwl0 0 12f
+* ROW LOAD
+* The column brings its own bitline and wordline wiring. The row's 15 other columns add 2.17 fF
+* of extracted wordline each and two 0.20 um access gates each, drawn here as one device of 30
+* such fingers with its channel held low, the heaviest case.
+cwwl0 wwl0 0 32.6f
 xrowload 0 wwl0 0 0 sg13_lv_nmos w=6.0u l=0.13u ng=30
 
 * START STATE

@@ -16,10 +16,10 @@ C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {access gates of the other 14 cells in a row, one finger each} -20 50 0 0 0.2 0.2 {}
-C {capa.sym} 260 0 0 0 {name=CROW m=1 value=12f}
+C {capa.sym} 260 0 0 0 {name=CROW m=1 value=23f}
 C {lab_pin.sym} 260 -30 0 0 {name=l5 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 260 30 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {wordline wire, 60 um} 240 50 0 0 0.2 0.2 {}
+T {read wordline wire, 16 extracted columns of 1.46 fF} 240 50 0 0 0.2 0.2 {}
 T {READ STACKS} 0 140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MA1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l7 sig_type=std_logic lab=rbl}
@@ -52,10 +52,10 @@ C {lab_pin.sym} -20 400 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 430 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l26 sig_type=std_logic lab=VSS}
 T {off device standing for 48 access drains} -20 450 0 0 0.2 0.2 {}
-C {capa.sym} 260 400 0 0 {name=CWIRE m=1 value=33.5f}
+C {capa.sym} 260 400 0 0 {name=CWIRE m=1 value=50f}
 C {lab_pin.sym} 260 370 0 0 {name=l27 sig_type=std_logic lab=rbl}
 C {lab_pin.sym} 260 430 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {3.1 bitline wires of 9 fF and 2.1 more sense inverter gates, trimmed so that each stack sees 1.55 bitlines} 240 450 0 0 0.2 0.2 {}
+T {3.1 extracted read bitlines of 14.3 fF and 2.1 more sense inverter gates, so that each stack sees 1.55 bitlines} 240 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MPRE l=0.13u w=1.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 430 0 0 {name=l29 sig_type=std_logic lab=rbl}
 C {lab_pin.sym} 500 400 0 1 {name=l30 sig_type=std_logic lab=PCH_B}

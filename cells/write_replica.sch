@@ -104,10 +104,10 @@ C {lab_pin.sym} -20 400 0 1 {name=l58 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 20 430 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l60 sig_type=std_logic lab=VSS}
 T {gates of the 31 other write access devices on a row} -20 450 0 0 0.2 0.2 {}
-C {capa.sym} 260 400 0 0 {name=CROW m=1 value=12f}
+C {capa.sym} 260 400 0 0 {name=CROW m=1 value=35f}
 C {lab_pin.sym} 260 370 0 0 {name=l61 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 260 430 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {60 um of wordline} 240 450 0 0 0.2 0.2 {}
+T {write wordline wire, 16 extracted columns of 2.17 fF} 240 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=MBL l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 370 0 0 {name=l63 sig_type=std_logic lab=WBL}
 C {lab_pin.sym} 500 400 0 1 {name=l64 sig_type=std_logic lab=VSS}
@@ -120,11 +120,11 @@ C {lab_pin.sym} 760 400 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 430 0 0 {name=l69 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 400 0 0 {name=l70 sig_type=std_logic lab=VSS}
 T {as MBL} 760 450 0 0 0.2 0.2 {}
-C {capa.sym} 1040 400 0 0 {name=CBL m=1 value=9f}
+C {capa.sym} 1040 400 0 0 {name=CBL m=1 value=18.5f}
 C {lab_pin.sym} 1040 370 0 0 {name=l71 sig_type=std_logic lab=WBL}
 C {lab_pin.sym} 1040 430 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {45 um of bitline} 1020 450 0 0 0.2 0.2 {}
-C {capa.sym} 1300 400 0 0 {name=CBLB m=1 value=9f}
+T {extracted write bitline} 1020 450 0 0 0.2 0.2 {}
+C {capa.sym} 1300 400 0 0 {name=CBLB m=1 value=18.5f}
 C {lab_pin.sym} 1300 370 0 0 {name=l73 sig_type=std_logic lab=WBLB}
 C {lab_pin.sym} 1300 430 0 0 {name=l74 sig_type=std_logic lab=VSS}
-T {45 um of bitline} 1280 450 0 0 0.2 0.2 {}
+T {extracted write bitline} 1280 450 0 0 0.2 0.2 {}

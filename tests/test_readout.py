@@ -113,7 +113,7 @@ def test_same_address_read_must_return_the_old_word(tmp_path):
 
 # FLIPS
 
-def cell_table(cycles, flipped=None):
+def cell_table(cycles, flipped=None, separator="."):
     """cells.txt columns holding the written words, with one bit changed at the end of a chosen cycle."""
     memory = scenario.start_pattern(1)
     times, states = [0.0], [list(memory)]
@@ -129,7 +129,7 @@ def cell_table(cycles, flipped=None):
     table = {"time": [time * 1e-9 for time in times]}
     for row in range(WORDS):
         for bit in range(BITS):
-            table[f"xdut.xarray.xcol{bit}.xcell{row}.q"] = [VDD * ((state[row] >> bit) & 1) for state in states]
+            table[f"xdut.xarray.xcol{bit}.xcell{row}{separator}q"] = [VDD * ((state[row] >> bit) & 1) for state in states]
     return table
 
 
@@ -139,6 +139,20 @@ def test_flips_count_changes_in_rows_not_written():
     unwritten = (cycles[5].wa + 3) % WORDS
     assert readout.flips(cell_table(cycles, (5, unwritten, 7)), cycles, VDD) == 1
     assert readout.flips(cell_table(cycles, (5, cycles[5].wa, 7)), cycles, VDD) == 0
+
+
+def test_flips_read_the_extracted_column_names():
+    cycles = scenario.checkerboard()
+    unwritten = (cycles[9].wa + 5) % WORDS
+    assert readout.flips(cell_table(cycles, (9, unwritten, 2), separator="_"), cycles, VDD) == 1
+
+
+def test_flips_fail_without_storage_nodes():
+    cycles = scenario.checkerboard()
+    table = cell_table(cycles)
+    del table["xdut.xarray.xcol3.xcell4.q"]
+    with pytest.raises(readout.ReadoutError, match="row 4, bit 3"):
+        readout.flips(table, cycles, VDD)
 
 
 # GARBLED INPUT

@@ -8,7 +8,7 @@ out=$2
 rm -rf "$out"
 signoff sim signoff/regfile.toml cycle --corner "$corner" -j 2 --out "$out" > "$out.signoff.log"
 base=$out/spec/cycle/$corner
-vdd=$(sed -n 's/^\.param vdd=//p' "$base/run.sp")
+vdd=$(sed -n "s/^\.param vdd=//p" "$base/run.sp" | tail -n 1)
 
 # VARIANTS
 declare -A edits=(

@@ -139,13 +139,21 @@ def access_ns(table, cycles, vdd):
     return worst
 
 
+def storage_node(cells, row, bit):
+    """The waveform of a cell's q, named xcellN.q in the schematic column and xcellN_q in the extracted one."""
+    for name in (f"xdut.xarray.xcol{bit}.xcell{row}_q", f"xdut.xarray.xcol{bit}.xcell{row}.q"):
+        if name in cells:
+            return cells[name]
+    raise ReadoutError(f"cells has no storage node of row {row}, bit {bit}")
+
+
 def flips(cells, cycles, vdd):
     """Stored bits that change during a cycle in which their row is not written, from the end of the first cycle on."""
     time = cells["time"]
     states = []
     for index in range(len(cycles)):
         when = (scenario.edge_ns(index) + SETTLE_NS) * 1e-9
-        states.append([[value_at(time, column(cells, f"xdut.xarray.xcol{bit}.xcell{row}.q", "cells"), when) > vdd / 2
+        states.append([[value_at(time, storage_node(cells, row, bit), when) > vdd / 2
                         for bit in range(BITS)] for row in range(WORDS)])
     count = 0
     for index in range(1, len(cycles)):
