@@ -69,8 +69,9 @@ xrowload 0 wwl0 0 0 sg13_lv_nmos w=6.0u l=0.13u ng=30
 
 .control
 set num_threads=1
-* uic, since the operating point failed for most mismatch samples at ss and -40 C
-tran 5p 6n uic
+* uic, since the operating point failed for most mismatch samples at ss and -40 C. Half this
+* step cap moved the time by 0.02 % at ss and -40 C on the extracted column.
+tran 10p 6n uic
 meas tran supply_volts find v(supply) at=0.5n
 let half = supply_volts / 2
 * The wordline rise is the first one in the nanosecond before the crossing, so that a write in
