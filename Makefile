@@ -2,7 +2,7 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-STIMULI := $(patsubst %,build/stimulus/%.inc,cycle checkerboard power)
+STIMULI := $(patsubst %,build/stimulus/%.inc,cycle checkerboard_write checkerboard_inverse power)
 START_SEED := 1
 JOBS ?= 4
 SIGNOFF := signoff/regfile.toml
@@ -40,7 +40,7 @@ clean:
 # RECORDED RUNS
 # Longer than CI allows, or outside the rows. Each writes its log under build/records.
 
-.PHONY: record-read-margin record-write-sf record-start-seeds record-convergence typical
+.PHONY: record-read-margin record-write-sf record-start-seeds record-convergence record-crossings typical
 
 record-read-margin: netlists
 	@mkdir -p build/records
@@ -68,6 +68,11 @@ record-convergence: all
 	  bash benches/records/convergence.sh $$corner build/records/convergence_$$corner \
 	    > build/records/convergence_$$corner.log || exit 1; \
 	  cat build/records/convergence_$$corner.log; done
+
+record-crossings: all
+	@mkdir -p build/records
+	bash benches/records/crossings.sh build/records/crossings > build/records/crossings.log; \
+	  status=$$?; cat build/records/crossings.log; exit $$status
 
 typical: all
 	signoff sim $(SIGNOFF) checkerboard --corner tt --out build/typical

@@ -1,4 +1,3 @@
-.include $ROOT/netlist/column.sp
 .include $ROOT/netlist/array.sp
 .include $ROOT/netlist/row_decoder.sp
 .include $ROOT/netlist/input_register.sp

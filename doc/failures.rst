@@ -78,6 +78,21 @@ Droop read as a missing unit prefix
    about as much as the fifteen cells. The figure is now the highest level after the precharge
    is released minus the lowest, which includes the coupled kick of PCH_B and RWL (30.9 mV).
 
+Layout
+------
+
+Supply halves joined only through the substrate
+   The bitcell is point symmetric, so its two pull-down sources reach two VSS tracks, and the
+   first column joined those only through the substrate. Layout versus schematic refused the
+   devices whose source was tied that way. A Metal3 strap across each tie row now joins every
+   VSS track in metal.
+
+Bitlines heavier than estimated
+   The extracted column carries 14.3 fF on each read bitline and 18.5 fF on each write bitline,
+   against the 9 fF estimated, and 1.46 fF of read and 2.17 fF of write wordline a column,
+   against 0.75 fF. The replica's bitline and row loads and the write replica's loads now follow
+   those figures, so the read and write timing still track the array.
+
 Simulation
 ----------
 
@@ -91,6 +106,26 @@ Cells lost their supply
    passed down through a long subcircuit line beside the parameter ``vdd`` that every signoff
    deck carries, was connected to nothing. SPICE levels now call the supply net VPWR, and the
    benches name their supply node ``supply``.
+
+Strobe chain integrated short in cycles without a write
+   With ``tran 0.1n`` the time step was capped at 0.1 ns, and at reltol 1e-3 the seven-stage
+   strobe chain was integrated about 20 % short where nothing else switched. SAE shrank to
+   0.20 ns, SAEB stopped at 0.48 V and a read at tt kept its old word. Every whole-macro
+   transient now caps its step at 20 ps and solves with KLU, and the cycle bench ends in two
+   timed cycles without a write. At ss, half the cap moved the access time by 0.5 % and reltol
+   1e-4 by 0.2 %, with no error count changed (schematic, ``benches/records/convergence.sh``).
+
+Read at 0.95 V, ss and -40 C left bits unchanged
+   At 0.95 V, ss and -40 C one RD bit of a timed cycle never changed and the readout stopped. We
+   ran the cycle bench there again on the schematic with the old settings (0.1 ns cap, reltol
+   1e-3, the default solver) and saved both strobe pairs. The failing cycle is the read of row 4
+   on both ports while row 4 is written. Port 1 returned the new word and port 0 a mixture
+   whose bits moved 4.6 to 4.7 ns after CLK. Both strobe pairs reached their rails, 0.77 to
+   0.81 ns wide, but overshot the 0.95 V supply by up to 0.10 V, which a converged run does not
+   do. With the 20 ps cap and KLU the same deck read every word right, with RD settling 4.37 to
+   4.46 ns after CLK, so we take the cause to be the unconverged step of the case above and made
+   no circuit change. The readout now counts a bit that never changes as read wrong and leaves
+   out only the access figure.
 
 Readout stopped on a repeated column
    ngspice's ``wrdata ... all`` writes the time column twice, and the readout took the second copy

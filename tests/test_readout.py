@@ -1,3 +1,4 @@
+import dataclasses
 import shutil
 from pathlib import Path
 
@@ -191,3 +192,63 @@ def test_repeated_time_column_is_read_once(tmp_path):
     (tmp_path / "cells.txt").write_text("time a time\n0 1 0\n1e-9 0 1e-9\n")
     table = readout.read_table(tmp_path / "cells.txt")
     assert table["time"] == [0.0, 1e-9] and table["a"] == [1.0, 0.0]
+
+
+# CHECKERBOARD HALVES
+
+def test_halves_cover_the_checkerboard():
+    write, inverse = scenario.checkerboard_write(), scenario.checkerboard_inverse()
+    memory = scenario.start_pattern(1)
+    for cycle in write[:-1]:  # the inverse half begins with the write half's last cycle
+        if cycle.we:
+            memory[cycle.wa] = cycle.wd
+    assert write[-1] == dataclasses.replace(inverse[0], checked=True)
+    assert memory == scenario.start_words("checkerboard_inverse", 1)
+    written = [(cycle.wa, cycle.wd) for cycle in write + inverse[1:] if cycle.we]
+    assert written == [(cycle.wa, cycle.wd) for cycle in scenario.checkerboard() if cycle.we]
+    assert sum(cycle.checked for cycle in write + inverse) == sum(cycle.checked for cycle in scenario.checkerboard())
+
+
+def half_run(folder, bench, flipped=None, wrong=None):
+    cycles = scenario.BENCHES[bench]()
+    words = scenario.expected_reads(cycles, scenario.start_words(bench, 1))
+    if wrong is not None:
+        words[wrong[0]] = (words[wrong[0]][0] ^ wrong[1], words[wrong[0]][1])
+    folder.mkdir()
+    save(waveforms(cycles, words, [2.0] * len(cycles)), folder / "readout.txt")
+    memory = scenario.start_words(bench, 1)
+    times, states = [0.0], [list(memory)]
+    for index, cycle in enumerate(cycles):
+        if cycle.we:
+            memory[cycle.wa] = cycle.wd
+        if flipped and flipped[0] == index:
+            memory[flipped[1]] ^= 1 << flipped[2]
+        times.append(scenario.edge_ns(index) + 4.0)
+        states.append(list(memory))
+    times.append(scenario.edge_ns(len(cycles)))
+    states.append(list(memory))
+    table = {"time": [time * 1e-9 for time in times]}
+    for row in range(WORDS):
+        for bit in range(BITS):
+            table[f"xdut.xarray.xcol{bit}.xcell{row}_q"] = [VDD * ((state[row] >> bit) & 1) for state in states]
+    save(table, folder / "cells.txt")
+    stimulus = folder / "stimulus.inc"
+    stimulus.write_text("* start seed 1\n")
+    return [str(stimulus), str(folder)]
+
+
+def test_checkerboard_figures_add_both_halves(tmp_path):
+    clean = readout.checkerboard_figures([half_run(tmp_path / "a", "checkerboard_write"),
+                                          half_run(tmp_path / "b", "checkerboard_inverse")], VDD)
+    assert clean == {"errors": 0, "flips": 0}
+    marked = readout.checkerboard_figures([half_run(tmp_path / "c", "checkerboard_write", wrong=(3, 0x0007)),
+                                           half_run(tmp_path / "d", "checkerboard_inverse", flipped=(4, 15, 2),
+                                                    wrong=(9, 0x0001))], VDD)
+    assert marked == {"errors": 4, "flips": 1}
+
+
+def test_checkerboard_fails_when_a_half_is_missing(tmp_path):
+    first = half_run(tmp_path / "a", "checkerboard_write")
+    (tmp_path / "b").mkdir()
+    with pytest.raises(readout.ReadoutError, match="missing"):
+        readout.checkerboard_figures([first, [first[0], str(tmp_path / "b")]], VDD)

@@ -22,7 +22,7 @@ for crossing in "${crossings[@]}"; do
     read -r name process vdd temp <<< "$crossing"
     for bench in snm write droop control cycle; do
         echo "== $bench at $name ($process, $vdd V, $temp C)"
-        signoff sim signoff/regfile.toml "$bench" --corner "$process" --at "temp=$temp,vdd=$vdd" \
+        signoff sim signoff/regfile.toml "$bench" --corner "$process" --at "temp=$temp" --at "vdd=$vdd" \
             --samples 0 -j 1 --out "$out/$name/$bench" > "$out/$name.$bench.log" 2>&1 || status=1
         grep -E '^(snm|write|droop|control|cycle) |^row ' "$out/$name.$bench.log" || { echo "no figures"; status=1; }
     done &

@@ -1,6 +1,7 @@
 """Figures of a whole-macro bench from the waveforms that its deck wrote.
 
 usage: python3 -m regfile.readout BENCH STIMULUS RUN_FOLDER VDD
+       python3 -m regfile.readout checkerboard STIMULUS RUN_FOLDER STIMULUS RUN_FOLDER VDD
 """
 
 import math
@@ -12,7 +13,8 @@ from . import scenario
 from .scenario import BITS, PERIOD_NS, SETTLE_NS, WORDS
 
 FIGURES = {"cycle": ("access_ns", "errors", "same_address_errors"),
-           "checkerboard": ("errors", "flips"),
+           "checkerboard_write": ("errors", "flips"),
+           "checkerboard_inverse": ("errors", "flips"),
            "power": ("errors",)}
 
 
@@ -176,7 +178,7 @@ def start_seed(stimulus):
 
 def figures(bench, seed, folder, vdd):
     cycles = scenario.BENCHES[bench]()
-    expected = scenario.expected_reads(cycles, scenario.start_pattern(seed))
+    expected = scenario.expected_reads(cycles, scenario.start_words(bench, seed))
     table = read_table(Path(folder) / "readout.txt")
     for name in ["clk"] + rd_names(0) + rd_names(1):
         column(table, name, "readout.txt")
@@ -189,11 +191,22 @@ def figures(bench, seed, folder, vdd):
     return {name: found[name] for name in FIGURES[bench] if found[name] is not None}
 
 
+def checkerboard_figures(halves, vdd):
+    """Errors and flips of the checkerboard bench, summed over its two halves, given as (stimulus, run folder)."""
+    found = [figures(bench, start_seed(stimulus), folder, vdd)
+             for bench, (stimulus, folder) in zip(("checkerboard_write", "checkerboard_inverse"), halves)]
+    return {name: sum(half[name] for half in found) for name in ("errors", "flips")}
+
+
 def main(argv):
-    if len(argv) != 4 or argv[0] not in FIGURES:
-        sys.exit(f"usage: python3 -m regfile.readout {{{','.join(FIGURES)}}} STIMULUS RUN_FOLDER VDD")
     try:
-        found = figures(argv[0], start_seed(argv[1]), argv[2], float(argv[3]))
+        if len(argv) == 6 and argv[0] == "checkerboard":
+            found = checkerboard_figures([argv[1:3], argv[3:5]], float(argv[5]))
+        elif len(argv) == 4 and argv[0] in FIGURES:
+            found = figures(argv[0], start_seed(argv[1]), argv[2], float(argv[3]))
+        else:
+            sys.exit(f"usage: python3 -m regfile.readout {{{','.join(FIGURES)}}} STIMULUS RUN_FOLDER VDD\n"
+                     "       python3 -m regfile.readout checkerboard STIMULUS RUN_FOLDER STIMULUS RUN_FOLDER VDD")
     except (ReadoutError, ValueError) as error:
         sys.exit(f"readout: {error}")
     for name, value in found.items():

@@ -40,7 +40,8 @@ def pwl(values):
 
 
 def cell_node(row, column, node="q"):
-    return f"xdut.xarray.xcol{column}.xcell{row}.{node}"
+    """A storage node as the extracted column names it (xcellN_q for the schematic's xcellN.q)."""
+    return f"xdut.xarray.xcol{column}.xcell{row}_{node}"
 
 
 def write(bench, seed, stream):
@@ -57,7 +58,7 @@ def write(bench, seed, stream):
         lines.append(f"r{pin} {pin}_source {pin} {SOURCE_OHMS}")
 
     lines += ["", "* START STATE"]
-    words = scenario.start_pattern(seed)
+    words = scenario.start_words(bench, seed)
     for row in range(WORDS):
         for column in range(BITS):
             high = (words[row] >> column) & 1
