@@ -114,9 +114,9 @@ def test_same_address_read_must_return_the_old_word(tmp_path):
 
 # FLIPS
 
-def cell_table(cycles, flipped=None, separator="."):
+def cell_table(cycles, flipped=None, separator=".", start=None):
     """cells.txt columns holding the written words, with one bit changed at the end of a chosen cycle."""
-    memory = scenario.start_pattern(1)
+    memory = list(start or scenario.start_pattern(1))
     times, states = [0.0], [list(memory)]
     for index, cycle in enumerate(cycles):
         if cycle.we:
@@ -216,22 +216,7 @@ def half_run(folder, bench, flipped=None, wrong=None):
         words[wrong[0]] = (words[wrong[0]][0] ^ wrong[1], words[wrong[0]][1])
     folder.mkdir()
     save(waveforms(cycles, words, [2.0] * len(cycles)), folder / "readout.txt")
-    memory = scenario.start_words(bench, 1)
-    times, states = [0.0], [list(memory)]
-    for index, cycle in enumerate(cycles):
-        if cycle.we:
-            memory[cycle.wa] = cycle.wd
-        if flipped and flipped[0] == index:
-            memory[flipped[1]] ^= 1 << flipped[2]
-        times.append(scenario.edge_ns(index) + 4.0)
-        states.append(list(memory))
-    times.append(scenario.edge_ns(len(cycles)))
-    states.append(list(memory))
-    table = {"time": [time * 1e-9 for time in times]}
-    for row in range(WORDS):
-        for bit in range(BITS):
-            table[f"xdut.xarray.xcol{bit}.xcell{row}_q"] = [VDD * ((state[row] >> bit) & 1) for state in states]
-    save(table, folder / "cells.txt")
+    save(cell_table(cycles, flipped, "_", scenario.start_words(bench, 1)), folder / "cells.txt")
     stimulus = folder / "stimulus.inc"
     stimulus.write_text("* start seed 1\n")
     return [str(stimulus), str(folder)]
