@@ -78,6 +78,34 @@ Droop read as a missing unit prefix
    about as much as the fifteen cells. The figure is now the highest level after the precharge
    is released minus the lowest, which includes the coupled kick of PCH_B and RWL (30.9 mV).
 
+Strobe complement behind a narrow pulse
+   SAEB was taken from the SAE NAND through a unit inverter and a 4x driver, so the complement
+   passed the narrow pulse through a slow stage. In a run with too coarse a time step SAE was
+   0.20 ns wide at tt and SAEB stopped at 0.48 V. SAE is now a NAND of DONE and the seventh chain
+   stage, and SAEB a NOR of the first and the eighth, each with its own 2x driver. Both pulses are
+   seven stages wide and neither is made from the other. The control bench (``benches/control.sp``)
+   loads each line with the gates of its 16 sense cells and 12 fF of wire, and runs a cycle that
+   writes and one that does not. The worst of 50 mismatch samples at each corner is below, with
+   the time step capped at 5 ps (half the cap moved the widths by at most 0.6 % and the levels by
+   under 1 mV). The row ``strobe_rails`` holds strobe_swing, the lower of the SAE peak and the
+   supply minus the SAEB trough, over the supply, between 0.9 and 1.1.
+
+   ======  ==========  ===========  ===========  ============  ==============  ============
+   Corner  SAE high V  SAEB low V   SAE width    SAEB width    CLK to strobe   strobe_swing
+   ======  ==========  ===========  ===========  ============  ==============  ============
+   ss      1.099       -0.014       0.472 ns     0.502 ns      2.867 ns        1.013
+   ff      1.336       -0.014       0.191 ns     0.205 ns      1.119 ns        1.011
+   sf      1.106       -0.016       0.369 ns     0.370 ns      2.343 ns        1.015
+   ======  ==========  ===========  ===========  ============  ==============  ============
+
+Read wordline held through the latch reset
+   DONE ended RWLEN through the read latch and two inverters, and the decoder adds four stages
+   more, so every read bitline that was falling reached ground. RWLEN is now a NOR of DONE and the
+   latch output, which ends it one stage after DONE, and the latch resets from the second chain
+   stage. The extra gate on DONE delayed it by 20 ps at ss, so the read-finished latch now sets
+   from the third chain stage rather than the first, which unloads the stage that starts SAEB.
+   With the drawn column the cycle bench gives 1.758 ns of access at tt and 2.901 ns at ss.
+
 Layout
 ------
 
@@ -150,6 +178,46 @@ Power
 -----
 
 Supply power over the limit
-   At tt the macro takes 0.621 mW at 200 MHz against 0.6 mW (first whole-macro power run, before
-   the control's pulses were widened). A run with a zero-volt source in each block's supply gave
-   the control 0.92 pJ of the 3.11 pJ a cycle, against 0.20 pJ in the budget. Not mended yet.
+   At tt the macro took 0.625 mW at 200 MHz against 0.6 mW, with the schematic column and the
+   20 ps step cap. The drawn column has heavier bitlines than the estimate, and with it the same
+   control gave 0.730 mW (3.65 pJ a cycle, the sum of a run with a zero-volt source in each
+   block's supply), of which the control took 1.01 pJ against 0.20 pJ in the budget. We made
+   three attempts on the control. After each, the cycle bench gave no errors and no same-address
+   errors at tt and ss, and the power bench was run at tt.
+
+   - Attempt 1, schematic column: minimum stages in the clock delay line and the DONE chains,
+     2x drivers in place of 4x on STP, STP0, SAE, SAEB and PCH_B, SAE and SAEB from gates of
+     their own, and RWLEN ended by DONE through one gate. Power went from 0.625 to 0.611 mW, with
+     1.621 ns of access at tt and 2.655 ns at ss.
+   - Attempt 2, drawn column: in addition a 2x WWLEN driver, one WDEN driver in place of two,
+     and minimum inverters for CKB and WE. Power went from 0.730 to 0.712 mW, with 1.775 ns of
+     access at tt and 2.929 ns at ss.
+   - Attempt 3, drawn column: the read-finished latch set from the third chain stage, to win back
+     the 20 ps that the RWLEN gate cost DONE at ss. Power is 0.710 mW, with 1.758 ns of access
+     at tt and 2.901 ns at ss.
+
+   The row stays missed at 0.710 mW. The split below is from the power bench at tt with the
+   drawn column, cycles 2 to 9, after attempt 3.
+
+   ==========================================================  ==========  ======
+   Block                                                       pJ a cycle  Budget
+   ==========================================================  ==========  ======
+   control, with its line drivers and the write replica        0.93        0.20
+   read sense, with the precharge of 32 read bitlines          0.74        0.87
+   write drivers and write bitlines                            0.63        0.47
+   input register and its clock                                0.49        0.55
+   read replicas, with their predecoders and wordline drivers  0.34        in 0.87
+   read decoders and wordlines                                 0.24        0.35
+   write decoder and wordlines                                 0.14        in 0.35
+   array (leakage and cell switching)                          0.04        0.05
+   total                                                       3.55        3.00
+   ==========================================================  ==========  ======
+
+   Most of what the control still takes is the load that it drives. A split of the control's
+   supply in the power bench after attempt 1 (schematic column) gave 0.34 pJ to the write replica,
+   WDEN, WWLEN and the write-done latch, 0.18 pJ to the strobe and precharge drivers, 0.11 pJ to
+   the read latches with their RWLEN drivers and 0.06 pJ to the clock buffer. A control at its
+   0.20 pJ budget would bring the macro to 2.82 pJ (0.564 mW), but that budget leaves those lines
+   out. The write path is 0.16 pJ over its budget and the read sense with the replicas 0.21 pJ
+   over theirs, mostly from the heavier drawn bitlines, so the row needs work outside the control
+   as well.
