@@ -167,7 +167,8 @@ seeded random sequence of writes and dual reads was run at three corners.
      - SAEB is one inverter behind SAE and drives 32 gates. With SAE 0.20 ns wide it stopped at
        0.48 V.
      - minor
-     - See the control's strobe drive.
+     - SAE is a NAND of DONE and the seventh chain stage and SAEB a NOR of the first and eighth,
+       each with its own 2x driver, so both are seven stages wide and one stage apart.
      - Row ``strobe_rails`` of our own (control bench, ss, ff and sf, 50 samples).
    * - R15
      - Rows with samples ran at tt alone, so hold SNM was judged at one corner.

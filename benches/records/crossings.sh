@@ -35,7 +35,7 @@ wait
 for crossing in "${crossings[@]}"; do
     read -r name process vdd temp <<< "$crossing"
     for bench in decoder flop write_driver; do
-        folder=build/crossings/${name}_$bench
+        folder=build/crossings_${name}_$bench
         rm -rf "$folder"
         mkdir -p "$folder"
         cp "$out/.spiceinit" "$folder/"
@@ -43,12 +43,15 @@ for crossing in "${crossings[@]}"; do
             -e "s/^\.param vdd=1\.08$/.param vdd=$vdd/" -e "s/^\.temp 125$/.temp $temp/" \
             "benches/blocks/$bench.sp" > "$folder/$bench.sp"
         if ! grep -q "mos_$process\$" "$folder/$bench.sp" || ! grep -q "^\.temp $temp\$" "$folder/$bench.sp"; then
-            echo "crossings: the corner lines of $bench.sp were not found" >&2
-            exit 1
+            echo "crossings: the corner lines of $bench.sp were not found, no figures"
+            continue
         fi
         echo "== $bench at $name ($process, $vdd V, $temp C)"
-        (cd "$folder" && PDK=ihp-sg13g2 ngspice -b "$bench.sp" > run.log 2>&1) || status=1
+        (cd "$folder" && PDK=ihp-sg13g2 ngspice -b "$bench.sp" > run.log 2>&1) || echo "ngspice failed"
         grep -E '^[a-z_]+ += ' "$folder/run.log" || { echo "no figures"; status=1; }
-    done
+    done > "$out/$name.blocks.log" 2>&1 &
 done
+wait
+cat "$out"/*.blocks.log
+grep -qE "no figures|ngspice failed" "$out"/*.blocks.log && status=1
 exit $status

@@ -23,7 +23,7 @@ behaviour of a read of the address being written are in the [datasheet](doc/data
  (write)       x16             (read 0)         (read 1)           and wordline driver) -- DONE0/1
    | WWL[15:0]   | WBL/WBLB      | RWL0[15:0]     | RWL1[15:0]
  +----------------------------------------------------------+
- | array: 16 columns of 16 bitcells, estimated wire loads    |
+ | array: 16 drawn columns of 16 bitcells, extracted (C only) |
  +----------------------------------------------------------+
    | RBL0[15:0]                  | RBL1[15:0]
  rbl_sense x16 (OUTN)          rbl_sense x16 (OUTP)
@@ -32,86 +32,94 @@ behaviour of a read of the address being written are in the [datasheet](doc/data
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, from one `signoff run` in a clean
-clone of the commit before the droop bench took its figure from the supply (`.ci/run`, 33 minutes of wall time on 8 cores, the spec check 1703 s).
-Mismatch rows are mean minus three sigma over 50 fixed-seed samples. Per-corner figures of the
-whole-macro benches come from the same run's `values.csv`.
+RESULTS_INTRO
 
-| Row | Limit | tt | ss | ff | sf | fs | Status |
-|---|---|---|---|---|---|---|---|
-| function_typical (checkerboard errors) | 0 | 0 | | | | | met |
-| checkerboard (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| disturb (flips) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| cycle (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| same_address (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| access_time | at most 3.5 ns | 1.64 | 2.70 | 1.08 | 2.23 | 1.41 | met |
-| hold_snm, 1.08 V | at least 120 mV | 419.3 | | | | | met |
-| hold_snm_corners (own row), 1.08 V | at least 120 mV | | 411.9 | 408.3 | 427.2 | 369.2 | met |
-| write_time, ss, 1.08 V, -40 C and 125 C | at most 1 ns | | 0.180 | | | | met |
-| droop, 1.32 V, 125 C | at most 100 mV | | | 30.9 | | | met |
-| power, 200 MHz | at most 0.6 mW | 0.630 | | | | | missed, pending |
-| model_access | at most 10 % | | | | | | not built, pending |
-| bist, bist_reset, flow_setup, flow_hold, flow_violations | | | | | | | not built, pending |
-| hold_snm_0v8 (stretch), 0.8 V, 125 C | at least 50 mV | 296.2 | | | | | met |
-| read_0v95 (stretch), ss, 0.95 V, -40 C | 0 errors | | failed | | | | not measured, see below |
+| Row | Limit | tt | ss | ff | sf | fs | View | Status |
+|---|---|---|---|---|---|---|---|---|
+RESULTS_ROWS
 
-The hold SNM of the own row at ss, ff and sf is from the snm runs made while the bench was
-written (`signoff sim ... snm --corner X`, 50 samples each), and fs is the CI run's worst. The
-stretch read at 0.95 V, ss and -40 C did not read: one RD bit of a timed cycle never changed, so
-the readout gave no figure. It gates nothing and has not been looked at yet. At tt, 0.95 V and
--40 C the cycle bench read correctly with 3.11 ns of access.
+RESULTS_NOTES
 
-Recorded runs outside CI (schematic):
+## The drawn column
 
-| Run | Command | Result |
-|---|---|---|
-| write at sf, 1.08 V, -40 C, 50 samples (review R3) | `make record-write-sf` | worst 0.116 ns, every sample written by the control's own pulse |
-| read stack and sense trip mismatch at ss and sf, 100 samples (R5) | `make record-read-margin` | replica factor 1.55 with two stacks, `doc/records/read_margin.rst` |
-| cycle bench at tt from three start seeds (R4) | `make record-start-seeds` | seeds 1, 2 and 3: 0 errors, 0 same-address errors, access 1.640, 1.648 and 1.648 ns |
+One column of sixteen cells is drawn by `layout/column.tcl`, a Magic script of our own. The
+bitcell is drawn once and placed sixteen times, mirrored row by row, with one row of substrate and
+well ties at each end. The column carries, left to right on Metal2, an edge VSS shield, RBL0,
+VSS, WBLB, VPWR, WBL, VSS, RBL1 and the next edge shield, which the neighbouring column shares.
+The wordlines run on Metal3. `signoff run signoff/column.toml` judges it: zero DRC errors in the
+PDK's deck, a unique LVS match, and the `column_droop` row on the extracted column alone.
+
+| Item | Figure |
+|---|---|
+| bitcell pitch | 4.34 um by 2.02 um, 8.77 um2 |
+| column with its tie rows | 4.55 um by 34.32 um, 156.2 um2, 9.76 um2 a bit |
+| PDK's two-port macros, 256x16 and 64x32 (SRAM datasheets) | 14.0 and 25.7 um2 a bit |
+| read bitline, extracted wiring to all other nets | 14.3 fF (RBL0), 14.4 fF (RBL1) |
+| write bitline | 18.5 fF (WBL), 18.8 fF (WBLB) |
+| wordline, one column | 2.17 fF (WWL), 1.46 fF (RWL0, RWL1) |
+| RBL1 to the next column's RBL0, two columns abutted (`make record-column-pair`) | 1.2 aF |
+| LU.b, our own script (`make rules`) | worst N+ point 16.6 um from a substrate tie, limit 20 um |
+| space beside wide metal, our own script | no violation |
+
+The edge shield leaves 1.2 aF of the 3 fF that the schematic had assumed between neighbouring
+read bitlines, so the array adds no coupling between columns. The extracted bitlines are heavier
+than the 9 fF estimate, and the replicas' bitline and row loads now follow the extracted figures
+(50 fF on the replica bitline for two stacks at 1.55 bitlines each, 23 fF and 35 fF of read and
+write wordline). The column layout is shown in `doc/column_layout.png`.
+
+![column](doc/column_layout.png)
+
+## Recorded runs
+
+These runs are longer than CI allows or lie outside the rows. Each is a make target.
+
+RECORDS
 
 ## Energy by block
 
 We split the power bench's supply into one zero-volt source for each block and integrated each
-current over cycles 2 to 9 (schematic, tt, 1.2 V, 200 MHz, alternating data, the control as it
-was before its pulses were widened). The total matches the power bench, 0.621 mW.
+current over cycles 2 to 9 (extracted column, tt, 1.2 V, 200 MHz, alternating data, the final
+control). The blocks add up to 3.55 pJ a cycle, which matches the power bench's 0.710 mW.
 
 | Block | pJ a cycle | Budget |
 |---|---|---|
-| control, with its line drivers (WDEN, PCH_B, SAE, WWLEN) and the write replica | 0.92 | 0.20 |
-| read sense, with the precharge of 32 read bitlines | 0.64 | 0.55 + 0.32 |
+| control, with its line drivers (WDEN, PCH_B, SAE, SAEB, WWLEN) and the write replica | 0.93 | 0.20 |
+| read sense, with the precharge of 32 read bitlines | 0.74 | 0.55 + 0.32 |
+| write drivers and write bitlines | 0.63 | 0.47 |
 | input register and its clock | 0.49 | 0.55 |
-| write drivers and write bitlines | 0.43 | 0.47 |
-| read replicas, with their predecoders and wordline drivers | 0.27 | part of 0.32 |
-| read decoders and wordlines | 0.21 | 0.35 for three |
-| write decoder and wordlines | 0.11 | |
+| read replicas, with their predecoders and wordline drivers | 0.34 | part of 0.32 |
+| read decoders and wordlines | 0.24 | 0.35 for three |
+| write decoder and wordlines | 0.14 | |
 | array (leakage and cell switching) | 0.04 | 0.05 |
-| total | 3.11 | 3.00 |
+| total | 3.55 | 3.00 |
 
-The control is the block to mend. Its fifteen-stage clock delay line, the two DONE chains and the
-4x drivers on short lines toggle every cycle.
+Power misses its limit after three recorded attempts, all in the control (`doc/failures.rst`,
+Power). The attempts took the control from 1.01 to 0.93 pJ a cycle on the drawn column, and the
+read wordline now ends one gate after DONE. Most of what the control still spends goes into the
+lines it drives (0.34 pJ to the write path, 0.18 pJ to the strobe and precharge drivers), and the
+drawn write bitlines (18.5 fF against about 16 fF with junctions in the plan) and read bitlines
+put the write path 0.16 pJ and the read sense with the replicas 0.21 pJ over their budgets. The
+row stays in `signoff/pending` with its best figure.
 
-## Simulation time
-
-A whole-macro cycle takes 42 s on one thread at tt (the `cycle` bench, 8 cycles in 5 min 39 s,
-schematic, with ngspice's default relative tolerance). That CI run took 33 minutes on 8 cores, with the checkerboard at the five corners
-as its longest runs.
+SIMULATION_TIME
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Python 3 with pytest,
-and `signoff`, the sign-off command installed on this machine. `signoff` judges every figure
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic, Python 3 with
+pytest and the klayout module, and `signoff`, the sign-off command installed on this machine. `signoff` judges every figure
 against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 On a fresh machine, two commands do all the set-up:
 
 ```
-make typical    # builds the netlists and stimuli, then writes and reads the checkerboard at tt
-make test       # the unit tests of the SNM fit, the stimulus and the readout
+make typical    # builds the netlists, the column layout and the stimuli, then writes and reads the checkerboard at tt
+make test       # the unit tests of the SNM fit, the stimulus, the readout and the layout rule script
 ```
 
-CI runs `.ci/run`, which installs what is missing, runs `make test` and then `signoff run` on
-every configuration in `signoff/`, and prints the pending list.
+CI runs `.ci/run`, which installs what is missing, runs `make test` and `make rules` (our own
+LU.b and wide-metal spacing script on the drawn column) and then `signoff run` on every
+configuration in `signoff/`, and prints the pending list.
 
 ## Layout of the project
 
@@ -119,9 +127,11 @@ every configuration in `signoff/`, and prints the pending list.
 |---|---|
 | `cells/` | leaf cells, xschem schematics (bitcell, predecoder, wordline_driver, write_driver, rbl_sense, replica, write_replica, flop and the control's gates) |
 | `netlist/` | SPICE levels: column, array, row_decoder, input_register, control, regfile |
-| `benches/` | the signoff benches (snm, write, droop, cycle, checkerboard, power), block benches and recorded runs |
-| `python/regfile/` | the butterfly SNM fit, the whole-macro stimulus and the readout of its waveforms |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | the Magic script of the column, its abutted pair and the plot script |
+| `benches/` | the signoff benches (snm, write, droop, read_margin, control, cycle, checkerboard, power, column_droop), block benches and recorded runs |
+| `python/regfile/` | the butterfly SNM fit, the whole-macro stimulus, the readout of its waveforms and the layout rule script |
+| `signoff/` | the configurations of the macro and the drawn column, the locked limits and the pending list |
+| `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, design failures, recorded results |
 
 ## Changes to the plan
@@ -140,7 +150,19 @@ every configuration in `signoff/`, and prints the pending list.
   called VDD to nothing once it was passed through a long subcircuit line, and every cell lost
   its state.
 - Whole-macro benches start from the seeded state with `uic` and use ngspice's default relative
-  tolerance, because the operating point of the whole macro alone took over ten minutes.
+  tolerance, because the operating point of the whole macro alone took over ten minutes. They
+  cap the time step at 20 ps and solve with KLU, which gave the default solver's waveforms in 83 %
+  of its time.
+- SAE and SAEB come from gates of their own off the DONE chain, one stage apart, so neither is a
+  narrowed copy of the other. RWLEN is a NOR of DONE and the read latch, so the read wordline
+  ends one gate after DONE.
+- The column carries WBLB left of WBL, because the drawn cell is point symmetric and the node
+  beside read port 0's stack is QB. The substrate and well ties sit in one row at each end of the
+  column rather than in the cells.
+- The replica's bitline and row loads follow the extracted column (14.3 fF a read bitline against
+  9 fF estimated).
+- The checkerboard bench runs as two halves side by side, the second from cells that hold the
+  checkerboard, so that CI stays near 30 minutes.
 
 ## Design review
 
