@@ -48,7 +48,7 @@ for crossing in "${crossings[@]}"; do
         fi
         echo "== $bench at $name ($process, $vdd V, $temp C)"
         (cd "$folder" && PDK=ihp-sg13g2 ngspice -b "$bench.sp" > run.log 2>&1) || echo "ngspice failed"
-        grep -E '^[a-z_]+ += ' "$folder/run.log" || { echo "no figures"; status=1; }
+        grep -E '^[a-z_]+ = ' "$folder/run.log" || { echo "no figures"; status=1; }
     done > "$out/$name.blocks.log" 2>&1 &
 done
 wait
