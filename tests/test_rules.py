@@ -212,7 +212,7 @@ def test_missing_file(tmp_path):
 
 
 def test_garbled_file():
-    done = run(CASES / "garbled.gds")
+    done = run(CASES / "garbled_stream.txt")
     assert done.returncode == 2
     assert "cannot read" in done.stderr
     assert not figures(done.stdout)

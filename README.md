@@ -32,13 +32,52 @@ behaviour of a read of the address being written are in the [datasheet](doc/data
 
 ## Results
 
-RESULTS_INTRO
+Every figure below comes from one `.ci/run` in a clean clone (commit "List the missed stretch
+read at 0.95 V", 2342 s of wall time on 8 cores). The whole-macro, write, droop and read margin benches
+run the drawn column as extracted (capacitance only) with every other block as its schematic,
+which signoff reports as "on the schematic". The `snm` and `control` benches hold no column and
+run schematics alone. Mismatch rows are mean minus three sigma over 50 fixed-seed samples for hold SNM, and
+the worst of 50 samples otherwise.
 
 | Row | Limit | tt | ss | ff | sf | fs | View | Status |
 |---|---|---|---|---|---|---|---|---|
-RESULTS_ROWS
+| function_typical (checkerboard errors) | 0 | 0 | | | | | extracted column | met |
+| checkerboard (errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | met |
+| disturb (flips) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | met |
+| cycle (errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | met |
+| same_address (errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | met |
+| access_time | at most 3.5 ns | 1.758 | 2.901 | 1.148 | 2.352 | 1.520 | extracted column | met |
+| hold_snm, 1.08 V | at least 120 mV | 419.3 | 411.9 | 408.3 | 427.2 | 369.2 | schematic | met |
+| write_time, ss, 1.08 V, -40 C / 125 C | at most 1 ns | | 0.240 / 0.210 | | | | extracted column | met |
+| droop, 1.32 V, 125 C | at most 100 mV | | | 18.2 | | | extracted column | met |
+| column_droop, 1.32 V, 125 C (column alone) | at most 100 mV | | | 20.6 | | | extracted column | met |
+| power, 200 MHz | at most 0.6 mW | 0.710 | | | | | extracted column | missed after three attempts, pending |
+| model_access | at most 10 % | | | | | | | not built, pending |
+| bist, bist_reset, flow_setup, flow_hold, flow_violations | | | | | | | | not built, pending |
+| hold_snm_0v8 (stretch), 0.8 V, 125 C | at least 50 mV | 296.2 | 310.3 | 273.8 | 287.0 | 275.5 | schematic | met |
+| read_0v95 (stretch), 0.95 V, -40 C | 0 errors | | 132 | | | | extracted column | missed |
+| replica_margin (own), 1.08 V | at least 0 ns | | 0.339 | | 0.259 | | extracted column | met |
+| strobe_rails (own), worst strobe level over the supply | 0.9 to 1.1 | | 1.013 to 1.014 | 1.010 to 1.012 | 1.014 to 1.017 | | schematic | met |
 
-RESULTS_NOTES
+The drawn column itself signs off in `signoff/column.toml` with SIGNOFF PASS: zero DRC errors,
+an LVS match, its extraction, the `column_droop` row and the planted layout fault caught by LVS.
+The macro's configuration ends in SIGNOFF OPEN, with power, the model and the march-C
+controller in `signoff/pending`.
+
+Power misses by 18 %. The drawn bitlines are heavier than the plan's estimate, and three
+attempts in the control took it from 0.730 to 0.710 mW (see the energy by block below).
+
+The stretch read at 0.95 V, ss and -40 C misses. On the drawn column the read there settles
+about 5 ns after CLK (4.78 and 4.98 ns in the first two cycles), so RD changes after the next
+edge and every later word is read one cycle late. On the schematic with its lighter bitlines it
+settled in 4.37 to 4.46 ns and read right. The first landing's run there had failed for a
+numerical reason instead (`doc/failures.rst`). Nothing was changed for it, because the one lever
+with room, a smaller replica factor, would give up the read margin that the replica keeps for a
+cell 4 sigma weak. The row gates nothing and is printed on every run.
+
+The strobe rails row judges the worst level that SAE and SAEB reach as a share of the supply.
+At 50 samples the narrowest SAE was 0.47 ns at ss, 0.19 ns at ff and 0.37 ns at sf (control
+bench at a 5 ps step cap, 50 samples each, run while the control was designed).
 
 ## The drawn column
 
@@ -85,11 +124,13 @@ These runs are longer than CI allows or lie outside the rows. Each is a make tar
 At ff the access time moved by 1.2 % (14 ps) at reltol 1e-4, more than the 1 % that we hold a
 converged figure to, while half the step cap moved it by 0.9 % and no error count changed. The
 whole-macro benches keep reltol 1e-3 with the 20 ps cap, because reltol 1e-4 takes about 2.5
-times as long and would double CI. This stands open in `signoff/pending`. The last three records
+times as long and would more than double CI. This stands open in `signoff/pending`. The last three records
 were run on the schematic of the first landing and were not run again on the drawn column.
 
 The crossings are slow and cold (ss, 1.08 V, -40 C), and fast and hot at the lowest supply (ff
-and fs, 1.08 V, 125 C). Every bench ran at its nominal sample. The design has no resistor or
+and fs, 1.08 V, 125 C). Every bench ran at its nominal sample. The block benches of the
+record failed on an include path in its first run, and were run again by the same script once
+the path was mended. The design has no resistor or
 capacitor of the PDK, so the crossing of passives against transistors does not apply.
 
 | Block | Bench and figure | ss, -40 C | ff, 125 C | fs, 125 C |
@@ -100,8 +141,8 @@ capacitor of the PDK, so the crossing of passives against transistors does not a
 | control | `control`, worst strobe level over the supply / SAE width | 1.021 / 0.516 ns | 1.008 / 0.313 ns | 1.013 / 0.386 ns |
 | whole macro | `cycle`, access and errors | 3.005 ns, 0 | 1.741 ns, 0 | 2.202 ns, 0 |
 | row decoder | `blocks/decoder.sp`, far-end rise / highest unselected line | 0.120 ns / 5.0 % | 0.094 ns / 6.6 % | 0.119 ns / 5.4 % |
-| write driver | `blocks/write_driver.sp`, swing / errors | FLOP_SS_WD | 0.170 ns / 0 | 0.199 ns / 0 |
-| input register flop | `blocks/flop.sp`, clock to Q / race errors | FLOP_SS | 0.280 ns / 0 | 0.355 ns / 0 |
+| write driver | `blocks/write_driver.sp`, swing / errors | 0.288 ns / 0 | 0.170 ns / 0 | 0.199 ns / 0 |
+| input register flop | `blocks/flop.sp`, clock to Q / race errors | 0.454 ns / 0 | 0.280 ns / 0 | 0.355 ns / 0 |
 
 ## Energy by block
 
@@ -129,7 +170,17 @@ drawn write bitlines (18.5 fF against about 16 fF with junctions in the plan) an
 put the write path 0.16 pJ and the read sense with the replicas 0.21 pJ over their budgets. The
 row stays in `signoff/pending` with its best figure.
 
-SIMULATION_TIME
+## Simulation time
+
+A whole-macro cycle takes about 34 s on one thread at tt with the 20 ps cap and KLU, and about
+43 s at ss with eight runs sharing the machine (cycle bench, 10 cycles, drawn column). The CI run
+above took 2342 s of wall time on 8 cores, 39 minutes, over the 30 that CI aims at. That machine
+also ran two of the recorded runs for parts of the time (up to three more ngspice processes), and
+the durations of the CI's own runs add up to 423 minutes at a load of up to 15 processes, so
+their CPU time was not measured separately. The checkerboard takes most of it, ten halves of
+17 or 18 cycles, followed by the cycle bench (six runs), the control and write benches (150 and
+100 samples) and the read margin bench (100 samples).
+
 
 ## Getting started
 
