@@ -32,8 +32,9 @@ behaviour of a read of the address being written are in the [datasheet](doc/data
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone (commit "List the missed stretch
-read at 0.95 V", 2342 s of wall time on 8 cores). The whole-macro, write, droop and read margin benches
+Every figure below comes from one `.ci/run` in a clean clone with nothing else running (commit
+"Name the garbled rule-script input as the text file it is", 2213 s of wall time on 8 cores). An
+earlier clean-clone run of the same circuit gave the same figures. The whole-macro, write, droop and read margin benches
 run the drawn column as extracted (capacitance only) with every other block as its schematic,
 which signoff reports as "on the schematic". The `snm` and `control` benches hold no column and
 run schematics alone. Mismatch rows are mean minus three sigma over 50 fixed-seed samples for hold SNM, and
@@ -173,14 +174,15 @@ row stays in `signoff/pending` with its best figure.
 ## Simulation time
 
 A whole-macro cycle takes about 34 s on one thread at tt with the 20 ps cap and KLU, and about
-43 s at ss with eight runs sharing the machine (cycle bench, 10 cycles, drawn column). The CI run
-above took 2342 s of wall time on 8 cores, 39 minutes, over the 30 that CI aims at. That machine
-also ran two of the recorded runs for parts of the time (up to three more ngspice processes), and
-the durations of the CI's own runs add up to 423 minutes at a load of up to 15 processes, so
-their CPU time was not measured separately. The checkerboard takes most of it, ten halves of
-17 or 18 cycles, followed by the cycle bench (six runs), the control and write benches (150 and
-100 samples) and the read margin bench (100 samples).
-
+43 s at ss with eight runs sharing the machine (cycle bench, 10 cycles, drawn column). The final
+CI run took 2213 s of wall time on 8 cores, 37 minutes, over the 30 that CI aims at, with the
+spec check of the macro taking nearly all of it. The durations of its simulator runs add up to
+386 minutes with eight or more of them sharing the 8 cores at most times, which bounds their CPU
+time from above; CPU time itself was not measured. The checkerboard takes the most, ten halves
+of 17 or 18 cycles at about 20 minutes each when all run together, followed by the cycle bench
+(six runs), the control and write benches (150 and 100 samples) and the read margin bench (100
+samples). Bringing CI under 30 minutes needs about a fifth less simulation, and no corner,
+sample or cycle that a row needs has been dropped for it.
 
 ## Getting started
 
