@@ -7,7 +7,6 @@ out=$1
 rm -rf "$out"
 mkdir -p "$out"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$out/"
-status=0
 
 # CROSSINGS
 # name process vdd temp
@@ -18,14 +17,15 @@ crossings=(
 )
 
 # SIGNOFF BENCHES
+# Each crossing runs in the background and writes its own summary, which is read at the end.
 for crossing in "${crossings[@]}"; do
     read -r name process vdd temp <<< "$crossing"
     for bench in snm write droop control cycle; do
         echo "== $bench at $name ($process, $vdd V, $temp C)"
         signoff sim signoff/regfile.toml "$bench" --corner "$process" --at "temp=$temp" --at "vdd=$vdd" \
-            --samples 0 -j 1 --out "$out/$name/$bench" > "$out/$name.$bench.log" 2>&1 || status=1
-        grep -E '^(snm|write|droop|control|cycle) |^row ' "$out/$name.$bench.log" || { echo "no figures"; status=1; }
-    done &
+            --samples 0 -j 1 --out "$out/$name/$bench" > "$out/$name.$bench.log" 2>&1 || echo "run failed"
+        grep -E '^(snm|write|droop|control|cycle) |^row ' "$out/$name.$bench.log" || echo "no figures"
+    done > "$out/$name.summary.log" 2>&1 &
 done
 wait
 
@@ -47,11 +47,12 @@ for crossing in "${crossings[@]}"; do
             continue
         fi
         echo "== $bench at $name ($process, $vdd V, $temp C)"
-        (cd "$folder" && PDK=ihp-sg13g2 ngspice -b "$bench.sp" > run.log 2>&1) || echo "ngspice failed"
-        grep -E '^[a-z_]+ = ' "$folder/run.log" || { echo "no figures"; status=1; }
+        (cd "$folder" && PDK=ihp-sg13g2 ngspice -b "$bench.sp" > run.log 2>&1) || echo "run failed"
+        grep -E '^[a-z_]+ = ' "$folder/run.log" || echo "no figures"
     done > "$out/$name.blocks.log" 2>&1 &
 done
 wait
-cat "$out"/*.blocks.log
-grep -qE "no figures|ngspice failed" "$out"/*.blocks.log && status=1
-exit $status
+
+# SUMMARY
+cat "$out"/*.summary.log "$out"/*.blocks.log
+! grep -qE "no figures|run failed" "$out"/*.summary.log "$out"/*.blocks.log
