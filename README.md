@@ -116,6 +116,7 @@ These runs are longer than CI allows or lie outside the rows. Each is a make tar
 | Run | Command | View | Result |
 |---|---|---|---|
 | cycle bench at half the 20 ps step cap and at reltol 1e-4, ss and ff (R10) | `make record-convergence` | extracted | ss: access 2.901 ns, 2.886 ns at half the cap (-0.5 %), 2.894 ns at reltol 1e-4 (-0.2 %). ff: 1.148 ns, 1.138 ns (-0.9 %), 1.134 ns (-1.2 %). Every run read with 0 errors and 0 same-address errors. |
+| power bench at tt at half the 20 ps step cap | a copy of the final CI run's deck with a 10 ps cap | extracted | 0.708 mW against 0.710 mW (-0.2 %) |
 | shortest bench of each block at the crossings (below) | `make record-crossings` | extracted column, schematic blocks | every block works at every crossing |
 | two columns abutted and extracted (R13) | `make record-column-pair` | extracted | 1.2 aF between RBL1 and the next RBL0 |
 | write at sf, 1.08 V, -40 C, 50 samples (R3) | `make record-write-sf` | schematic, first landing | worst 0.116 ns, every sample written by the control's own pulse |
@@ -125,7 +126,8 @@ These runs are longer than CI allows or lie outside the rows. Each is a make tar
 At ff the access time moved by 1.2 % (14 ps) at reltol 1e-4, more than the 1 % that we hold a
 converged figure to, while half the step cap moved it by 0.9 % and no error count changed. The
 whole-macro benches keep reltol 1e-3 with the 20 ps cap, because reltol 1e-4 takes about 2.5
-times as long and would more than double CI. This stands open in `signoff/pending`. The last three records
+times as long and would more than double CI. This stands open in `signoff/pending`. The checkerboard was not run again at half the cap;
+the cycle bench, with the same settings, changed no error count there. The last three records
 were run on the schematic of the first landing and were not run again on the drawn column.
 
 The crossings are slow and cold (ss, 1.08 V, -40 C), and fast and hot at the lowest supply (ff
