@@ -7,19 +7,7 @@ root=$PWD
 cd "$SIGNOFF_DIR"
 
 # CELLS
-# The drawn column as signoff extracted it, the other leaf cells from their schematics and the
-# flip-flop loads from the PDK's own netlist.
-{
-    cat "$SIGNOFF_NETLIST"
-    for netlist in "$root"/build/cells/*.spice; do
-        sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$/d' "$netlist"
-    done
-    sed -n '/^\.subckt sg13g2_dfrbpq_1 /,/^\.ends/p' \
-        "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-} > macro_cells.spice
-for cell in column sg13g2_dfrbpq_1; do
-    grep -q "^\.subckt $cell " macro_cells.spice || { echo "checkerboard: no $cell among the cells" >&2; exit 1; }
-done
+bash "$root/benches/macro_cells.sh" "$root" macro_cells.spice
 
 # HALVES
 pids=()

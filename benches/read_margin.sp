@@ -1,77 +1,6 @@
 jinrow-regfile read bitline trip against the strobe, both ports
 .include $ROOT/netlist/column.sp
-.include $ROOT/netlist/row_decoder.sp
-.include $ROOT/netlist/control.sp
-
-* SUPPLY AND CLOCK
-vsupply supply 0 {vdd}
-vclk clk_source 0 pulse(0 {vdd} 1n 0.1n 0.1n 2.4n 5n)
-rclk clk_source clk 1k
-
-* CONTROL WITH BOTH READ REPLICAS
-* No write, so the cycle ends once both strobes have closed.
-xcontrol clk 0 done0 done1 ck ckb rwlen0 rwlen1 pch_b0 pch_b1 sae0 saeb0 sae1 saeb1 wwlen wden supply 0
-+ control
-xrpre0 supply supply rwlen0 rnc0_0 rnc0_1 rnc0_2 rpre0 supply 0 predecoder
-xrwl0 supply rpre0 rrwl0 supply 0 wordline_driver
-xreplica0 rrwl0 pch_b0 done0 supply 0 replica
-xrpre1 supply supply rwlen1 rnc1_0 rnc1_1 rnc1_2 rpre1 supply 0 predecoder
-xrwl1 supply rpre1 rrwl1 supply 0 wordline_driver
-xreplica1 rrwl1 pch_b1 done1 supply 0 replica
-
-* READ DECODERS
-* Port 0 reads row 0 and port 1 reads row 1, each the row farthest from nothing but its driver.
-xdecoder0 0 0 0 0 rwlen0 rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl0_8 rwl0_9
-+ rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15 supply 0 row_decoder
-xdecoder1 supply 0 0 0 rwlen1 rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9
-+ rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15 supply 0 row_decoder
-
-* COLUMN AND SENSE
-xcolumn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7
-+ rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15 rwl1_0 rwl1_1 rwl1_2 rwl1_3
-+ rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15
-+ rbl0 rbl1 supply supply supply 0 column
-xsense0 rbl0 pch_b0 sae0 saeb0 rd0 spare0 supply 0 rbl_sense
-xsense1 rbl1 pch_b1 sae1 saeb1 spare1 rd1 supply 0 rbl_sense
-
-* ROW LOADS
-* The selected lines carry the read gates and the extracted wire, 1.46 fF a column, of the row's
-* 15 other columns.
-xrow0 0 rwl0_0 0 0 sg13_lv_nmos w=3.0u l=0.13u ng=15
-xrow1 0 rwl1_1 0 0 sg13_lv_nmos w=3.0u l=0.13u ng=15
-crow0 rwl0_0 0 21.9f
-crow1 rwl1_1 0 21.9f
-
-* OUTPUT LOADS
-vload supply_load 0 {vdd}
-xload0 load_q0 clk rd0 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload1 load_q1 clk rd1 supply_load supply_load 0 sg13g2_dfrbpq_1
-
-* START STATE
-* Row 0 holds 1, so its port 0 stack pulls RBL0 down, and row 1 holds 0, so its port 1 stack
-* pulls RBL1 down. The latches hold the opposite of what they will read.
-.ic v(xcolumn.xcell0.q)={vdd} v(xcolumn.xcell0.qb)=0
-.ic v(xcolumn.xcell1.q)=0 v(xcolumn.xcell1.qb)={vdd}
-.ic v(xcolumn.xcell2.q)=0 v(xcolumn.xcell2.qb)={vdd}
-.ic v(xcolumn.xcell3.q)={vdd} v(xcolumn.xcell3.qb)=0
-.ic v(xcolumn.xcell4.q)=0 v(xcolumn.xcell4.qb)={vdd}
-.ic v(xcolumn.xcell5.q)={vdd} v(xcolumn.xcell5.qb)=0
-.ic v(xcolumn.xcell6.q)=0 v(xcolumn.xcell6.qb)={vdd}
-.ic v(xcolumn.xcell7.q)={vdd} v(xcolumn.xcell7.qb)=0
-.ic v(xcolumn.xcell8.q)=0 v(xcolumn.xcell8.qb)={vdd}
-.ic v(xcolumn.xcell9.q)={vdd} v(xcolumn.xcell9.qb)=0
-.ic v(xcolumn.xcell10.q)=0 v(xcolumn.xcell10.qb)={vdd}
-.ic v(xcolumn.xcell11.q)={vdd} v(xcolumn.xcell11.qb)=0
-.ic v(xcolumn.xcell12.q)=0 v(xcolumn.xcell12.qb)={vdd}
-.ic v(xcolumn.xcell13.q)={vdd} v(xcolumn.xcell13.qb)=0
-.ic v(xcolumn.xcell14.q)=0 v(xcolumn.xcell14.qb)={vdd}
-.ic v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0
-.ic v(rbl0)={vdd} v(rbl1)={vdd} v(xsense0.store)=0 v(xsense1.store)=0
-.ic v(spare0)={vdd} v(rd1)={vdd} v(rd0)=0 v(spare1)=0
-.ic v(xcontrol.rq0)=0 v(xcontrol.rqb0)={vdd} v(xcontrol.rq1)=0 v(xcontrol.rqb1)={vdd}
-.ic v(xcontrol.fin0)=0 v(xcontrol.finb0)={vdd} v(xcontrol.fin1)=0 v(xcontrol.finb1)={vdd}
-.ic v(xcontrol.wdone)=0 v(xcontrol.wdoneb)={vdd}
-.ic v(xcontrol.xrwcell.q)=0 v(xcontrol.xrwcell.qb)={vdd}
+.include $ROOT/benches/read_path.inc
 
 .control
 set num_threads=1

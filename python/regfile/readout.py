@@ -15,7 +15,8 @@ from .scenario import BITS, PERIOD_NS, SETTLE_NS, WORDS
 FIGURES = {"cycle": ("access_ns", "errors", "same_address_errors"),
            "checkerboard_write": ("errors", "flips"),
            "checkerboard_inverse": ("errors", "flips"),
-           "power": ("errors",)}
+           "power": ("errors",),
+           "model_read": ("access_ns", "errors", "same_address_errors")}
 
 
 class ReadoutError(Exception):

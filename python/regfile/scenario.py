@@ -85,8 +85,31 @@ def checkerboard_inverse():
     return cycles
 
 
+def model_read():
+    """The model bench's reference read on transistors: every RD bit of both ports changes in its last cycle,
+    which also writes."""
+    return [
+        Cycle(1, 5, FULL, 7, 9, checked=False),
+        Cycle(1, 9, 0x0000, 5, 5),
+        Cycle(1, 12, 0x5555, 9, 9, timed=True),
+    ]
+
+
+def random_sequence(seed=1, count=1024):
+    """Seeded writes and dual reads for the model alone, a quarter of them reading the row being written."""
+    generator = random.Random(seed)
+    cycles = []
+    for index in range(count):
+        wa = generator.randrange(WORDS)
+        ra0, ra1 = generator.randrange(WORDS), generator.randrange(WORDS)
+        if generator.random() < 0.25:
+            ra0, ra1 = (wa, ra1) if generator.random() < 0.5 else (ra0, wa)
+        cycles.append(Cycle(generator.getrandbits(1), wa, generator.getrandbits(BITS), ra0, ra1))
+    return cycles
+
+
 BENCHES = {"cycle": cycle, "checkerboard_write": checkerboard_write, "checkerboard_inverse": checkerboard_inverse,
-           "power": power}
+           "power": power, "model_read": model_read, "random": random_sequence}
 
 
 # START STATE

@@ -1,0 +1,96 @@
+#!/usr/bin/env bash
+# usage: model.sh, as a signoff command bench from the project's root
+# Block runs give the model's parameters at this corner, the model reads in Icarus, and a short
+# whole-macro read on transistors gives the access time that the model is held to.
+set -euo pipefail
+root=$PWD
+cd "$SIGNOFF_DIR"
+python=(env PYTHONPATH="$root/python" python3)
+
+failed() {
+    grep -qiE '^(error|.*: error)|simulation interrupted|timestep too small' "$1"
+}
+
+# CELLS
+bash "$root/benches/macro_cells.sh" "$root" macro_cells.spice
+
+# TRANSISTOR READ
+# Three whole-macro cycles, started first because they take the longest.
+stimulus=$root/build/stimulus/model_read.inc
+stop=$(sed -n 's/^\* stop at \([0-9.]*\) ns$/\1/p' "$stimulus")
+[ -n "$stop" ] || { echo "model: $stimulus has no stop time" >&2; exit 1; }
+mkdir -p read
+cat > read/run.sp <<DECK
+jinrow-regfile model reference read
+.include $SIGNOFF_HEADER
+.include ../macro_cells.spice
+$(sed "s|\$ROOT|$root|g" "$root/benches/macro.inc")
+.include $stimulus
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.1n ${stop}n 0 20p uic
+wrdata readout.txt v(clk) v(rd0_0) v(rd0_1) v(rd0_2) v(rd0_3) v(rd0_4) v(rd0_5) v(rd0_6) v(rd0_7)
++ v(rd0_8) v(rd0_9) v(rd0_10) v(rd0_11) v(rd0_12) v(rd0_13) v(rd0_14) v(rd0_15) v(rd1_0) v(rd1_1)
++ v(rd1_2) v(rd1_3) v(rd1_4) v(rd1_5) v(rd1_6) v(rd1_7) v(rd1_8) v(rd1_9) v(rd1_10) v(rd1_11)
++ v(rd1_12) v(rd1_13) v(rd1_14) v(rd1_15)
+.endc
+.end
+DECK
+(cd read && ngspice -b run.sp > run.log 2>&1) &
+read_pid=$!
+
+# BLOCK RUNS
+# The trip of the sense goes into the read current and bitline runs, which average over the read swing.
+block() {
+    local name=$1 body=$2
+    shift 2
+    mkdir -p "$name"
+    {
+        echo "jinrow-regfile model parameters, $name"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include ../macro_cells.spice"
+        printf '%s\n' "$@"
+        sed -e "s|\$ROOT|$root|g" -e 's/xcolumn\.xcell\([0-9]*\)\.\(qb\?\)\b/xcolumn.xcell\1_\2/g' $body
+        echo ".end"
+    } > "$name/run.sp"
+    (cd "$name" && ngspice -b run.sp > run.log 2>&1) || { echo "model: the $name run failed" >&2; exit 1; }
+    if failed "$name/run.log"; then
+        echo "model: the $name run failed, see $SIGNOFF_DIR/$name/run.log" >&2
+        exit 1
+    fi
+}
+block sense_trip "$root/benches/model/sense_trip.inc"
+trip=$(sed -n 's/^sense_trip_v *= *\([-0-9.e+]*\).*/\1/p' sense_trip/run.log)
+[ -n "$trip" ] || { echo "model: no sense trip in $SIGNOFF_DIR/sense_trip/run.log" >&2; exit 1; }
+block read_current "$root/benches/model/read_current.inc" ".param sense_trip=$trip"
+block bitline "$root/benches/model/bitline.inc" ".param sense_trip=$trip"
+block read_path "$root/benches/read_path.inc $root/benches/model/read_path.ctl"
+"${python[@]}" -m regfile.model_bench parameters "$SIGNOFF_VDD" \
+    sense_trip/run.log read_current/run.log bitline/run.log read_path/run.log > parameters.txt
+
+# MODEL
+defines=()
+while read -r name _ value; do
+    defines+=("-Pread_tb.$name=$value")
+done < parameters.txt
+iverilog -g2012 -o model.vvp "${defines[@]}" "$root/model/regfile.sv" "$root/model/read_tb.sv"
+vvp -n model.vvp +vectors="$root/build/vectors/model_read.txt" > model_read.log
+vvp -n model.vvp +vectors="$root/build/vectors/random.txt" > random.log
+for log in model_read.log random.log; do
+    if grep -q '^FATAL\|^ERROR' "$log"; then
+        echo "model: the model failed, see $SIGNOFF_DIR/$log" >&2
+        exit 1
+    fi
+done
+
+# FIGURES
+wait "$read_pid" || { echo "model: the transistor read failed, see $SIGNOFF_DIR/read/run.log" >&2; exit 1; }
+if failed read/run.log; then
+    echo "model: the transistor read failed, see $SIGNOFF_DIR/read/run.log" >&2
+    exit 1
+fi
+"${python[@]}" -m regfile.readout model_read "$stimulus" read "$SIGNOFF_VDD" > transistor.txt
+"${python[@]}" -m regfile.model_bench figures parameters.txt model_read.log random.log transistor.txt

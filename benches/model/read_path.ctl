@@ -1,0 +1,44 @@
+.control
+set num_threads=1
+save v(clk) v(rwl0_0) v(rwl1_1) v(rrwl0) v(rrwl1) v(done0) v(done1) v(sae0) v(sae1) v(rd0) v(rd1)
++ v(supply)
+tran 10p 5n 0 10p uic
+meas tran supply_volts find v(supply) at=0.5n
+let half = supply_volts / 2
+
+* CLOCK TO WORDLINE
+meas tran clock_rise when v(clk)=$&half rise=1 td=0.9n
+meas tran wordline0 when v(rwl0_0)=$&half rise=1 td=0.9n
+meas tran wordline1 when v(rwl1_1)=$&half rise=1 td=0.9n
+let clock_to_wordline_ns0 = (wordline0 - clock_rise) * 1e9
+echo "clock_to_wordline_ns.port0 = $&clock_to_wordline_ns0"
+let clock_to_wordline_ns1 = (wordline1 - clock_rise) * 1e9
+echo "clock_to_wordline_ns.port1 = $&clock_to_wordline_ns1"
+
+* REPLICA
+meas tran replica_wordline0 when v(rrwl0)=$&half rise=1 td=0.9n
+meas tran done_rise0 when v(done0)=$&half rise=1 td=0.9n
+meas tran replica_wordline1 when v(rrwl1)=$&half rise=1 td=0.9n
+meas tran done_rise1 when v(done1)=$&half rise=1 td=0.9n
+let replica_delay_ns0 = (done_rise0 - replica_wordline0) * 1e9
+echo "replica_delay_ns.port0 = $&replica_delay_ns0"
+let replica_delay_ns1 = (done_rise1 - replica_wordline1) * 1e9
+echo "replica_delay_ns.port1 = $&replica_delay_ns1"
+
+* STROBE
+* Port 0 reads a 1 and port 1 a 0, from latches that hold the opposite.
+meas tran open0 when v(sae0)=$&half rise=1 td=0.9n
+meas tran close0 when v(sae0)=$&half fall=1 td=0.9n
+meas tran open1 when v(sae1)=$&half rise=1 td=0.9n
+meas tran close1 when v(sae1)=$&half fall=1 td=0.9n
+let strobe_width_ns0 = (close0 - open0) * 1e9
+echo "strobe_width_ns.port0 = $&strobe_width_ns0"
+let strobe_width_ns1 = (close1 - open1) * 1e9
+echo "strobe_width_ns.port1 = $&strobe_width_ns1"
+meas tran output0 when v(rd0)=$&half rise=1 td=0.9n
+meas tran output1 when v(rd1)=$&half fall=1 td=0.9n
+let strobe_to_output_ns0 = (output0 - done_rise0) * 1e9
+echo "strobe_to_output_ns.port0 = $&strobe_to_output_ns0"
+let strobe_to_output_ns1 = (output1 - done_rise1) * 1e9
+echo "strobe_to_output_ns.port1 = $&strobe_to_output_ns1"
+.endc

@@ -1,0 +1,114 @@
+"""Parameters of the real-number model from its block runs, and its figures against the transistors.
+
+usage: python3 -m regfile.model_bench parameters VDD BLOCK_LOG...
+       python3 -m regfile.model_bench figures PARAMETERS MODEL_READ_LOG RANDOM_LOG TRANSISTOR_READOUT
+"""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+# Each parameter takes the slower of the two ports: the longer delay, the larger load, the weaker
+# stack and the shorter strobe.
+WORST = {"clock_to_wordline_ns": max, "replica_delay_ns": max, "strobe_to_output_ns": max,
+         "bitline_capacitance_ff": max, "read_current_ua": min, "strobe_width_ns": min, "sense_trip_v": min}
+LINE = re.compile(r"^\s*(\w+)(?:\.port\d)?\s*=\s*(\S+)")
+
+
+class ModelBenchError(Exception):
+    pass
+
+
+def figures_in(text, source="the log", names=None):
+    """{name: [values]} of every 'name = number' line, a port suffix dropped, of the names given or all."""
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match or names is not None and match[1] not in names:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise ModelBenchError(f"{source}: {match[1]} is not a number: {match[2]!r}") from None
+        if not math.isfinite(value):
+            raise ModelBenchError(f"{source}: {match[1]} is {match[2]}")
+        found.setdefault(match[1], []).append(value)
+    return found
+
+
+def parameters(vdd, texts):
+    """The model's parameters from the block logs, each the worst of its ports, with the supply."""
+    found = {}
+    for source, text in texts:
+        for name, values in figures_in(text, source, WORST).items():
+            found.setdefault(name, []).extend(values)
+    missing = sorted(set(WORST) - set(found))
+    if missing:
+        raise ModelBenchError(f"no figure for {', '.join(missing)} in the block logs")
+    chosen = {name: WORST[name](found[name]) for name in WORST}
+    for name in ("read_current_ua", "bitline_capacitance_ff", "strobe_width_ns", "replica_delay_ns"):
+        if chosen[name] <= 0:
+            raise ModelBenchError(f"{name} is {chosen[name]:g}, not positive")
+    if not 0 < chosen["sense_trip_v"] < vdd:
+        raise ModelBenchError(f"sense_trip_v is {chosen['sense_trip_v']:g}, outside the supply of {vdd:g} V")
+    return {"supply_v": vdd, **chosen}
+
+
+def only(found, name, source):
+    values = found.get(name)
+    if not values:
+        raise ModelBenchError(f"{source} has no {name}")
+    if len(values) > 1:
+        raise ModelBenchError(f"{source} has {len(values)} values of {name}")
+    return values[0]
+
+
+def access_error_pct(model_ns, transistor_ns):
+    if transistor_ns <= 0:
+        raise ModelBenchError(f"the transistors' access time is {transistor_ns:g} ns")
+    return 100 * abs(model_ns - transistor_ns) / transistor_ns
+
+
+def figures(parameter_text, model_text, random_text, transistor_text):
+    """The model bench's figures from the texts of its four inputs, as (name, value) pairs."""
+    model = figures_in(model_text, "the model's read")
+    rand = figures_in(random_text, "the model's random sequence")
+    transistor = figures_in(transistor_text, "the transistor read")
+    missing = set(WORST) - set(figures_in(parameter_text, "the parameters"))
+    if missing:
+        raise ModelBenchError(f"the parameters lack {', '.join(sorted(missing))}")
+    model_ns = only(model, "access_ns", "the model's read")
+    transistor_ns = only(transistor, "access_ns", "the transistor read")
+    return [("access_ns", model_ns),
+            ("transistor_access_ns", transistor_ns),
+            ("access_error_pct", access_error_pct(model_ns, transistor_ns)),
+            ("margin_ns", only(model, "margin_ns", "the model's read")),
+            ("read_errors", only(model, "errors", "the model's read")),
+            ("transistor_errors", only(transistor, "errors", "the transistor read")),
+            ("random_errors", only(rand, "errors", "the model's random sequence"))]
+
+
+def text_of(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelBenchError(f"{path} is missing")
+    return path.read_text(errors="replace")
+
+
+def main(argv):
+    try:
+        if len(argv) >= 3 and argv[0] == "parameters":
+            found = parameters(float(argv[1]), [(path, text_of(path)) for path in argv[2:]]).items()
+        elif len(argv) == 5 and argv[0] == "figures":
+            found = figures(*[text_of(path) for path in argv[1:]])
+        else:
+            sys.exit(__doc__.strip())
+    except (ModelBenchError, ValueError) as error:
+        sys.exit(f"model_bench: {error}")
+    for name, value in found:
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
