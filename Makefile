@@ -2,7 +2,8 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-STIMULI := $(patsubst %,build/stimulus/%.inc,cycle checkerboard_write checkerboard_inverse power)
+STIMULI := $(patsubst %,build/stimulus/%.inc,cycle checkerboard_write checkerboard_inverse power model_read)
+VECTORS := $(patsubst %,build/vectors/%.txt,model_read random)
 START_SEED := 1
 JOBS ?= 4
 SIGNOFF := signoff/regfile.toml
@@ -22,11 +23,15 @@ build/cells/%.spice: cells/%.sch
 	  -o $(abspath build/cells) --netlist_filename $*.spice $<
 	grep -q '^\*\*\.subckt $* ' $@ && grep -q '^\*\*\.ends' $@
 
-stimuli: $(STIMULI)
+stimuli: $(STIMULI) $(VECTORS)
 
 build/stimulus/%.inc: python/regfile/stimulus.py python/regfile/scenario.py
 	@mkdir -p build/stimulus
 	$(PYTHON_PATH) python3 -m regfile.stimulus $* $(START_SEED) $@
+
+build/vectors/%.txt: python/regfile/vectors.py python/regfile/scenario.py
+	@mkdir -p build/vectors
+	$(PYTHON_PATH) python3 -m regfile.vectors $* $(START_SEED) $@
 
 test: all
 	python3 -m pytest -q tests
@@ -40,7 +45,8 @@ clean:
 # RECORDED RUNS
 # Longer than CI allows, or outside the rows. Each writes its log under build/records.
 
-.PHONY: record-read-margin record-write-sf record-start-seeds record-convergence record-crossings typical
+.PHONY: record-read-margin record-write-sf record-start-seeds record-convergence record-model-convergence record-crossings record-pin-timing \
+  record-datasheet record-waveforms record-butterfly plots typical
 
 record-read-margin: netlists
 	@mkdir -p build/records
@@ -69,10 +75,45 @@ record-convergence: all
 	    > build/records/convergence_$$corner.log || exit 1; \
 	  cat build/records/convergence_$$corner.log; done
 
+record-model-convergence: all
+	@mkdir -p build/records
+	bash benches/records/model_convergence.sh ss build/records/model_convergence_ss \
+	  > build/records/model_convergence_ss.log; status=$$?; cat build/records/model_convergence_ss.log; exit $$status
+
 record-crossings: all
 	@mkdir -p build/records
 	bash benches/records/crossings.sh build/records/crossings > build/records/crossings.log; \
 	  status=$$?; cat build/records/crossings.log; exit $$status
+
+# Setup and hold of every input at the pins, ss and ff side by side, about half an hour.
+record-pin-timing: netlists
+	@mkdir -p build/records
+	$(PYTHON_PATH) python3 -m regfile.pin_timing build/records/pin_timing build/records/pin_timing.txt \
+	  > build/records/pin_timing.log 2>&1; status=$$?; cat build/records/pin_timing.log; exit $$status
+
+# Energy, write time, droop, leakage and the shortest working period at every corner.
+record-datasheet: all
+	@mkdir -p build/records
+	bash benches/records/datasheet.sh build/records/datasheet > build/records/datasheet.log 2>&1; \
+	  status=$$?; cat build/records/datasheet.log; exit $$status
+
+# One write and two reads on transistors at tt and ss, with inner nets saved, for the datasheet.
+record-waveforms: all
+	@mkdir -p build/records
+	for corner in tt ss; do \
+	  bash benches/records/waveforms.sh $$corner build/records/waveforms_$$corner || exit 1; done
+
+record-butterfly: netlists
+	@mkdir -p build/records
+	signoff sim $(SIGNOFF) snm --corner tt --at vdd=1.08 --samples 0 -j 1 --out build/records/butterfly \
+	  | tee build/records/butterfly.log
+
+# The datasheet's plots, from the two records above and the last signoff run's values.
+plots: record-waveforms record-butterfly
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
+	$(PYTHON_PATH) python3 -m regfile.plots build/records/butterfly/spec/snm/tt_vdd_1.08/butterfly.txt \
+	  build/records/waveforms_tt/spec/model/tt/waves/waves.txt build/records/waveforms_ss/spec/model/ss/waves/waves.txt \
+	  build/signoff/regfile/spec/values.csv doc
 
 typical: all
 	signoff sim $(SIGNOFF) checkerboard --corner tt --out build/typical

@@ -68,29 +68,10 @@ trip=$(sed -n 's/^sense_trip_v *= *\([-0-9.e+]*\).*/\1/p' sense_trip/run.log)
 block read_current "$root/benches/model/read_current.inc" ".param sense_trip=$trip"
 block bitline "$root/benches/model/bitline.inc" ".param sense_trip=$trip"
 block read_path "$root/benches/read_path.inc $root/benches/model/read_path.ctl"
-"${python[@]}" -m regfile.model_bench parameters "$SIGNOFF_VDD" \
-    sense_trip/run.log read_current/run.log bitline/run.log read_path/run.log > parameters.txt
 
-# MODEL
-defines=()
-while read -r name _ value; do
-    defines+=("-Pread_tb.$name=$value")
-done < parameters.txt
-iverilog -g2012 -o model.vvp "${defines[@]}" "$root/model/regfile.sv" "$root/model/read_tb.sv"
-vvp -n model.vvp +vectors="$root/build/vectors/model_read.txt" > model_read.log
-vvp -n model.vvp +vectors="$root/build/vectors/random.txt" > random.log
-for log in model_read.log random.log; do
-    if grep -q '^FATAL\|^ERROR' "$log"; then
-        echo "model: the model failed, see $SIGNOFF_DIR/$log" >&2
-        exit 1
-    fi
-done
-
-# FIGURES
 wait "$read_pid" || { echo "model: the transistor read failed, see $SIGNOFF_DIR/read/run.log" >&2; exit 1; }
 if failed read/run.log; then
     echo "model: the transistor read failed, see $SIGNOFF_DIR/read/run.log" >&2
     exit 1
 fi
-"${python[@]}" -m regfile.readout model_read "$stimulus" read "$SIGNOFF_VDD" > transistor.txt
-"${python[@]}" -m regfile.model_bench figures parameters.txt model_read.log random.log transistor.txt
+bash "$root/benches/model_figures.sh" "$root" "$stimulus" "$SIGNOFF_VDD"

@@ -70,7 +70,8 @@ First review
      - minor
      - A sweep of each input edge around the clock at ss and ff, outside CI, with setup and hold
        in the datasheet.
-     - Not built yet (pending ``pin_timing``).
+     - ``make record-pin-timing`` (worst hold 0.189 ns at ss, setup -0.074 ns at ff), in the
+       datasheet and in the flow's output delays.
 
 Second review
 -------------
@@ -94,8 +95,8 @@ Second review
        case with no shield. The ``cycle`` bench reads all-0 and all-1 words on both ports. The
        column layout will place a supply line on its edge between RBL1 and the next RBL0, and
        will be extracted with its neighbours abutted.
-     - ``cycle`` and ``access_time`` rows. The shield and the abutted extraction wait for the
-       column layout (pending ``column_layout``).
+     - ``cycle`` and ``access_time`` rows on the extracted column, and ``make
+       record-column-pair`` (1.2 aF left between RBL1 and the next RBL0).
    * - 2
      - Replica margin can vanish once the extracted column replaces the schematic bitline load,
        and no row reads a cell with low read current, so every row passes with the 4 sigma cover
@@ -104,14 +105,15 @@ Second review
      - The replica load is to follow the extracted column, and a mismatch row at ss and sf
        (1.08 V) with the extracted column, sense and both replicas must show each bitline
        tripping before its latch closes.
-     - Not built yet (pending ``replica_margin_row``).
+     - Row ``replica_margin`` of our own (ss and sf, 1.08 V, 50 samples).
    * - 3
      - The march-C controller's flow sees only a 5 ns clock, so a compare path that misses the
        real RD arrival (up to 3.5 ns) still reports positive slack.
      - serious
-     - The flow is to be constrained with RD input delays (3.5 ns maximum, the fastest measured
-       RD change as minimum) and output delays from the macro's measured pin setup and hold.
-     - Not built yet (pending ``march_c``).
+     - The flow's SDC takes RD input delays from the worst access time (maximum) and the
+       fastest measured RD change (minimum), and output delays from the macro's measured pin
+       setup and hold, all kept in ``flow/macro_timing.tcl``.
+     - ``flow_setup``, ``flow_hold`` and ``flow_violations`` rows (``benches/flow.sh``).
 
 Review of the first landing
 ---------------------------

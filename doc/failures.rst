@@ -155,6 +155,32 @@ Read at 0.95 V, ss and -40 C left bits unchanged
    no circuit change. The readout now counts a bit that never changes as read wrong and leaves
    out only the access figure.
 
+Whole-macro runs too slow for CI
+   The clean-clone CI run took 37 minutes against the 30 that CI aims at, with nothing dropped.
+   Three attempts at a cheaper whole-macro transient are recorded.
+
+   - Attempt 1: KLU and the checkerboard in two halves side by side. KLU took 83 % of the default
+     solver's time for the same waveforms, and the halves halved the checkerboard's wall time.
+     CI took 2213 s.
+   - Attempt 2: a 40 ps cap in place of 20 ps. The access time moved 1.1 %, so the cap stayed.
+   - Attempt 3: the step set by the truncation error rather than the cap. The cycle bench at ff
+     (extracted column) takes 2848 time points for 53 ns at the 20 ps cap, where the cap alone
+     asks 2650, so nearly every step sits at the cap. Six runs side by side gave, against
+     900 s for the CI setting: trtol 1 with caps of 20, 40 and 100 ps 1393, 1397 and 1359 s
+     (3790, 3209 and 2866 points), and reltol 3e-4 with a 50 ps cap 1259 s. None is faster.
+
+   The aim stays unmet and listed in ``signoff/pending``. About a fifth of the whole-macro
+   simulation would have to go, and every corner, sample and cycle left is one that a row needs.
+
+Access time at ff not converged at reltol 1e-3
+   At ff the cycle bench's access time is 1.148 ns at the CI setting (20 ps cap, reltol 1e-3) and
+   1.134 ns at a 10 ps cap and reltol 1e-4, 1.2 % apart, while half the cap alone moves it 0.9 %
+   and no error count changes. The runs of the case above (ff, extracted column) give 1.136 ns
+   with trtol 1 at a 20 ps cap, 1.136 ns at 40 ps and 1.137 ns at 100 ps, and 1.142 ns with
+   reltol 3e-4 at a 50 ps cap. Each of those is within 1 % of the tightest run, and each costs 40
+   to 55 % more time in every whole-macro bench, which CI can't carry. The datasheet gives the ff
+   access time of the tightest run, and the case stays in ``signoff/pending``.
+
 Readout stopped on a repeated column
    ngspice's ``wrdata ... all`` writes the time column twice, and the readout took the second copy
    as more samples. It now keeps the first column of each name.

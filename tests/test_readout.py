@@ -218,7 +218,7 @@ def half_run(folder, bench, flipped=None, wrong=None):
     save(waveforms(cycles, words, [2.0] * len(cycles)), folder / "readout.txt")
     save(cell_table(cycles, flipped, "_", scenario.start_words(bench, 1)), folder / "cells.txt")
     stimulus = folder / "stimulus.inc"
-    stimulus.write_text("* start seed 1\n")
+    stimulus.write_text("* start seed 1\n* period 5 ns\n")
     return [str(stimulus), str(folder)]
 
 
@@ -237,3 +237,34 @@ def test_checkerboard_fails_when_a_half_is_missing(tmp_path):
     (tmp_path / "b").mkdir()
     with pytest.raises(readout.ReadoutError, match="missing"):
         readout.checkerboard_figures([first, [first[0], str(tmp_path / "b")]], VDD)
+
+
+# CLOCK PERIOD
+
+def test_period_is_read_from_the_stimulus(tmp_path):
+    (tmp_path / "good.inc").write_text("* start seed 1\n* period 3.5 ns\n")
+    (tmp_path / "bad.inc").write_text("* start seed 1\n")
+    assert readout.period_ns(tmp_path / "good.inc") == 3.5
+    with pytest.raises(readout.ReadoutError, match="period"):
+        readout.period_ns(tmp_path / "bad.inc")
+
+
+def test_reads_are_sampled_at_the_period_given():
+    cycles = scenario.cycle()
+    expected = scenario.expected_reads(cycles, scenario.start_pattern(1))
+    table = waveforms(cycles, expected, [2.0] * len(cycles))
+    assert readout.read_errors(table, cycles, expected, VDD) == (0, 0)
+    assert readout.read_errors(table, cycles, expected, VDD, period=3.5)[0] > 0
+
+
+# EARLIEST RD CHANGE
+
+def test_earliest_change_is_the_fastest_bit_of_any_cycle():
+    cycles = scenario.cycle()
+    expected = scenario.expected_reads(cycles, scenario.start_pattern(1))
+    delays = [2.0] * len(cycles)
+    delays[5], delays[7] = 1.3, 2.6
+    table = waveforms(cycles, expected, delays)
+    assert readout.earliest_change_ns(table, cycles, VDD) == pytest.approx(1.3, abs=0.01)
+    delays[5], delays[7] = 2.6, 1.3
+    assert readout.earliest_change_ns(waveforms(cycles, expected, delays), cycles, VDD) == pytest.approx(1.3, abs=0.01)

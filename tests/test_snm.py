@@ -119,3 +119,9 @@ def test_malformed_tables_fail(tmp_path, text, words):
     (tmp_path / "b.txt").write_text(text)
     with pytest.raises(snm.SnmError, match=words):
         snm.read_curves(tmp_path / "b.txt")
+
+
+def test_square_corners_of_unequal_lobes():
+    upper, lower = snm.squares(snm.read_curves(CASES / "right_weak.txt"))
+    assert sorted(upper) == [pytest.approx((0.0, 0.6), abs=1e-6), pytest.approx((3.4 / 11, 0.6 + 3.4 / 11), abs=1e-6)]
+    assert sorted(lower) == [pytest.approx((0.4, 0.0), abs=1e-6), pytest.approx((0.4 + 2.6 / 6, 2.6 / 6), abs=1e-6)]

@@ -1,6 +1,7 @@
 """Figures of a whole-macro bench from the waveforms that its deck wrote.
 
 usage: python3 -m regfile.readout BENCH STIMULUS RUN_FOLDER VDD
+       python3 -m regfile.readout earliest BENCH STIMULUS RUN_FOLDER VDD
        python3 -m regfile.readout checkerboard STIMULUS RUN_FOLDER STIMULUS RUN_FOLDER VDD
 """
 
@@ -10,7 +11,7 @@ import sys
 from pathlib import Path
 
 from . import scenario
-from .scenario import BITS, PERIOD_NS, SETTLE_NS, WORDS
+from .scenario import BITS, PERIOD_NS, WORDS
 
 FIGURES = {"cycle": ("access_ns", "errors", "same_address_errors"),
            "checkerboard_write": ("errors", "flips"),
@@ -98,13 +99,13 @@ def word_at(table, port, when, vdd):
 
 # FIGURES
 
-def read_errors(table, cycles, expected, vdd):
+def read_errors(table, cycles, expected, vdd, period=PERIOD_NS):
     """(bits read wrong, of which in reads of the row being written) over the judged cycles."""
     errors = same_address = 0
     for index, (cycle, words) in enumerate(zip(cycles, expected)):
         if not cycle.checked:
             continue
-        when = (scenario.edge_ns(index) + SETTLE_NS) * 1e-9
+        when = (scenario.edge_ns(index, period) + scenario.settle_ns(period)) * 1e-9
         for port, (address, word) in enumerate(zip((cycle.ra0, cycle.ra1), words)):
             wrong = bin(word_at(table, port, when, vdd) ^ word).count("1")
             errors += wrong
@@ -113,33 +114,57 @@ def read_errors(table, cycles, expected, vdd):
     return errors, same_address
 
 
-def access_ns(table, cycles, vdd):
+def clock_rise(table, index, vdd, period=PERIOD_NS):
+    """Time of the CLK rise of cycle index, which must be the only one near its edge."""
+    edge = scenario.edge_ns(index, period) * 1e-9
+    rises = crossings(table["time"], column(table, "clk"), vdd / 2, edge - period * 0.2e-9, edge + period * 0.2e-9,
+                      rising=True)
+    if len(rises) != 1:
+        raise ReadoutError(f"cycle {index}: {len(rises)} clock rises near {edge * 1e9:g} ns")
+    return rises[0]
+
+
+def rd_crossings(table, index, vdd, period=PERIOD_NS):
+    """(CLK rise, [crossings of VDD/2 in that cycle for each RD bit of both ports])."""
+    rise = clock_rise(table, index, vdd, period)
+    stop = scenario.edge_ns(index + 1, period) * 1e-9
+    return rise, [crossings(table["time"], column(table, name), vdd / 2, rise, stop)
+                  for port in (0, 1) for name in rd_names(port)]
+
+
+def access_ns(table, cycles, vdd, period=PERIOD_NS):
     """Worst time from the CLK rise to the last RD bit of either port passing VDD/2, over the timed cycles.
 
     None where an RD bit of a timed cycle never changes. Every bit of a timed cycle must change, so such a bit
     is also read wrong and counts in the errors."""
-    time, clock = table["time"], column(table, "clk")
     worst = None
     for index, cycle in enumerate(cycles):
         if not cycle.timed:
             continue
-        edge = scenario.edge_ns(index) * 1e-9
-        window = (edge - PERIOD_NS * 0.2e-9, edge + PERIOD_NS * 0.2e-9)
-        rises = crossings(time, clock, vdd / 2, *window, rising=True)
-        if len(rises) != 1:
-            raise ReadoutError(f"cycle {index}: {len(rises)} clock rises near {edge * 1e9:g} ns")
-        last = None
-        for port in (0, 1):
-            for name in rd_names(port):
-                found = crossings(time, column(table, name), vdd / 2, rises[0], edge + PERIOD_NS * 1e-9)
-                if not found:
-                    return None
-                last = max(found[-1], last if last is not None else found[-1])
-        delay = (last - rises[0]) * 1e9
+        rise, found = rd_crossings(table, index, vdd, period)
+        if not all(found):
+            return None
+        delay = (max(bit[-1] for bit in found) - rise) * 1e9
         worst = delay if worst is None else max(worst, delay)
     if worst is None:
         raise ReadoutError("no cycle is timed")
     return worst
+
+
+def earliest_change_ns(table, cycles, vdd, period=PERIOD_NS):
+    """Shortest time from a CLK rise to any RD bit passing VDD/2 in the same cycle, over the judged cycles."""
+    earliest = None
+    for index, cycle in enumerate(cycles):
+        if not cycle.checked:
+            continue
+        rise, found = rd_crossings(table, index, vdd, period)
+        for bit in found:
+            if bit:
+                delay = (bit[0] - rise) * 1e9
+                earliest = delay if earliest is None else min(earliest, delay)
+    if earliest is None:
+        raise ReadoutError("no RD bit changes in a judged cycle")
+    return earliest
 
 
 def storage_node(cells, row, bit):
@@ -150,12 +175,12 @@ def storage_node(cells, row, bit):
     raise ReadoutError(f"cells has no storage node of row {row}, bit {bit}")
 
 
-def flips(cells, cycles, vdd):
+def flips(cells, cycles, vdd, period=PERIOD_NS):
     """Stored bits that change during a cycle in which their row is not written, from the end of the first cycle on."""
     time = cells["time"]
     states = []
     for index in range(len(cycles)):
-        when = (scenario.edge_ns(index) + SETTLE_NS) * 1e-9
+        when = (scenario.edge_ns(index, period) + scenario.settle_ns(period)) * 1e-9
         states.append([[value_at(time, storage_node(cells, row, bit), when) > vdd / 2
                         for bit in range(BITS)] for row in range(WORDS)])
     count = 0
@@ -177,24 +202,35 @@ def start_seed(stimulus):
     return int(found[1])
 
 
-def figures(bench, seed, folder, vdd):
+def period_ns(stimulus):
+    """The clock period that the stimulus include was written for."""
+    path = Path(stimulus)
+    if not path.is_file():
+        raise ReadoutError(f"{path} is missing")
+    found = re.search(r"(?m)^\* period ([0-9.]+) ns$", path.read_text())
+    if not found:
+        raise ReadoutError(f"{path} gives no clock period")
+    return float(found[1])
+
+
+def figures(bench, seed, folder, vdd, period=PERIOD_NS):
     cycles = scenario.BENCHES[bench]()
     expected = scenario.expected_reads(cycles, scenario.start_words(bench, seed))
     table = read_table(Path(folder) / "readout.txt")
     for name in ["clk"] + rd_names(0) + rd_names(1):
         column(table, name, "readout.txt")
-    errors, same_address = read_errors(table, cycles, expected, vdd)
+    errors, same_address = read_errors(table, cycles, expected, vdd, period)
     found = {"errors": errors, "same_address_errors": same_address}
     if "access_ns" in FIGURES[bench]:
-        found["access_ns"] = access_ns(table, cycles, vdd)
+        found["access_ns"] = access_ns(table, cycles, vdd, period)
     if "flips" in FIGURES[bench]:
-        found["flips"] = flips(read_table(Path(folder) / "cells.txt"), cycles, vdd)
+        found["flips"] = flips(read_table(Path(folder) / "cells.txt"), cycles, vdd, period)
     return {name: found[name] for name in FIGURES[bench] if found[name] is not None}
 
 
 def checkerboard_figures(halves, vdd):
     """Errors and flips of the checkerboard bench, summed over its two halves, given as (stimulus, run folder)."""
-    found = [figures(bench, start_seed(stimulus), folder, vdd)
+    found = [figures(bench, start_seed(stimulus), folder, vdd, period_ns(stimulus))
              for bench, (stimulus, folder) in zip(("checkerboard_write", "checkerboard_inverse"), halves)]
     return {name: sum(half[name] for half in found) for name in ("errors", "flips")}
 
@@ -203,10 +239,15 @@ def main(argv):
     try:
         if len(argv) == 6 and argv[0] == "checkerboard":
             found = checkerboard_figures([argv[1:3], argv[3:5]], float(argv[5]))
+        elif len(argv) == 5 and argv[0] == "earliest" and argv[1] in FIGURES:
+            cycles = scenario.BENCHES[argv[1]]()
+            found = {"earliest_change_ns": earliest_change_ns(read_table(Path(argv[3]) / "readout.txt"), cycles,
+                                                              float(argv[4]), period_ns(argv[2]))}
         elif len(argv) == 4 and argv[0] in FIGURES:
-            found = figures(argv[0], start_seed(argv[1]), argv[2], float(argv[3]))
+            found = figures(argv[0], start_seed(argv[1]), argv[2], float(argv[3]), period_ns(argv[1]))
         else:
             sys.exit(f"usage: python3 -m regfile.readout {{{','.join(FIGURES)}}} STIMULUS RUN_FOLDER VDD\n"
+                     f"       python3 -m regfile.readout earliest {{{','.join(FIGURES)}}} STIMULUS RUN_FOLDER VDD\n"
                      "       python3 -m regfile.readout checkerboard STIMULUS RUN_FOLDER STIMULUS RUN_FOLDER VDD")
     except (ReadoutError, ValueError) as error:
         sys.exit(f"readout: {error}")

@@ -137,5 +137,10 @@ def expected_reads(cycles, start):
     return reads
 
 
-def edge_ns(index):
-    return FIRST_EDGE_NS + index * PERIOD_NS
+def edge_ns(index, period=PERIOD_NS):
+    return FIRST_EDGE_NS + index * period
+
+
+def settle_ns(period=PERIOD_NS):
+    """Where in a cycle of this period RD and the cells are sampled: 0.1 ns before the next edge."""
+    return period - (PERIOD_NS - SETTLE_NS)

@@ -88,8 +88,8 @@ def _at(curve, u, us):
     return v0 + (v1 - v0) * (u - u0) / (u1 - u0)
 
 
-def lobes(columns):
-    """The sides (V) of the largest squares in the upper-left and the lower-right lobes."""
+def squares(columns):
+    """The largest squares of the upper-left and the lower-right lobes, each as two opposite corners (x, y) in V."""
     right = _turned("right inverter (r_in, r_out)", columns["r_in"], columns["r_out"], True)
     left = _turned("left inverter (l_in, l_out)", columns["l_in"], columns["l_out"], False)
     low, high = max(right[0][0], left[0][0]), min(right[-1][0], left[-1][0])
@@ -110,14 +110,21 @@ def lobes(columns):
     fall = falls[0]
     upper = _run(signs, fall - 1, -1)
     lower = _run(signs, fall, 1)
-    sides = []
+    found = []
     for run, sign, name in ((upper, 1, "upper-left"), (lower, -1, "lower-right")):
         best = max(run, key=lambda index: sign * gaps[index])
         if best in (0, len(grid) - 1):
             raise SnmError(f"the {name} lobe's largest square lies at the end of the curves, so the lobe may go on "
                            "beyond them: sweep each input over the whole supply")
-        sides.append(sign * gaps[best] / ROOT2)
-    return tuple(sides)
+        u = grid[best]
+        ends = (_at(left, u, left_us), _at(right, u, right_us))
+        found.append(tuple(((u + v) / ROOT2, (v - u) / ROOT2) for v in ends))
+    return tuple(found)
+
+
+def lobes(columns):
+    """The sides (V) of the largest squares in the upper-left and the lower-right lobes."""
+    return tuple(abs(corner[1][0] - corner[0][0]) for corner in squares(columns))
 
 
 def _run(signs, start, step):

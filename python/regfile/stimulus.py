@@ -1,6 +1,6 @@
 """Writes the input sources, start state and probes of a whole-macro bench as an ngspice include.
 
-usage: python3 -m regfile.stimulus BENCH SEED OUT
+usage: python3 -m regfile.stimulus BENCH SEED OUT [PERIOD_NS]
 """
 
 import random
@@ -28,12 +28,12 @@ def levels(cycle):
     return [cycle.we] + bits(cycle.wa, 4) + bits(cycle.wd, BITS) + bits(cycle.ra0, 4) + bits(cycle.ra1, 4)
 
 
-def pwl(values):
+def pwl(values, period=PERIOD_NS):
     """PWL points of a pin that takes values[k] from half a cycle before edge k, with 100 ps edges."""
     points, level = ["0", "0"], 0
     for index, value in enumerate(values):
         if value != level:
-            start = scenario.edge_ns(index) - PERIOD_NS / 2
+            start = scenario.edge_ns(index, period) - period / 2
             points += [f"{start:.3f}n", "{vdd}" if level else "0", f"{start + EDGE_NS:.3f}n", "{vdd}" if value else "0"]
             level = value
     return " ".join(points)
@@ -44,17 +44,17 @@ def cell_node(row, column, node="q"):
     return f"xdut.xarray.xcol{column}.xcell{row}_{node}"
 
 
-def write(bench, seed, stream):
+def write(bench, seed, stream, period=PERIOD_NS):
     cycles = scenario.BENCHES[bench]()
-    stop_ns = scenario.edge_ns(len(cycles))
-    lines = [f"* start seed {seed}", "", "* SUPPLY RAMP AND CLOCK",
+    stop_ns = scenario.edge_ns(len(cycles), period)
+    lines = [f"* start seed {seed}", f"* period {period:g} ns", "", "* SUPPLY RAMP AND CLOCK",
              f"vsupply supply 0 pwl(0 {{vdd/2}} {scenario.RAMP_NS}n {{vdd}})",
              f"vclk clk_source 0 pulse(0 {{vdd}} {scenario.FIRST_EDGE_NS}n {EDGE_NS}n {EDGE_NS}n "
-             f"{PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)",
+             f"{period / 2 - EDGE_NS:g}n {period:g}n)",
              f"rclk clk_source clk {SOURCE_OHMS}", "", "* INPUTS"]
     table = [levels(cycle) for cycle in cycles]
     for index, pin in enumerate(pins()):
-        lines.append(f"v{pin} {pin}_source 0 pwl({pwl([row[index] for row in table])})")
+        lines.append(f"v{pin} {pin}_source 0 pwl({pwl([row[index] for row in table], period)})")
         lines.append(f"r{pin} {pin}_source {pin} {SOURCE_OHMS}")
 
     lines += ["", "* START STATE"]
@@ -78,10 +78,11 @@ def write(bench, seed, stream):
 
 
 def main(argv):
-    if len(argv) != 3 or argv[0] not in scenario.BENCHES:
-        sys.exit(f"usage: python3 -m regfile.stimulus {{{','.join(scenario.BENCHES)}}} SEED OUT")
+    if len(argv) not in (3, 4) or argv[0] not in scenario.BENCHES:
+        sys.exit(f"usage: python3 -m regfile.stimulus {{{','.join(scenario.BENCHES)}}} SEED OUT [PERIOD_NS]")
+    period = float(argv[3]) if len(argv) == 4 else PERIOD_NS
     with open(argv[2], "w") as stream:
-        write(argv[0], int(argv[1]), stream)
+        write(argv[0], int(argv[1]), stream, period)
 
 
 if __name__ == "__main__":
