@@ -108,12 +108,12 @@ record-butterfly: netlists
 	signoff sim $(SIGNOFF) snm --corner tt --at vdd=1.08 --samples 0 -j 1 --out build/records/butterfly \
 	  | tee build/records/butterfly.log
 
-# The datasheet's plots, from the two records above and the last signoff run's values.
-plots: record-waveforms record-butterfly
+# The datasheet's plots, from the three records above.
+plots: record-datasheet record-waveforms record-butterfly
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
 	$(PYTHON_PATH) python3 -m regfile.plots build/records/butterfly/spec/snm/tt_vdd_1.08/butterfly.txt \
 	  build/records/waveforms_tt/spec/model/tt/waves/waves.txt build/records/waveforms_ss/spec/model/ss/waves/waves.txt \
-	  build/signoff/regfile/spec/values.csv doc
+	  build/records/datasheet doc
 
 typical: all
 	signoff sim $(SIGNOFF) checkerboard --corner tt --out build/typical

@@ -63,8 +63,168 @@ The macro has no reset pin. Every self-timed latch of the control is cleared wit
 cycle, whatever state it powers up in. The contents of the array are undefined after power-up,
 and a word may be overwritten during the first cycle.
 
-Timing and power
-----------------
+Timing diagram
+--------------
 
-The figures, corners and the runs that made them are in the results table of the README. Input
-setup and hold at the pins are not measured yet.
+::
+
+            edge                                              next edge
+   CLK    __/""""""""""""""""""""""""\________________________/""""
+   inputs  =====X==stable=X=========================================
+   RWL         ____/""""""""\_____________________  (read ports)
+   SAE                      _/""\__
+   RD0/RD1 =====old word=======X========== new word ================X
+                               |<- access, 1.1 to 2.9 ns
+   WWL                               ____/"""\____  (only if WE)
+                                           |<- write in the cells
+
+The value that an edge samples must be on each input from 0.074 ns after the edge until
+0.189 ns after it, the worse of ss and ff (pin setup and hold below). A register on the same
+clock that launches the inputs therefore needs a clock-to-output of at least 0.19 ns.
+RD is valid from the access time until the next cycle's first RD change, so a flip-flop on the
+same clock samples it at the next rising edge.
+
+.. image:: cycle_tt.png
+
+.. image:: cycle_ss.png
+
+The two plots show the last cycle of the model bench's transistor read, which reads row 9 on
+both ports (RD goes from all ones to all zeros) and writes 0x5555 into row 12, on the extracted
+column at tt and at ss (``make record-waveforms``).
+
+Figures at each corner
+----------------------
+
+Corners are those of the specification: tt (1.20 V, 25 C), ss (1.08 V, 125 C), ff (1.32 V,
+-40 C), sf (1.08 V, -40 C) and fs (1.32 V, 125 C). Each figure names the run that made it and
+its view. "CI" is the final clean-clone run of ``.ci/run`` (its rows, in the README's results
+table). "Record" is ``make record-datasheet``, which runs the signoff benches at nominal
+samples and copies of the model bench's three-cycle transistor read. Whole-macro figures are on
+the extracted column with every other block as its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Run and view
+   * - read access (ns)
+     - 1.758
+     - 2.901
+     - 1.148
+     - 2.352
+     - 1.520
+     - CI, cycle bench, extracted column
+   * - read access, model (ns)
+     - 1.688
+     - 2.796
+     - 1.101
+     - 2.264
+     - 1.458
+     - record, model bench, real-number model
+   * - earliest RD change (ns)
+     - 1.693
+     - 2.782
+     - 1.109
+     - 2.260
+     - 1.470
+     - record, three-cycle read, extracted column
+   * - shortest working period (ns)
+     - 3.0 or less
+     - 3.5
+     - 3.0 or less
+     - 3.0 or less
+     - 3.0 or less
+     - record, three-cycle read at 4.0, 3.5 and 3.0 ns, extracted column
+   * - pin setup (ns)
+     -
+     - -0.150
+     - -0.074
+     -
+     -
+     - ``make record-pin-timing``, control and input register schematics
+   * - pin hold (ns)
+     -
+     - 0.189
+     - 0.091
+     -
+     -
+     - ``make record-pin-timing``, control and input register schematics
+   * - energy a cycle, 200 MHz, alternating data (pJ)
+     - 3.55
+     - 2.83
+     - 4.43
+     - 2.84
+     - 4.42
+     - record, power bench, extracted column
+   * - leakage, clock stopped (uW)
+     - 0.38
+     - 0.62
+     - 0.35
+     - 0.25
+     - 2.77
+     - record, idle copy of the three-cycle read, extracted column
+   * - hold SNM at 1.08 V, mean minus 3 sigma of 50 samples (mV)
+     - 419.3
+     - 411.9
+     - 408.3
+     - 427.2
+     - 369.2
+     - CI, snm bench, bitcell schematic
+   * - write time, nominal (ns)
+     - 0.109
+     - 0.176
+     - 0.069
+     - 0.155
+     - 0.087
+     - record, write bench, extracted column
+   * - read bitline droop over 10 ns at 1.32 V and 125 C (mV)
+     - 12.0
+     - 12.6
+     - 18.2
+     - 12.3
+     - 11.7
+     - record, droop bench, extracted column
+
+The write time row of the specification is the worst of 50 mismatch samples at ss and 1.08 V:
+0.240 ns at -40 C and 0.210 ns at 125 C (CI). At ss a period of 3.0 ns read 23 bits wrong, so
+the shortest working period there lies between 3.0 and 3.5 ns. Shorter periods than 3.0 ns were
+not run. Setup and hold are the same for all 29 inputs to within 1 ps. A negative setup means
+that data may still change after the CLK edge, because the register's clock lags CLK by 0.37 ns
+at ss and 0.17 ns at ff. The ff access time at the CI setting moves 1.2 % at reltol 1e-4, where
+it is 1.134 ns (``doc/failures.rst``).
+
+.. image:: access.png
+
+Area
+----
+
+The bitcell is 4.34 um by 2.02 um (8.77 um2). A drawn column of 16 cells with a tie row at each
+end is 4.55 um by 34.32 um, 9.76 um2 a bit, so the array of 16 columns is 72.8 um by 34.3 um
+(2499 um2). The periphery is not drawn, so the macro's area is not known yet.
+
+.. image:: column_layout.png
+
+Hold butterfly
+--------------
+
+.. image:: butterfly.png
+
+The butterfly of the nominal bitcell at tt and 1.08 V (``make record-butterfly``, schematic)
+with the largest square in each lobe. Its hold SNM is 450 mV.
+
+Real-number model
+-----------------
+
+``model/regfile.sv`` models the read path from parameters with physical names. The model bench
+simulates the blocks at each corner for them, runs the model in Icarus and compares its access
+time with a three-cycle transistor read of the whole macro. The model's error was 2.3 to 3.0 %
+over the five corners (model bench, run one corner at a time while the model was built), against
+the 10 % that the specification allows. Half the time-step cap moved the model's access time at
+ss by 0.2 % and the transistors' by 0.5 % (``make record-model-convergence``). The model also
+carries the march-C self-test and a seeded sequence of 1024 writes and dual reads, a quarter of
+them reading the row being written, with no wrong bit at any corner.

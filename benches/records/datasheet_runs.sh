@@ -15,7 +15,8 @@ done
 # Copies of the model bench's transistor read: one with the clock held low and the supply
 # current averaged from 7 to 10 ns, after the input edge at 5.5 ns, and one for each period.
 variant() {
-    local corner=$1 kind=$2 base=$out/model_$corner/spec/model/$corner folder
+    local corner=$1 kind=$2 base folder
+    base=$out/model_$corner/spec/model/$corner
     folder=$base/$kind
     mkdir -p "$folder"
     cp "$out/model_$corner/spice/.spiceinit" "$folder/"
@@ -39,7 +40,7 @@ variant() {
     fi
 }
 export -f variant
-export root
+export out root
 for corner in "${corners[@]}"; do
     for kind in leakage "${periods[@]}"; do
         echo "$corner $kind"

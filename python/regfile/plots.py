@@ -1,9 +1,9 @@
 """Draws the datasheet's plots from recorded runs.
 
-usage: python3 -m regfile.plots BUTTERFLY WAVES_TT WAVES_SS VALUES_CSV OUT_FOLDER
+usage: python3 -m regfile.plots BUTTERFLY WAVES_TT WAVES_SS DATASHEET_RECORD OUT_FOLDER
 """
 
-import csv
+import re
 import sys
 from pathlib import Path
 
@@ -65,24 +65,30 @@ def cycle(path, corner, out):
     plt.close(figure)
 
 
-def access(path, out):
-    with open(path, newline="") as stream:
-        rows = list(csv.DictReader(stream))
-    found = {(row["row"], row["where"]): float(row["value"]) for row in rows}
-    missing = [(name, corner) for name in ("access_time", "model_read_time") for corner in CORNERS
-               if (name, corner) not in found]
-    if missing:
-        raise SystemExit(f"plots: {path} lacks {missing}")
+def access(folder, out):
+    found = {}
+    for corner in CORNERS:
+        path = Path(folder) / f"model_{corner}.log"
+        if not path.is_file():
+            raise SystemExit(f"plots: {path} is missing")
+        line = re.search(rf"(?m)^model {corner}: (.*)$", path.read_text())
+        if not line:
+            raise SystemExit(f"plots: {path} has no figures of the model bench")
+        figures = dict(re.findall(r"(\w+)=([-0-9.e+]+)", line[1]))
+        for name in ("access_ns", "transistor_access_ns"):
+            if name not in figures:
+                raise SystemExit(f"plots: {path} has no {name}")
+        found[corner] = (float(figures["transistor_access_ns"]), float(figures["access_ns"]))
     figure, axes = plt.subplots(figsize=(5, 3))
     places = range(len(CORNERS))
-    axes.bar([place - 0.2 for place in places], [found["access_time", corner] for corner in CORNERS], 0.4,
-             label="transistors, cycle bench")
-    axes.bar([place + 0.2 for place in places], [found["model_read_time", corner] for corner in CORNERS], 0.4,
+    axes.bar([place - 0.2 for place in places], [found[corner][0] for corner in CORNERS], 0.4,
+             label="transistors, extracted column")
+    axes.bar([place + 0.2 for place in places], [found[corner][1] for corner in CORNERS], 0.4,
              label="real-number model")
     axes.axhline(3.5, color="black", linewidth=0.8, linestyle="--", label="limit")
     axes.set_xticks(list(places), CORNERS)
     axes.set_ylabel("read access (ns)")
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=7, loc="upper right")
     figure.tight_layout()
     figure.savefig(out, dpi=100)
     plt.close(figure)
@@ -91,7 +97,7 @@ def access(path, out):
 def main(argv):
     if len(argv) != 5:
         sys.exit(__doc__.strip())
-    for path in argv[:4]:
+    for path in argv[:3]:
         if not Path(path).is_file():
             sys.exit(f"plots: {path} is missing")
     out = Path(argv[4])
