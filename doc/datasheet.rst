@@ -223,8 +223,7 @@ Real-number model
 ``model/regfile.sv`` models the read path from parameters with physical names. The model bench
 simulates the blocks at each corner for them, runs the model in Icarus and compares its access
 time with a three-cycle transistor read of the whole macro. The model's error was 2.3 to 3.0 %
-over the five corners (model bench, run one corner at a time while the model was built), against
-the 10 % that the specification allows. Half the time-step cap moved the model's access time at
+over the five corners (CI, model bench), against the 10 % that the specification allows. Half the time-step cap moved the model's access time at
 ss by 0.2 % and the transistors' by 0.5 % (``make record-model-convergence``). The model also
 carries the march-C self-test and a seeded sequence of 1024 writes and dual reads, a quarter of
 them reading the row being written, with no wrong bit at any corner.

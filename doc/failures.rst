@@ -156,7 +156,8 @@ Read at 0.95 V, ss and -40 C left bits unchanged
    out only the access figure.
 
 Whole-macro runs too slow for CI
-   The clean-clone CI run took 37 minutes against the 30 that CI aims at, with nothing dropped.
+   The clean-clone CI run took 37 minutes against the 30 that CI aims at, with nothing dropped,
+   and 49 minutes once the model, the self-test and the flow were added.
    Three attempts at a cheaper whole-macro transient are recorded.
 
    - Attempt 1: KLU and the checkerboard in two halves side by side. KLU took 83 % of the default

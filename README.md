@@ -33,8 +33,8 @@ behaviour of a read of the address being written are in the [datasheet](doc/data
 ## Results
 
 Every figure below comes from one `.ci/run` in a clean clone with nothing else running (commit
-"Name the garbled rule-script input as the text file it is", 2213 s of wall time on 8 cores). An
-earlier clean-clone run of the same circuit gave the same figures. The whole-macro, write, droop and read margin benches
+"Write the datasheet with its figures at every corner and plots, ...", 2921 s of wall time on 8
+cores). The two clean-clone runs before it, of the same circuit, gave the same transistor figures. The whole-macro, write, droop and read margin benches
 run the drawn column as extracted (capacitance only) with every other block as its schematic,
 which signoff reports as "on the schematic". The `snm` and `control` benches hold no column and
 run schematics alone. Mismatch rows are mean minus three sigma over 50 fixed-seed samples for hold SNM, and
@@ -53,8 +53,11 @@ the worst of 50 samples otherwise.
 | droop, 1.32 V, 125 C | at most 100 mV | | | 18.2 | | | extracted column | met |
 | column_droop, 1.32 V, 125 C (column alone) | at most 100 mV | | | 20.6 | | | extracted column | met |
 | power, 200 MHz | at most 0.6 mW | 0.710 | | | | | extracted column | missed after three attempts, pending |
-| model_access | at most 10 % | | | | | | | not built, pending |
-| bist, bist_reset, flow_setup, flow_hold, flow_violations | | | | | | | | not built, pending |
+| model_access (model against a three-cycle transistor read) | at most 10 % | 2.71 | 2.34 | 3.00 | 2.67 | 2.74 | model and extracted column | met |
+| model_read_time (own), the model's access | at most 3.5 ns | 1.688 | 2.796 | 1.101 | 2.264 | 1.458 | model | met |
+| model_random_reads (own), 1024 cycles | 0 | 0 | 0 | 0 | 0 | 0 | model | met |
+| bist (failures), bist_reset (unknown outputs) | 0 | 0, 0 | | | | | model, controller RTL | met |
+| flow_setup, flow_hold (ns), flow_violations | at least 0, 0 | 0.369, 0.058, 0 | | | | | routed controller | met |
 | hold_snm_0v8 (stretch), 0.8 V, 125 C | at least 50 mV | 296.2 | 310.3 | 273.8 | 287.0 | 275.5 | schematic | met |
 | read_0v95 (stretch), 0.95 V, -40 C | 0 errors | | 132 | | | | extracted column | missed |
 | replica_margin (own), 1.08 V | at least 0 ns | | 0.339 | | 0.259 | | extracted column | met |
@@ -62,8 +65,10 @@ the worst of 50 samples otherwise.
 
 The drawn column itself signs off in `signoff/column.toml` with SIGNOFF PASS: zero DRC errors,
 an LVS match, its extraction, the `column_droop` row and the planted layout fault caught by LVS.
-The macro's configuration ends in SIGNOFF OPEN, with power, the model and the march-C
-controller in `signoff/pending`.
+The macro's configuration ends in SIGNOFF OPEN, with only the power row open in
+`signoff/pending`. All four planted faults were caught in that run: the droop row, the model's
+access row (the replica stack left out reads 3.63 ns at ss) and the bist row in the macro's
+configuration, and LVS in the column's.
 
 Power misses by 18 %. The drawn bitlines are heavier than the plan's estimate, and three
 attempts in the control took it from 0.730 to 0.710 mW (see the energy by block below).
@@ -109,6 +114,35 @@ write wordline). The column layout is shown in `doc/column_layout.png`.
 
 ![column](doc/column_layout.png)
 
+## The model, the self-test and the flow
+
+`model/regfile.sv` is a real-number model of the macro. A read raises the wordline at the clock
+to wordline delay, one read stack discharges the bitline capacitance from VDD to the sense trip
+at its read current, and the replica's delay after the wordline strobes the latch, which drives
+RD one strobe to RD delay later. A bitline that trips after the strobe has opened moves RD that
+much later, and one that trips after the latch has closed reads as precharged. Both reads take
+the words stored before the edge, and the write lands once they are latched, as in the
+datasheet. The `model` bench (`benches/model.sh`) simulates the blocks at each corner for these
+parameters, the extracted column for the bitline and the read path for the delays, then runs the
+model in Icarus and a three-cycle whole-macro read on transistors, and prints
+`access_error_pct`. Our own rows hold the model's access time to the 3.5 ns limit and count its
+wrong bits over 1024 seeded cycles, a quarter of them reading the row being written.
+
+`rtl/march_c.sv` runs march C over the 16 words in 97 cycles. Each read-then-write element takes
+one cycle an address by the read-before-write rule, and both ports are compared on every read,
+one cycle later. The `bist` bench runs it around the model on a good memory and with two cells
+held stuck by the testbench, and the controller must report each at its address. `bist_reset`
+is the Icarus reset test. `benches/flow.sh` takes the controller through the stock OpenROAD flow
+at 5 ns with the slow and fast libraries, a 5 % derate and the macro's measured pin figures
+(`flow/macro_timing.tcl`), in about 80 s on two threads.
+
+| Planted fault | Patch | Caught by |
+|---|---|---|
+| precharge source on VSS in the read sense | `tests/faults/precharge_source_on_vss.patch` | `droop` row |
+| second read stack of the replica left out | `tests/faults/replica_stack_left_out.patch` | `model_read_time` row (the model's access time) |
+| march-C down elements stop at address 1 | `tests/faults/march_c_down_skips_address_0.patch` | `bist` row |
+| column rows mirrored the wrong way | `tests/faults/column_rows_mirrored.patch` | LVS in `signoff/column.toml` |
+
 ## Recorded runs
 
 These runs are longer than CI allows or lie outside the rows. Each is a make target.
@@ -121,6 +155,10 @@ These runs are longer than CI allows or lie outside the rows. Each is a make tar
 | two columns abutted and extracted (R13) | `make record-column-pair` | extracted | 1.2 aF between RBL1 and the next RBL0 |
 | write at sf, 1.08 V, -40 C, 50 samples (R3) | `make record-write-sf` | schematic, first landing | worst 0.116 ns, every sample written by the control's own pulse |
 | read stack and sense trip mismatch at ss and sf, 100 samples (R5) | `make record-read-margin` | schematic, first landing | replica factor 1.55 with two stacks, `doc/records/read_margin.rst` |
+| setup and hold of every input at the pins, ss and ff (R8) | `make record-pin-timing` | control and input register schematics, 10 ps cap | setup -0.150 ns (ss) and -0.074 ns (ff), hold 0.189 ns (ss) and 0.091 ns (ff), the same for all 29 inputs. At ff half the cap moved no figure by a bisection step. |
+| model bench at ss at half its step caps and at reltol 1e-4 | `make record-model-convergence` | extracted column, model | model access 2.796, 2.790 (-0.2 %) and 2.796 ns; transistors 2.863, 2.848 (-0.5 %) and 2.856 ns (-0.2 %); access error 2.34, 2.04 and 2.10 %; no wrong bit in any run |
+| energy, write time, droop, leakage and shortest period at every corner | `make record-datasheet` | extracted column | the datasheet's corner table |
+| one write and two reads at tt and ss with inner nets, and the butterfly at 1.08 V | `make record-waveforms`, `make record-butterfly` | extracted column, bitcell schematic | the datasheet's plots (`make plots`) |
 | cycle bench at tt from three start seeds (R4) | `make record-start-seeds` | schematic, first landing | seeds 1, 2 and 3: 0 errors, access 1.640, 1.648 and 1.648 ns |
 
 At ff the access time moved by 1.2 % (14 ps) at reltol 1e-4, more than the 1 % that we hold a
@@ -129,6 +167,10 @@ whole-macro benches keep reltol 1e-3 with the 20 ps cap, because reltol 1e-4 tak
 times as long and would more than double CI. This stands open in `signoff/pending`. The checkerboard was not run again at half the cap;
 the cycle bench, with the same settings, changed no error count there. The last three records
 were run on the schematic of the first landing and were not run again on the drawn column.
+
+In the model bench every time moved by under 1 % at half the caps, while the access error,
+a difference of two times, moved from 2.34 to 2.04 % (0.3 points). We take the error as
+converged to that 0.3 points, well inside the 10 % that the row allows.
 
 The crossings are slow and cold (ss, 1.08 V, -40 C), and fast and hot at the lowest supply (ff
 and fs, 1.08 V, 125 C). Every bench ran at its nominal sample. The block benches of the
@@ -177,19 +219,20 @@ row stays in `signoff/pending` with its best figure.
 
 A whole-macro cycle takes about 34 s on one thread at tt with the 20 ps cap and KLU, and about
 43 s at ss with eight runs sharing the machine (cycle bench, 10 cycles, drawn column). The final
-CI run took 2213 s of wall time on 8 cores, 37 minutes, over the 30 that CI aims at, with the
-spec check of the macro taking nearly all of it. The durations of its simulator runs add up to
-386 minutes with eight or more of them sharing the 8 cores at most times, which bounds their CPU
-time from above; CPU time itself was not measured. The checkerboard takes the most, ten halves
-of 17 or 18 cycles at about 20 minutes each when all run together, followed by the cycle bench
-(six runs), the control and write benches (150 and 100 samples) and the read margin bench (100
-samples). Bringing CI under 30 minutes needs about a fifth less simulation, and no corner,
-sample or cycle that a row needs has been dropped for it.
+CI run took 2921 s of wall time on 8 cores, 49 minutes, against the 30 that CI aims at: 2315 s
+for the macro's spec check, 577 s for its three planted faults (the replica fault reruns the
+model bench at five corners) and about half a minute for the rest. CPU time was not measured.
+The checkerboard takes the most, ten halves of 17 or 18 cycles, followed by the cycle bench (six
+runs), the model bench (five), the control and write benches (150 and 100 samples) and the read
+margin bench (100 samples). No corner, sample or cycle that a row needs has been dropped, and the
+three attempts at a cheaper transient are in `doc/failures.rst`.
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic, Python 3 with
-pytest and the klayout module, and `signoff`, the sign-off command installed on this machine. `signoff` judges every figure
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic, Icarus Verilog,
+Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, Python 3 with pytest and the klayout
+module (matplotlib for `make plots`), and `signoff`, the sign-off command installed on this
+machine. `signoff` judges every figure
 against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
@@ -197,7 +240,7 @@ On a fresh machine, two commands do all the set-up:
 
 ```
 make typical    # builds the netlists, the column layout and the stimuli, then writes and reads the checkerboard at tt
-make test       # the unit tests of the SNM fit, the stimulus, the readout and the layout rule script
+make test       # the unit tests of the SNM fit, the stimulus, the readout, the model bench, the pin-timing sweep and the layout rule script
 ```
 
 CI runs `.ci/run`, which installs what is missing, runs `make test` and `make rules` (our own
@@ -211,11 +254,14 @@ configuration in `signoff/`, and prints the pending list.
 | `cells/` | leaf cells, xschem schematics (bitcell, predecoder, wordline_driver, write_driver, rbl_sense, replica, write_replica, flop and the control's gates) |
 | `netlist/` | SPICE levels: column, array, row_decoder, input_register, control, regfile |
 | `layout/` | the Magic script of the column, its abutted pair and the plot script |
-| `benches/` | the signoff benches (snm, write, droop, read_margin, control, cycle, checkerboard, power, column_droop), block benches and recorded runs |
-| `python/regfile/` | the butterfly SNM fit, the whole-macro stimulus, the readout of its waveforms and the layout rule script |
+| `model/` | the real-number SystemVerilog model of the macro and its read testbench |
+| `rtl/` | the march-C self-test controller |
+| `flow/` | the controller's OpenROAD flow settings, SDC and the macro's pin figures |
+| `benches/` | the signoff benches (snm, write, droop, read_margin, control, cycle, checkerboard, power, model, bist, bist_reset, flow, column_droop), block benches and recorded runs |
+| `python/regfile/` | the butterfly SNM fit, the whole-macro stimulus, the readout of its waveforms, the model bench's parameters and figures, the pin-timing sweep, the layout rule script and the datasheet plots |
 | `signoff/` | the configurations of the macro and the drawn column, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review table, design failures, recorded results |
+| `doc/` | datasheet with its plots, design review table, design failures, recorded results |
 
 ## Changes to the plan
 
@@ -244,6 +290,11 @@ configuration in `signoff/`, and prints the pending list.
   column rather than in the cells.
 - The replica's bitline and row loads follow the extracted column (14.3 fF a read bitline against
   9 fF estimated).
+- The model's parameters are the plan's five (clock to wordline, read current, bitline
+  capacitance, sense trip, strobe delay as the replica's delay) and two more, the strobe width,
+  which decides whether a late bitline is read, and the strobe to RD delay.
+- The flow takes RD's latest arrival from the worst measured access time (2.901 ns at ss), not
+  from the 3.5 ns limit, and its earliest from the fastest measured RD change (1.09 ns at ff).
 - The checkerboard bench runs as two halves side by side, the second from cells that hold the
   checkerboard, so that CI stays near 30 minutes.
 
