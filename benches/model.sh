@@ -1,11 +1,17 @@
 #!/usr/bin/env bash
-# usage: model.sh, as a signoff command bench from the project's root
+# usage: model.sh [--model-only], as a signoff command bench from the project's root
 # Block runs give the model's parameters at this corner, the model reads in Icarus, and a short
 # whole-macro read on transistors gives the access time that the model is held to.
 set -euo pipefail
 root=$PWD
 cd "$SIGNOFF_DIR"
-python=(env PYTHONPATH="$root/python" python3)
+
+# The rows on the model's own figures run with --model-only, which leaves the transistor read out.
+case ${1:-} in
+    "") transistor_read=yes ;;
+    --model-only) transistor_read=no ;;
+    *) echo "usage: model.sh [--model-only]" >&2; exit 2 ;;
+esac
 
 failed() {
     grep -qiE '^(error|.*: error)|simulation interrupted|timestep too small' "$1"
@@ -17,10 +23,12 @@ bash "$root/benches/macro_cells.sh" "$root" macro_cells.spice
 # TRANSISTOR READ
 # Three whole-macro cycles, started first because they take the longest.
 stimulus=$root/build/stimulus/model_read.inc
-mkdir -p read
-bash "$root/benches/macro_deck.sh" "$root" "jinrow-regfile model reference read" "$stimulus" > read/run.sp
-(cd read && ngspice -b run.sp > run.log 2>&1) &
-read_pid=$!
+if [ "$transistor_read" = yes ]; then
+    mkdir -p read
+    bash "$root/benches/macro_deck.sh" "$root" "jinrow-regfile model reference read" "$stimulus" > read/run.sp
+    (cd read && ngspice -b run.sp > run.log 2>&1) &
+    read_pid=$!
+fi
 
 # BLOCK RUNS
 # The trip of the sense goes into the read current and bitline runs, which average over the read swing.
@@ -49,9 +57,14 @@ block read_current "$root/benches/model/read_current.inc" ".param sense_trip=$tr
 block bitline "$root/benches/model/bitline.inc" ".param sense_trip=$trip"
 block read_path "$root/benches/read_path.inc $root/benches/model/read_path.ctl"
 
-wait "$read_pid" || { echo "model: the transistor read failed, see $SIGNOFF_DIR/read/run.log" >&2; exit 1; }
-if failed read/run.log; then
-    echo "model: the transistor read failed, see $SIGNOFF_DIR/read/run.log" >&2
-    exit 1
+# FIGURES
+figures=("$root" "$SIGNOFF_VDD")
+if [ "$transistor_read" = yes ]; then
+    wait "$read_pid" || { echo "model: the transistor read failed, see $SIGNOFF_DIR/read/run.log" >&2; exit 1; }
+    if failed read/run.log; then
+        echo "model: the transistor read failed, see $SIGNOFF_DIR/read/run.log" >&2
+        exit 1
+    fi
+    figures=("$root" "$stimulus" "$SIGNOFF_VDD")
 fi
-bash "$root/benches/model_figures.sh" "$root" "$stimulus" "$SIGNOFF_VDD"
+bash "$root/benches/model_figures.sh" "${figures[@]}"

@@ -1,11 +1,13 @@
 #!/usr/bin/env bash
-# usage: model_figures.sh ROOT STIMULUS VDD, in a model bench's run folder once its runs have ended
+# usage: model_figures.sh ROOT [STIMULUS] VDD, in a model bench's run folder once its runs have ended
 # Reads the block runs into the model's parameters, runs the model in Icarus and prints the
-# bench's figures against the transistor read.
+# bench's figures, against the transistor read in read/ where its STIMULUS is given.
 set -euo pipefail
-root=$1
-stimulus=$2
-vdd=$3
+case $# in
+    2) root=$1 stimulus= vdd=$2 ;;
+    3) root=$1 stimulus=$2 vdd=$3 ;;
+    *) echo "usage: model_figures.sh ROOT [STIMULUS] VDD" >&2; exit 2 ;;
+esac
 python=(env PYTHONPATH="$root/python" python3)
 
 # PARAMETERS
@@ -28,5 +30,9 @@ for log in model_read.log random.log; do
 done
 
 # FIGURES
-"${python[@]}" -m regfile.readout model_read "$stimulus" read "$vdd" > transistor.txt
-"${python[@]}" -m regfile.model_bench figures parameters.txt model_read.log random.log transistor.txt
+transistor=()
+if [ -n "$stimulus" ]; then
+    "${python[@]}" -m regfile.readout model_read "$stimulus" read "$vdd" > transistor.txt
+    transistor=(transistor.txt)
+fi
+"${python[@]}" -m regfile.model_bench figures parameters.txt model_read.log random.log "${transistor[@]}"

@@ -64,18 +64,42 @@ def test_figures_of_the_bench():
     assert found["random_errors"] == 3
 
 
+def test_the_model_alone_gives_its_own_figures():
+    parameters = "\n".join(f"{name} = 1" for name in model_bench.WORST)
+    found = model_bench.figures(parameters, case("model_read.log"), case("random.log"))
+    assert found == [("access_ns", 1.8), ("margin_ns", 0.4), ("read_errors", 0), ("random_errors", 3)]
+
+
 @pytest.mark.parametrize("model, transistor", [("model_missed.log", "transistor.txt"),
-                                                ("model_read.log", "garbled.txt")])
+                                                ("model_read.log", "garbled.txt"),
+                                                ("model_missed.log", None)])
 def test_a_missing_access_figure_fails(model, transistor):
     parameters = "\n".join(f"{name} = 1" for name in model_bench.WORST)
     with pytest.raises(model_bench.ModelBenchError):
-        model_bench.figures(parameters, case(model), case("random.log"), case(transistor))
+        model_bench.figures(parameters, case(model), case("random.log"), transistor and case(transistor))
 
 
-def test_a_missing_file_fails(tmp_path):
+def test_the_model_alone_prints_no_transistor_figure(tmp_path, capsys):
+    parameters = tmp_path / "parameters.txt"
+    parameters.write_text("\n".join(f"{name} = 1" for name in model_bench.WORST))
+    model_bench.main(["figures", str(parameters), str(CASES / "model_read.log"), str(CASES / "random.log")])
+    printed = capsys.readouterr().out
+    assert "access_ns = 1.8\n" in printed
+    assert "random_errors = 3\n" in printed
+    assert "transistor" not in printed and "access_error_pct" not in printed
+
+
+@pytest.mark.parametrize("transistor", [[str(CASES / "transistor.txt")], []])
+def test_a_missing_file_fails(tmp_path, transistor):
     with pytest.raises(SystemExit):
         model_bench.main(["figures", str(tmp_path / "none.txt"), str(CASES / "model_read.log"),
-                          str(CASES / "random.log"), str(CASES / "transistor.txt")])
+                          str(CASES / "random.log"), *transistor])
+
+
+def test_a_missing_random_sequence_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        model_bench.main(["figures", str(CASES / "blocks.log"), str(CASES / "model_read.log"),
+                          str(tmp_path / "random.log")])
 
 
 # MODEL
@@ -117,3 +141,46 @@ def test_the_random_sequence_reads_right_on_good_parameters(tmp_path):
     assert found["errors"] == [0]
     assert len(scenario.random_sequence()) >= 1000
     assert sum(cycle.we and cycle.wa in (cycle.ra0, cycle.ra1) for cycle in scenario.random_sequence()) > 50
+
+
+# BENCH SCRIPT
+
+def bench_folder(tmp_path):
+    root = tmp_path / "root"
+    (root / "build" / "vectors").mkdir(parents=True)
+    for name in ("model", "python"):
+        (root / name).symlink_to(ROOT / name)
+    for bench in ("model_read", "random"):
+        (root / "build" / "vectors" / f"{bench}.txt").write_text("\n".join(vectors.lines(bench, 1)) + "\n")
+    folder = tmp_path / "run"
+    for block in ("sense_trip", "read_current", "bitline", "read_path"):
+        (folder / block).mkdir(parents=True)
+        (folder / block / "run.log").write_text(case("blocks.log"))
+    return root, folder
+
+
+def run_figures(folder, *arguments):
+    return subprocess.run(["bash", str(ROOT / "benches" / "model_figures.sh"), *map(str, arguments)],
+                          cwd=folder, capture_output=True, text=True)
+
+
+def test_the_bench_script_runs_the_model_alone(tmp_path):
+    root, folder = bench_folder(tmp_path)
+    run = run_figures(folder, root, 1.2)
+    assert run.returncode == 0, run.stderr
+    found = model_bench.figures_in(run.stdout)
+    assert found["access_ns"] == [pytest.approx(0.85 + 0.60 + 0.25)]
+    assert found["random_errors"] == [0]
+    assert "transistor_access_ns" not in found and "access_error_pct" not in found
+
+
+def test_the_bench_script_fails_on_a_missing_block_log(tmp_path):
+    root, folder = bench_folder(tmp_path)
+    (folder / "read_path" / "run.log").unlink()
+    assert run_figures(folder, root, 1.2).returncode != 0
+
+
+def test_the_bench_script_refuses_a_wrong_argument_count(tmp_path):
+    root, folder = bench_folder(tmp_path)
+    assert run_figures(folder, root).returncode != 0
+    assert run_figures(folder, root, "stimulus.inc", 1.2, "extra").returncode != 0

@@ -1,7 +1,7 @@
-"""Parameters of the real-number model from its block runs, and its figures against the transistors.
+"""Parameters of the real-number model from its block runs, and its figures, alone or against the transistors.
 
 usage: python3 -m regfile.model_bench parameters VDD BLOCK_LOG...
-       python3 -m regfile.model_bench figures PARAMETERS MODEL_READ_LOG RANDOM_LOG TRANSISTOR_READOUT
+       python3 -m regfile.model_bench figures PARAMETERS MODEL_READ_LOG RANDOM_LOG [TRANSISTOR_READOUT]
 """
 
 import math
@@ -70,23 +70,26 @@ def access_error_pct(model_ns, transistor_ns):
     return 100 * abs(model_ns - transistor_ns) / transistor_ns
 
 
-def figures(parameter_text, model_text, random_text, transistor_text):
-    """The model bench's figures from the texts of its four inputs, as (name, value) pairs."""
+def figures(parameter_text, model_text, random_text, transistor_text=None):
+    """The model's own figures as (name, value) pairs, and its access against the transistors' where given."""
     model = figures_in(model_text, "the model's read")
     rand = figures_in(random_text, "the model's random sequence")
-    transistor = figures_in(transistor_text, "the transistor read")
     missing = set(WORST) - set(figures_in(parameter_text, "the parameters"))
     if missing:
         raise ModelBenchError(f"the parameters lack {', '.join(sorted(missing))}")
     model_ns = only(model, "access_ns", "the model's read")
+    found = [("access_ns", model_ns),
+             ("margin_ns", only(model, "margin_ns", "the model's read")),
+             ("read_errors", only(model, "errors", "the model's read")),
+             ("random_errors", only(rand, "errors", "the model's random sequence"))]
+    if transistor_text is None:
+        return found
+
+    transistor = figures_in(transistor_text, "the transistor read")
     transistor_ns = only(transistor, "access_ns", "the transistor read")
-    return [("access_ns", model_ns),
-            ("transistor_access_ns", transistor_ns),
-            ("access_error_pct", access_error_pct(model_ns, transistor_ns)),
-            ("margin_ns", only(model, "margin_ns", "the model's read")),
-            ("read_errors", only(model, "errors", "the model's read")),
-            ("transistor_errors", only(transistor, "errors", "the transistor read")),
-            ("random_errors", only(rand, "errors", "the model's random sequence"))]
+    return found + [("transistor_access_ns", transistor_ns),
+                    ("access_error_pct", access_error_pct(model_ns, transistor_ns)),
+                    ("transistor_errors", only(transistor, "errors", "the transistor read"))]
 
 
 def text_of(path):
@@ -100,7 +103,7 @@ def main(argv):
     try:
         if len(argv) >= 3 and argv[0] == "parameters":
             found = parameters(float(argv[1]), [(path, text_of(path)) for path in argv[2:]]).items()
-        elif len(argv) == 5 and argv[0] == "figures":
+        elif len(argv) in (4, 5) and argv[0] == "figures":
             found = figures(*[text_of(path) for path in argv[1:]])
         else:
             sys.exit(__doc__.strip())
