@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from regfile import readout, scenario
-from regfile.scenario import BITS, PERIOD_NS, WORDS
+from regfile import readout, scenario, stimulus
+from regfile.scenario import BITS, FULL, PERIOD_NS, WORDS
 
 VDD = 1.2
 CASES = Path(__file__).parent / "cases" / "readout"
@@ -268,3 +268,128 @@ def test_earliest_change_is_the_fastest_bit_of_any_cycle():
     assert readout.earliest_change_ns(table, cycles, VDD) == pytest.approx(1.3, abs=0.01)
     delays[5], delays[7] = 2.6, 1.3
     assert readout.earliest_change_ns(waveforms(cycles, expected, delays), cycles, VDD) == pytest.approx(1.3, abs=0.01)
+
+
+# WRONG READS
+
+def wrong_words(cycles, changes):
+    """Expected reads with the word of each (cycle, port) in changes replaced."""
+    words = scenario.expected_reads(cycles, scenario.start_pattern(1))
+    for (index, port), word in changes.items():
+        pair = list(words[index])
+        pair[port] = word
+        words[index] = tuple(pair)
+    return words
+
+
+def test_wrong_reads_give_cycle_port_row_and_words():
+    cycles = scenario.cycle()
+    expected = scenario.expected_reads(cycles, scenario.start_pattern(1))
+    words = wrong_words(cycles, {(6, 1): expected[6][1] ^ 0x0101})
+    found = readout.wrong_reads(waveforms(cycles, words, [2.0] * len(cycles)), cycles, expected, VDD)
+    assert found == [readout.WrongRead(6, 1, cycles[6].ra1, expected[6][1] ^ 0x0101, expected[6][1],
+                                       expected[5][1])]
+    assert found[0].bits == 2
+
+
+@pytest.mark.parametrize("first_port", [0, 1])
+def test_wrong_reads_come_in_cycle_order_whatever_the_port(first_port):
+    cycles = scenario.cycle()
+    expected = scenario.expected_reads(cycles, scenario.start_pattern(1))
+    words = wrong_words(cycles, {(7, 1 - first_port): expected[7][1 - first_port] ^ 0x8000,
+                                 (4, first_port): expected[4][first_port] ^ 0x0003})
+    found = readout.wrong_reads(waveforms(cycles, words, [2.0] * len(cycles)), cycles, expected, VDD)
+    assert [(read.cycle, read.port, read.bits) for read in found] == [(4, first_port, 2), (7, 1 - first_port, 1)]
+
+
+def test_a_late_read_shows_the_previous_word_and_a_same_address_read_the_written_word():
+    cycles = scenario.cycle()
+    expected = scenario.expected_reads(cycles, scenario.start_pattern(1))
+    same = next(index for index, cycle in enumerate(cycles) if cycle.we and cycle.ra0 == cycle.wa)
+    words = wrong_words(cycles, {(same, 0): cycles[same].wd, (8, 1): expected[7][1]})
+    found = readout.wrong_reads(waveforms(cycles, words, [2.0] * len(cycles)), cycles, expected, VDD)
+    assert [(read.cycle, read.port) for read in found] == [(same, 0), (8, 1)]
+    assert found[0].written == found[0].read == cycles[same].wd
+    assert found[1].previous == found[1].read and found[1].written is None
+    assert str(found[1]) == (f"cycle 8, port 1, row {cycles[8].ra1}: read 0x{expected[7][1]:04x}, "
+                             f"expected 0x{expected[8][1]:04x}, previous 0x{expected[7][1]:04x}, "
+                             "16 bits wrong (0xffff)")
+    assert f", written 0x{cycles[same].wd:04x}, " in str(found[0])
+
+
+def test_wrong_reads_leave_out_the_power_up_cycle():
+    cycles = scenario.cycle()
+    expected = scenario.expected_reads(cycles, scenario.start_pattern(1))
+    words = wrong_words(cycles, {(0, 0): expected[0][0] ^ FULL, (0, 1): expected[0][1] ^ 0x0001})
+    assert readout.wrong_reads(waveforms(cycles, words, [2.0] * len(cycles)), cycles, expected, VDD) == []
+
+
+
+# SHORTENED SEQUENCES
+
+def period_run(folder, count, period=PERIOD_NS, changes=None):
+    """A stimulus of the period sequence's first count cycles and RD waveforms that read them, with changes."""
+    folder.mkdir()
+    with open(folder / "stimulus.inc", "w") as stream:
+        stimulus.write("period", 1, stream, period, count)
+    cycles = scenario.period()[:count]
+    words = wrong_words(cycles, changes or {})
+    save(waveforms(cycles, words, [2.0] * count), folder / "readout.txt")
+    return str(folder / "stimulus.inc"), str(folder)
+
+
+def test_cycle_count_is_read_from_the_stimulus(tmp_path):
+    (tmp_path / "eight.inc").write_text("* start seed 1\n* period 5 ns\n* cycles 8\n")
+    (tmp_path / "whole.inc").write_text("* start seed 1\n* period 5 ns\n")
+    (tmp_path / "garbled.inc").write_text("* start seed 1\n* period 5 ns\n* cycles eight\n")
+    assert readout.cycle_count(tmp_path / "eight.inc") == 8
+    assert readout.cycle_count(tmp_path / "whole.inc") is None
+    with pytest.raises(readout.ReadoutError, match="cycle count"):
+        readout.cycle_count(tmp_path / "garbled.inc")
+
+
+def test_a_shortened_run_is_judged_on_its_own_cycles(tmp_path, capsys):
+    include, folder = period_run(tmp_path / "run", 8)
+    readout.main(["period", include, folder, str(VDD)])
+    assert capsys.readouterr().out == "errors = 0\nsame_address_errors = 0\n"
+    assert len(readout.sequence("period", 8)) == 8
+
+
+def test_a_count_beyond_the_sequence_fails(tmp_path):
+    with pytest.raises(readout.ReadoutError, match="not 99"):
+        readout.sequence("period", 99)
+    include, folder = period_run(tmp_path / "run", 8)
+    Path(include).write_text(Path(include).read_text().replace("* cycles 8", "* cycles 99"))
+    with pytest.raises(SystemExit) as stop:
+        readout.main(["period", include, folder, str(VDD)])
+    assert stop.value.code != 0
+
+
+def test_a_shortened_run_fails_against_the_whole_sequence(tmp_path):
+    include, folder = period_run(tmp_path / "run", 8)
+    Path(include).write_text(Path(include).read_text().replace("* cycles 8\n", ""))
+    with pytest.raises(SystemExit) as stop:
+        readout.main(["period", include, folder, str(VDD)])
+    assert "no sample" in str(stop.value.code)
+
+
+def test_wrong_command_prints_each_wrong_read(tmp_path, capsys):
+    cycles = scenario.period()
+    expected = scenario.expected_reads(cycles, scenario.start_pattern(1))
+    include, folder = period_run(tmp_path / "run", 8, changes={(6, 0): expected[6][0] ^ 0x00F0,
+                                                               (3, 1): expected[3][1] ^ 0x0001})
+    readout.main(["wrong", "period", include, folder, str(VDD)])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "wrong_reads = 2"
+    assert lines[1].startswith(f"cycle 3, port 1, row {cycles[3].ra1}: ") and lines[1].endswith("1 bits wrong (0x0001)")
+    assert lines[2].startswith(f"cycle 6, port 0, row {cycles[6].ra0}: ") and lines[2].endswith("4 bits wrong (0x00f0)")
+    readout.main(["period", include, folder, str(VDD)])
+    assert capsys.readouterr().out.startswith("errors = 5\n")
+
+
+def test_wrong_command_fails_on_a_garbled_file(tmp_path):
+    include, folder = period_run(tmp_path / "run", 8)
+    shutil.copy(CASES / "short_row.txt", Path(folder) / "readout.txt")
+    with pytest.raises(SystemExit) as stop:
+        readout.main(["wrong", "period", include, folder, str(VDD)])
+    assert stop.value.code != 0

@@ -2,9 +2,11 @@
 
 usage: python3 -m regfile.readout BENCH STIMULUS RUN_FOLDER VDD
        python3 -m regfile.readout earliest BENCH STIMULUS RUN_FOLDER VDD
+       python3 -m regfile.readout wrong BENCH STIMULUS RUN_FOLDER VDD
        python3 -m regfile.readout checkerboard STIMULUS RUN_FOLDER STIMULUS RUN_FOLDER VDD
 """
 
+import dataclasses
 import math
 import re
 import sys
@@ -17,7 +19,8 @@ FIGURES = {"cycle": ("access_ns", "errors", "same_address_errors"),
            "checkerboard_write": ("errors", "flips"),
            "checkerboard_inverse": ("errors", "flips"),
            "power": ("errors",),
-           "model_read": ("access_ns", "errors", "same_address_errors")}
+           "model_read": ("access_ns", "errors", "same_address_errors"),
+           "period": ("errors", "same_address_errors")}
 
 
 class ReadoutError(Exception):
@@ -99,18 +102,51 @@ def word_at(table, port, when, vdd):
 
 # FIGURES
 
-def read_errors(table, cycles, expected, vdd, period=PERIOD_NS):
-    """(bits read wrong, of which in reads of the row being written) over the judged cycles."""
-    errors = same_address = 0
+@dataclasses.dataclass(frozen=True)
+class WrongRead:
+    cycle: int
+    port: int
+    row: int
+    read: int
+    expected: int
+    previous: int = None  # what the port read in the cycle before
+    written: int = None  # the word being written, in a read of the row being written
+
+    @property
+    def bits(self):
+        return bin(self.read ^ self.expected).count("1")
+
+    def __str__(self):
+        line = (f"cycle {self.cycle}, port {self.port}, row {self.row}: read 0x{self.read:04x}, "
+                f"expected 0x{self.expected:04x}")
+        if self.previous is not None:
+            line += f", previous 0x{self.previous:04x}"
+        if self.written is not None:
+            line += f", written 0x{self.written:04x}"
+        return line + f", {self.bits} bits wrong (0x{self.read ^ self.expected:04x})"
+
+
+def wrong_reads(table, cycles, expected, vdd, period=PERIOD_NS):
+    """Every read of a judged cycle that differs from its word, by cycle and then port."""
+    found = []
     for index, (cycle, words) in enumerate(zip(cycles, expected)):
         if not cycle.checked:
             continue
         when = (scenario.edge_ns(index, period) + scenario.settle_ns(period)) * 1e-9
         for port, (address, word) in enumerate(zip((cycle.ra0, cycle.ra1), words)):
-            wrong = bin(word_at(table, port, when, vdd) ^ word).count("1")
-            errors += wrong
-            if cycle.we and address == cycle.wa:
-                same_address += wrong
+            read = word_at(table, port, when, vdd)
+            if read != word:
+                written = cycle.wd if cycle.we and address == cycle.wa else None
+                previous = expected[index - 1][port] if index else None
+                found.append(WrongRead(index, port, address, read, word, previous, written))
+    return found
+
+
+def read_errors(table, cycles, expected, vdd, period=PERIOD_NS):
+    """(bits read wrong, of which in reads of the row being written) over the judged cycles."""
+    found = wrong_reads(table, cycles, expected, vdd, period)
+    errors = sum(read.bits for read in found)
+    same_address = sum(read.bits for read in found if read.written is not None)
     return errors, same_address
 
 
@@ -213,8 +249,31 @@ def period_ns(stimulus):
     return float(found[1])
 
 
-def figures(bench, seed, folder, vdd, period=PERIOD_NS):
+def cycle_count(stimulus):
+    """The number of cycles that the stimulus include drives, None where it drives the whole sequence."""
+    path = Path(stimulus)
+    if not path.is_file():
+        raise ReadoutError(f"{path} is missing")
+    found = re.search(r"(?m)^\* cycles (.*)$", path.read_text())
+    if not found:
+        return None
+    if not re.fullmatch(r"[1-9][0-9]*", found[1]):
+        raise ReadoutError(f"{path} gives no cycle count in '{found[0]}'")
+    return int(found[1])
+
+
+def sequence(bench, count=None):
+    """The cycles of a bench, or its first count cycles."""
     cycles = scenario.BENCHES[bench]()
+    if count is None:
+        return cycles
+    if not 1 <= count <= len(cycles):
+        raise ReadoutError(f"{bench} has {len(cycles)} cycles, not {count}")
+    return cycles[:count]
+
+
+def figures(bench, seed, folder, vdd, period=PERIOD_NS, count=None):
+    cycles = sequence(bench, count)
     expected = scenario.expected_reads(cycles, scenario.start_words(bench, seed))
     table = read_table(Path(folder) / "readout.txt")
     for name in ["clk"] + rd_names(0) + rd_names(1):
@@ -230,9 +289,21 @@ def figures(bench, seed, folder, vdd, period=PERIOD_NS):
 
 def checkerboard_figures(halves, vdd):
     """Errors and flips of the checkerboard bench, summed over its two halves, given as (stimulus, run folder)."""
-    found = [figures(bench, start_seed(stimulus), folder, vdd, period_ns(stimulus))
+    found = [figures(bench, start_seed(stimulus), folder, vdd, period_ns(stimulus), cycle_count(stimulus))
              for bench, (stimulus, folder) in zip(("checkerboard_write", "checkerboard_inverse"), halves)]
     return {name: sum(half[name] for half in found) for name in ("errors", "flips")}
+
+
+def wrong_report(bench, stimulus, folder, vdd):
+    """The count of wrong reads and a line for each, in the order of the cycles."""
+    seed, period, count = start_seed(stimulus), period_ns(stimulus), cycle_count(stimulus)
+    cycles = sequence(bench, count)
+    expected = scenario.expected_reads(cycles, scenario.start_words(bench, seed))
+    table = read_table(Path(folder) / "readout.txt")
+    for name in ["clk"] + rd_names(0) + rd_names(1):
+        column(table, name, "readout.txt")
+    found = wrong_reads(table, cycles, expected, vdd, period)
+    return [f"wrong_reads = {len(found)}"] + [str(read) for read in found]
 
 
 def main(argv):
@@ -240,14 +311,19 @@ def main(argv):
         if len(argv) == 6 and argv[0] == "checkerboard":
             found = checkerboard_figures([argv[1:3], argv[3:5]], float(argv[5]))
         elif len(argv) == 5 and argv[0] == "earliest" and argv[1] in FIGURES:
-            cycles = scenario.BENCHES[argv[1]]()
+            cycles = sequence(argv[1], cycle_count(argv[2]))
             found = {"earliest_change_ns": earliest_change_ns(read_table(Path(argv[3]) / "readout.txt"), cycles,
                                                               float(argv[4]), period_ns(argv[2]))}
+        elif len(argv) == 5 and argv[0] == "wrong" and argv[1] in FIGURES:
+            print("\n".join(wrong_report(argv[1], argv[2], argv[3], float(argv[4]))))
+            return
         elif len(argv) == 4 and argv[0] in FIGURES:
-            found = figures(argv[0], start_seed(argv[1]), argv[2], float(argv[3]), period_ns(argv[1]))
+            found = figures(argv[0], start_seed(argv[1]), argv[2], float(argv[3]), period_ns(argv[1]),
+                            cycle_count(argv[1]))
         else:
             sys.exit(f"usage: python3 -m regfile.readout {{{','.join(FIGURES)}}} STIMULUS RUN_FOLDER VDD\n"
                      f"       python3 -m regfile.readout earliest {{{','.join(FIGURES)}}} STIMULUS RUN_FOLDER VDD\n"
+                     f"       python3 -m regfile.readout wrong {{{','.join(FIGURES)}}} STIMULUS RUN_FOLDER VDD\n"
                      "       python3 -m regfile.readout checkerboard STIMULUS RUN_FOLDER STIMULUS RUN_FOLDER VDD")
     except (ReadoutError, ValueError) as error:
         sys.exit(f"readout: {error}")

@@ -31,19 +31,20 @@ def checkerboard_word(row, inverse=False):
 # BENCHES
 
 def cycle():
-    """Writes and dual reads with all-0, all-1 and checkerboard words, a read of the row being written, and two
-    cycles that write nothing, where only the strobe chain sets the time step."""
+    """Writes and dual reads with all-0, all-1 and checkerboard words, reads of the row being written, a row
+    written twice in a row, and two cycles that write nothing, where only the strobe chain sets the time step.
+    Every write is read back in the next cycle, and every judged read is of a row that the bench has written."""
     return [
         Cycle(1, 2, 0x0000, 7, 9, checked=False),
-        Cycle(1, 4, FULL, 2, 2),
-        Cycle(1, 6, 0x5555, 4, 4, timed=True),
-        Cycle(1, 8, 0xAAAA, 2, 2, timed=True),
-        Cycle(1, 4, 0x1234, 4, 4, timed=True),
-        Cycle(1, 2, FULL, 4, 6),
-        Cycle(1, 10, 0x0F0F, 6, 8),
-        Cycle(1, 12, 0xF0F0, 8, 6, timed=True),
-        Cycle(0, 2, 0x0000, 6, 8, timed=True),
-        Cycle(0, 2, 0x0000, 8, 6, timed=True),
+        Cycle(1, 5, 0xAAAA, 2, 2),
+        Cycle(1, 6, 0x5555, 5, 5),
+        Cycle(1, 6, 0xAAAA, 6, 6, timed=True),  # second write of row 6, read on both ports
+        Cycle(1, 9, FULL, 6, 5, timed=True),
+        Cycle(1, 10, 0x0000, 9, 2),
+        Cycle(1, 15, FULL, 10, 9, timed=True),
+        Cycle(1, 10, FULL, 15, 10, timed=True),
+        Cycle(0, 2, 0x0F0F, 2, 10, timed=True),
+        Cycle(0, 9, 0xF0F0, 9, 2, timed=True),
     ]
 
 
@@ -108,8 +109,52 @@ def random_sequence(seed=1, count=1024):
     return cycles
 
 
+# One letter a cycle: W writes a row not written yet, or another row once all are; 0 and 1 write a row
+# written before while port 0 or port 1 reads it; D writes the row of the cycle before again, with the
+# inverse word, while both ports read it; - writes nothing, with a written row on WA.
+PERIOD_PLAN = "WWW0D-WW1W--WW0WW-W1DWW-W0W--W1W--"
+PERIOD_WORDS = (0x0000, FULL, 0x5555, 0xAAAA)
+
+
+def period(seed=1):
+    """Seeded writes and dual reads for the shortest-period search, laid out by PERIOD_PLAN. The row written
+    in one cycle is read in the next on a port drawn at random. Judged reads are of written rows only."""
+    generator = random.Random(seed)
+    rows = list(range(WORDS))
+    generator.shuffle(rows)
+    written, cycles = [], []
+    for index, kind in enumerate(PERIOD_PLAN):
+        previous = cycles[-1] if cycles else None
+        if kind == "D":
+            cycles.append(Cycle(1, previous.wa, previous.wd ^ FULL, previous.wa, previous.wa))
+            continue
+
+        others = [row for row in written if row != previous.wa] if previous else []
+        if kind == "W":
+            wa = rows.pop() if rows else generator.choice(others)
+        else:
+            wa = generator.choice(others)
+        if kind == "-":
+            wd = generator.getrandbits(BITS)
+        else:
+            wd = generator.choice(PERIOD_WORDS) if generator.random() < 0.3 else generator.getrandbits(BITS)
+
+        if not written:
+            reads = [generator.randrange(WORDS), generator.randrange(WORDS)]
+        else:
+            reads = [previous.wa if previous.we else generator.choice(written), generator.choice(written)]
+            if kind in "01":
+                reads = [wa, reads[0]] if kind == "0" else [reads[0], wa]
+            elif generator.random() < 0.5:
+                reads.reverse()
+        cycles.append(Cycle(int(kind != "-"), wa, wd, *reads, checked=index > 0))
+        if kind != "-" and wa not in written:
+            written.append(wa)
+    return cycles
+
+
 BENCHES = {"cycle": cycle, "checkerboard_write": checkerboard_write, "checkerboard_inverse": checkerboard_inverse,
-           "power": power, "model_read": model_read, "random": random_sequence}
+           "power": power, "model_read": model_read, "random": random_sequence, "period": period}
 
 
 # START STATE
