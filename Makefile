@@ -46,7 +46,7 @@ clean:
 # Longer than CI allows, or outside the rows. Each writes its log under build/records.
 
 .PHONY: record-read-margin record-write-sf record-start-seeds record-convergence record-model-convergence record-crossings record-pin-timing \
-  record-datasheet record-waveforms record-butterfly plots typical
+  record-datasheet record-waveforms record-butterfly record-energy record-period plots typical
 
 record-read-margin: netlists
 	@mkdir -p build/records
@@ -96,6 +96,21 @@ record-datasheet: all
 	@mkdir -p build/records
 	bash benches/records/datasheet.sh build/records/datasheet > build/records/datasheet.log 2>&1; \
 	  status=$$?; cat build/records/datasheet.log; exit $$status
+
+# Energy a cycle of each block in the power bench at tt, from a copy of its deck with a supply source
+# for each block. The bench and the copy run one after the other, about a quarter of an hour.
+record-energy: all
+	@mkdir -p build/records
+	bash benches/records/energy.sh build/records/energy > build/records/energy.log 2>&1; \
+	  status=$$?; cat build/records/energy.log; exit $$status
+
+# Shortest working period at tt and ss on the period sequence. It runs two simulations at a time
+# unless JOBS is given on the command line (JOBS=8 on a free machine), and CORNERS, PERIODS and
+# CYCLES narrow a trial.
+record-period: all
+	@mkdir -p build/records
+	bash benches/records/period.sh build/records/period > build/records/period.log 2>&1; \
+	  status=$$?; cat build/records/period.log; exit $$status
 
 # One write and two reads on transistors at tt and ss, with inner nets saved, for the datasheet.
 record-waveforms: all
