@@ -1,4 +1,6 @@
-jinrow-regfile control strobes with their line loads
+jinrow-regfile control with its write and read paths and line loads
+.include $ROOT/netlist/column.sp
+.include $ROOT/netlist/row_decoder.sp
 .include $ROOT/netlist/control.sp
 
 * SUPPLIES
@@ -7,18 +9,23 @@ vsupply supply 0 {vdd}
 vload supply_load 0 {vdd}
 
 * INPUTS
-* Edges at 1 and 6 ns. WE is sampled high and then low, so the second cycle writes nothing.
+* Edges at 1, 6, 11 and 16 ns. The first two cycles write row 0 with 1 and then 0, the third
+* writes nothing and the fourth writes 1 again. Every cycle reads row 0 on both ports.
 vclk clk_source 0 pulse(0 {vdd} 1n 0.1n 0.1n 2.4n 5n)
 rclk clk_source clk 1k
-vwe we_source 0 pwl(0 {vdd} 3.45n {vdd} 3.55n 0)
+vwe we_source 0 pwl(0 {vdd} 8.45n {vdd} 8.55n 0 13.45n 0 13.55n {vdd})
 rwe we_source we 1k
+vwd wd_source 0 pwl(0 {vdd} 3.45n {vdd} 3.55n 0 8.45n 0 8.55n {vdd})
+rwd wd_source wd 1k
+raddress address 0 1k
 
 * REGISTER BITS
-* WE comes from a flop of the input register, clocked by the control's CK.
+* WE and the word come from flops of the input register, clocked by the control's CK
 xwe we ck ckb we_q supply_load 0 flop
+xwd wd ck ckb wd_q supply_load 0 flop
 
 * CONTROL
-xcontrol clk we_q done0 done1 ck ckb rwlen0 rwlen1 pch_b0 pch_b1 sae0 saeb0 sae1 saeb1 wwlen wden
+xcontrol clk we_q done ck ckb rwlen0 rwlen1 pch_b0 pch_b1 sae0 saeb0 sae1 saeb1 wwlen wden
 + supply 0 control
 
 * REGISTER CLOCK DRIVER ON CK
@@ -33,74 +40,85 @@ xck3 clock_n clock supply_load 0 inv_4
 cclock clock 0 58f
 cclock_b clock_b 0 58f
 
-* READ REPLICAS
-xrpre0 supply_load supply_load rwlen0 rnc0_0 rnc0_1 rnc0_2 rpre0 supply_load 0 predecoder
-xrwl0 supply_load rpre0 rrwl0 supply_load 0 wordline_driver
-xreplica0 rrwl0 pch_b0 done0 supply_load 0 replica
-xrpre1 supply_load supply_load rwlen1 rnc1_0 rnc1_1 rnc1_2 rpre1 supply_load 0 predecoder
-xrwl1 supply_load rpre1 rrwl1 supply_load 0 wordline_driver
-xreplica1 rrwl1 pch_b1 done1 supply_load 0 replica
+* READ REPLICA
+xrwl supply_load supply_load rwlen0 rrwl supply_load 0 wordline_driver
+xreplica rrwl pch_b0 done supply_load 0 replica
 
-* DECODER ENABLES
-* The EN gates of the upper predecoder of each row decoder, four NAND3 inputs
-xrenable0n 0 rwlen0 0 0 sg13_lv_nmos w=2.0u l=0.13u ng=4
-xrenable0p supply_load rwlen0 supply_load supply_load sg13_lv_pmos w=1.6u l=0.13u ng=4
-xrenable1n 0 rwlen1 0 0 sg13_lv_nmos w=2.0u l=0.13u ng=4
-xrenable1p supply_load rwlen1 supply_load supply_load sg13_lv_pmos w=1.6u l=0.13u ng=4
-xwenablen 0 wwlen 0 0 sg13_lv_nmos w=2.0u l=0.13u ng=4
-xwenablep supply_load wwlen supply_load supply_load sg13_lv_pmos w=1.6u l=0.13u ng=4
+* DECODERS
+* All three select row 0, so a read of the row being written is timed against its write.
+xwdecoder address address address address wwlen wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8
++ wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 supply_load 0 row_decoder
+xrdecoder0 address address address address rwlen0 rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5
++ rwl0_6 rwl0_7 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15 supply_load 0 row_decoder
+xrdecoder1 address address address address rwlen1 rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5
++ rwl1_6 rwl1_7 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15 supply_load 0 row_decoder
 
-* STROBE AND PRECHARGE LINES
-* Each line runs about 60 um along its 16 sense cells, and carries their gates: on SAE the
-* latch's NMOS pass device and PMOS feedback device, on SAEB the PMOS pass device and NMOS
-* feedback device, on PCH_B the precharge PMOS.
-cpch_b0 pch_b0 0 12f
-csae0 sae0 0 12f
-csaeb0 saeb0 0 12f
-cpch_b1 pch_b1 0 12f
-csae1 sae1 0 12f
-csaeb1 saeb1 0 12f
-xsae0n 0 sae0 0 0 sg13_lv_nmos w=2.4u l=0.13u ng=16
-xsae0p supply_load sae0 supply_load supply_load sg13_lv_pmos w=2.4u l=0.13u ng=16
-xsaeb0n 0 saeb0 0 0 sg13_lv_nmos w=2.4u l=0.13u ng=16
-xsaeb0p supply_load saeb0 supply_load supply_load sg13_lv_pmos w=2.4u l=0.13u ng=16
-xpch0 supply_load pch_b0 supply_load supply_load sg13_lv_pmos w=8.0u l=0.13u ng=16
-xsae1n 0 sae1 0 0 sg13_lv_nmos w=2.4u l=0.13u ng=16
-xsae1p supply_load sae1 supply_load supply_load sg13_lv_pmos w=2.4u l=0.13u ng=16
-xsaeb1n 0 saeb1 0 0 sg13_lv_nmos w=2.4u l=0.13u ng=16
-xsaeb1p supply_load saeb1 supply_load supply_load sg13_lv_pmos w=2.4u l=0.13u ng=16
-xpch1 supply_load pch_b1 supply_load supply_load sg13_lv_pmos w=8.0u l=0.13u ng=16
+* COLUMN, WRITE DRIVER AND SENSES
+xcolumn wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12
++ rwl0_13 rwl0_14 rwl0_15 rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9
++ rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15 rbl0 rbl1 wbl wblb supply_load 0 column
+xdriver wd_q wden wbl wblb supply_load 0 write_driver
+xsense0 rbl0 pch_b0 sae0 saeb0 rd0 spare0 supply_load 0 rbl_sense
+xsense1 rbl1 pch_b1 sae1 saeb1 spare1 rd1 supply_load 0 rbl_sense
 
-* WDEN
-* The tail NMOS and the two restore PMOS of 16 write drivers, and about 150 um of wire
-xwdenn 0 wden 0 0 sg13_lv_nmos w=22.4u l=0.13u ng=32
-xwdenp supply_load wden supply_load supply_load sg13_lv_pmos w=6.4u l=0.13u ng=32
-cwden wden 0 30f
+* OUTPUT LOADS
+xload0 load_q0 clk rd0 supply_load supply_load 0 sg13g2_dfrbpq_1
+xload1 load_q1 clk rd1 supply_load supply_load 0 sg13g2_dfrbpq_1
+
+* ROW LOADS
+* The row's 15 other columns: 2.17 fF of extracted write wordline and two 0.20 um access gates
+* each, 1.46 fF of read wordline and one 0.20 um read gate each.
+cwwl0 wwl0 0 32.6f
+xwrow 0 wwl0 0 0 sg13_lv_nmos w=6.0u l=0.13u ng=30
+crwl0 rwl0_0 0 21.9f
+xrrow0 0 rwl0_0 0 0 sg13_lv_nmos w=3.0u l=0.13u ng=15
+crwl1 rwl1_0 0 21.9f
+xrrow1 0 rwl1_0 0 0 sg13_lv_nmos w=3.0u l=0.13u ng=15
+
+.include $ROOT/benches/line_loads.inc
 
 * START STATE
-* Reads not finished and no write done, as in the write bench, so the first cycle runs in order
-.ic v(xcontrol.rq0)=0 v(xcontrol.rqb0)={vdd} v(xcontrol.rq1)=0 v(xcontrol.rqb1)={vdd}
-.ic v(xcontrol.fin0)=0 v(xcontrol.finb0)={vdd} v(xcontrol.fin1)=0 v(xcontrol.finb1)={vdd}
-.ic v(xcontrol.wdone)=0 v(xcontrol.wdoneb)={vdd}
+* Row 0 holds 0 and the other rows alternate. The read latch is idle, the write latch reset
+* and the replica holds the opposite of its target, as after a cycle without a write.
+.ic v(xcolumn.xcell0.q)=0 v(xcolumn.xcell0.qb)={vdd}
+.ic v(xcolumn.xcell1.q)={vdd} v(xcolumn.xcell1.qb)=0
+.ic v(xcolumn.xcell2.q)=0 v(xcolumn.xcell2.qb)={vdd}
+.ic v(xcolumn.xcell3.q)={vdd} v(xcolumn.xcell3.qb)=0
+.ic v(xcolumn.xcell4.q)=0 v(xcolumn.xcell4.qb)={vdd}
+.ic v(xcolumn.xcell5.q)={vdd} v(xcolumn.xcell5.qb)=0
+.ic v(xcolumn.xcell6.q)=0 v(xcolumn.xcell6.qb)={vdd}
+.ic v(xcolumn.xcell7.q)={vdd} v(xcolumn.xcell7.qb)=0
+.ic v(xcolumn.xcell8.q)=0 v(xcolumn.xcell8.qb)={vdd}
+.ic v(xcolumn.xcell9.q)={vdd} v(xcolumn.xcell9.qb)=0
+.ic v(xcolumn.xcell10.q)=0 v(xcolumn.xcell10.qb)={vdd}
+.ic v(xcolumn.xcell11.q)={vdd} v(xcolumn.xcell11.qb)=0
+.ic v(xcolumn.xcell12.q)=0 v(xcolumn.xcell12.qb)={vdd}
+.ic v(xcolumn.xcell13.q)={vdd} v(xcolumn.xcell13.qb)=0
+.ic v(xcolumn.xcell14.q)=0 v(xcolumn.xcell14.qb)={vdd}
+.ic v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0
+.ic v(rbl0)={vdd} v(rbl1)={vdd} v(xsense0.store)=0 v(xsense1.store)=0
+.ic v(xcontrol.rq)=0 v(xcontrol.rqb)={vdd} v(xcontrol.wq)=0 v(xcontrol.wqb)={vdd}
 .ic v(xcontrol.xrwcell.q)=0 v(xcontrol.xrwcell.qb)={vdd}
-.ic v(we_q)=0
+.ic v(we_q)=0 v(wd_q)=0
 
 .control
 set num_threads=1
-* Half this step cap moved the strobe widths by up to 0.99 % and the strobe levels by under 1 mV.
-tran 10p 11n 0 10p uic
+tran 10p 22n 0 10p uic
+meas tran supply_volts avg v(supply) from=1n to=21n
+let half = supply_volts / 2
+let low = supply_volts / 10
+let high = supply_volts - low
 
 * STROBE LEVELS AND WIDTHS
-* Each strobe is measured in both cycles. The pulse must cross half the supply,
-* otherwise the measure fails and the run is void.
-meas tran supply_volts avg v(supply) from=1n to=11n
-let half = supply_volts / 2
+* Each strobe is measured in every cycle. The pulse must cross half the supply, otherwise the
+* measure fails and the run is void.
 let sae_high_v = 2 * supply_volts
 let saeb_low_v = -supply_volts
 let strobe_width_ns = 5
 let saeb_width_ns = 5
 let strobe_delay_ns = 0
-foreach edge 1n 6n
+foreach edge 1n 6n 11n 16n
   let stop = $edge + 5n
   meas tran peak0 max v(sae0) from=$edge to=$&stop
   meas tran peak1 max v(sae1) from=$edge to=$&stop
@@ -124,8 +142,85 @@ end
 let strobe_swing = min(sae_high_v, supply_volts - saeb_low_v) / supply_volts
 print sae_high_v saeb_low_v strobe_width_ns saeb_width_ns strobe_delay_ns strobe_swing
 
+* WRITE END
+* Each write must leave its row below 10 % of the supply, and WDEN low, before the next edge.
+* The bitline pulled low may pass half the supply only once the row is below 10 %. Cycles 1 and 4 write
+* 1 and pull WBLB low, cycle 2 writes 0 and pulls WBL low.
+let write_end_ns = 5
+let wden_order_ns = 5
+let index = 0
+foreach edge 1n 6n 16n
+  let next = $edge + 5n
+  meas tran row_up when v(wwl0)=$&half rise=1 td=$edge
+  meas tran row_closed when v(wwl0)=$&low fall=1 td=$&row_up
+  meas tran wden_off when v(wden)=$&low fall=1 td=$&row_up
+  if index eq 1
+    meas tran restored when v(wbl)=$&half rise=1 td=$&row_up
+  else
+    meas tran restored when v(wblb)=$&half rise=1 td=$&row_up
+  end
+  let write_end_ns = min(write_end_ns, (next - max(row_closed, wden_off)) * 1e9)
+  let wden_order_ns = min(wden_order_ns, (restored - row_closed) * 1e9)
+  let index = index + 1
+end
+
+* READ BEFORE WRITE
+* Both read wordlines of row 0 are below 10 % before the storage nodes of the row cross.
+let read_first_ns = 5
+foreach edge 1n 6n 16n
+  meas tran row_flips when v(xcolumn.xcell0.q)=v(xcolumn.xcell0.qb) cross=1 td=$edge
+  meas tran read0_up when v(rwl0_0)=$&half rise=1 td=$edge
+  meas tran read0_closed when v(rwl0_0)=$&low fall=1 td=$&read0_up
+  meas tran read1_up when v(rwl1_0)=$&half rise=1 td=$edge
+  meas tran read1_closed when v(rwl1_0)=$&low fall=1 td=$&read1_up
+  let read_first_ns = min(read_first_ns, (row_flips - max(read0_closed, read1_closed)) * 1e9)
+end
+
+* CYCLE START AGAINST THE PREVIOUS READ
+* DONE of the previous cycle is below half the supply before the next start pulses end.
+let done_start_ns = 5
+foreach edge 6n 11n 16n
+  let previous = $edge - 5n
+  meas tran done_up when v(done)=$&half rise=1 td=$&previous
+  meas tran done_down when v(done)=$&half fall=1 td=$&done_up
+  meas tran start_ends when v(xcontrol.stp)=$&half fall=1 td=$edge
+  meas tran early_ends when v(xcontrol.stp0n)=$&half rise=1 td=$edge
+  let done_start_ns = min(done_start_ns, (min(start_ends, early_ends) - done_down) * 1e9)
+end
+
+* REPLICA TARGET
+* The target changes only while WDEN is low: after the previous write's WDEN has fallen and
+* before this cycle's WDEN rises, in the write after a write and in the cycle after it.
+meas tran previous_up when v(wwl0)=$&half rise=1 td=1n
+meas tran previous_off when v(wden)=$&low fall=1 td=$&previous_up
+meas tran target_moves when v(xcontrol.tgt)=$&half cross=1 td=6n
+meas tran wden_on when v(wden)=$&low rise=1 td=6n
+let target_ns = min(target_moves - previous_off, wden_on - target_moves) * 1e9
+meas tran previous_up when v(wwl0)=$&half rise=1 td=6n
+meas tran previous_off when v(wden)=$&low fall=1 td=$&previous_up
+meas tran target_moves when v(xcontrol.tgt)=$&half cross=1 td=11n
+let target_ns = min(target_ns, (target_moves - previous_off) * 1e9)
+let end_margin_ns = min(write_end_ns, done_start_ns)
+let order_ns = min(min(read_first_ns, wden_order_ns), target_ns)
+print write_end_ns wden_order_ns read_first_ns done_start_ns target_ns end_margin_ns order_ns
+
+* READS
+* Row 0 holds 0, 1, 0 and 0 when cycles 1 to 4 read it, because each read is latched before
+* that cycle's write.
+let read_errors = 0
+let expected = 0
+let cycle = 0
+foreach word 0 1 0 0
+  let sample = 5.9n + 5n * cycle
+  meas tran port0 find v(rd0) at=$&sample
+  meas tran port1 find v(rd1) at=$&sample
+  let read_errors = read_errors + ((port0 gt half) ne $word) + ((port1 gt half) ne $word)
+  let cycle = cycle + 1
+end
+print read_errors
+
 * CONTROL ENERGY
-meas tran control_amps avg i(vsupply) from=1n to=11n
+meas tran control_amps avg i(vsupply) from=1n to=21n
 let control_pj = -control_amps * supply_volts * 5n * 1e12
 print control_pj
 .endc

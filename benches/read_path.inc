@@ -6,16 +6,12 @@ vsupply supply 0 {vdd}
 vclk clk_source 0 pulse(0 {vdd} 1n 0.1n 0.1n 2.4n 5n)
 rclk clk_source clk 1k
 
-* CONTROL WITH BOTH READ REPLICAS
+* CONTROL WITH THE READ REPLICA
 * No write, so the cycle ends once both strobes have closed.
-xcontrol clk 0 done0 done1 ck ckb rwlen0 rwlen1 pch_b0 pch_b1 sae0 saeb0 sae1 saeb1 wwlen wden supply 0
+xcontrol clk 0 done ck ckb rwlen0 rwlen1 pch_b0 pch_b1 sae0 saeb0 sae1 saeb1 wwlen wden supply 0
 + control
-xrpre0 supply supply rwlen0 rnc0_0 rnc0_1 rnc0_2 rpre0 supply 0 predecoder
-xrwl0 supply rpre0 rrwl0 supply 0 wordline_driver
-xreplica0 rrwl0 pch_b0 done0 supply 0 replica
-xrpre1 supply supply rwlen1 rnc1_0 rnc1_1 rnc1_2 rpre1 supply 0 predecoder
-xrwl1 supply rpre1 rrwl1 supply 0 wordline_driver
-xreplica1 rrwl1 pch_b1 done1 supply 0 replica
+xrwl supply supply rwlen0 rrwl supply 0 wordline_driver
+xreplica rrwl pch_b0 done supply 0 replica
 
 * READ DECODERS
 * Port 0 reads row 0 and port 1 reads row 1, each the row farthest from nothing but its driver.
@@ -39,6 +35,8 @@ xrow0 0 rwl0_0 0 0 sg13_lv_nmos w=3.0u l=0.13u ng=15
 xrow1 0 rwl1_1 0 0 sg13_lv_nmos w=3.0u l=0.13u ng=15
 crow0 rwl0_0 0 21.9f
 crow1 rwl1_1 0 21.9f
+
+.include $ROOT/benches/line_loads.inc
 
 * OUTPUT LOADS
 vload supply_load 0 {vdd}
@@ -66,7 +64,5 @@ xload1 load_q1 clk rd1 supply_load supply_load 0 sg13g2_dfrbpq_1
 .ic v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0
 .ic v(rbl0)={vdd} v(rbl1)={vdd} v(xsense0.store)=0 v(xsense1.store)=0
 .ic v(spare0)={vdd} v(rd1)={vdd} v(rd0)=0 v(spare1)=0
-.ic v(xcontrol.rq0)=0 v(xcontrol.rqb0)={vdd} v(xcontrol.rq1)=0 v(xcontrol.rqb1)={vdd}
-.ic v(xcontrol.fin0)=0 v(xcontrol.finb0)={vdd} v(xcontrol.fin1)=0 v(xcontrol.finb1)={vdd}
-.ic v(xcontrol.wdone)=0 v(xcontrol.wdoneb)={vdd}
+.ic v(xcontrol.rq)=0 v(xcontrol.rqb)={vdd} v(xcontrol.wq)=0 v(xcontrol.wqb)={vdd}
 .ic v(xcontrol.xrwcell.q)=0 v(xcontrol.xrwcell.qb)={vdd}

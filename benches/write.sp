@@ -16,15 +16,11 @@ rwa wa_low 0 1k
 xwe we ck ckb we_q supply 0 flop
 xdata we ck ckb data supply 0 flop
 
-* CONTROL WITH BOTH READ REPLICAS
-xcontrol clk we_q done0 done1 ck ckb rwlen0 rwlen1 pch_b0 pch_b1 sae0 saeb0 sae1 saeb1 wwlen wden supply 0
+* CONTROL WITH THE READ REPLICA
+xcontrol clk we_q done ck ckb rwlen0 rwlen1 pch_b0 pch_b1 sae0 saeb0 sae1 saeb1 wwlen wden supply 0
 + control
-xrpre0 supply supply rwlen0 rnc0_0 rnc0_1 rnc0_2 rpre0 supply 0 predecoder
-xrwl0 supply rpre0 rrwl0 supply 0 wordline_driver
-xreplica0 rrwl0 pch_b0 done0 supply 0 replica
-xrpre1 supply supply rwlen1 rnc1_0 rnc1_1 rnc1_2 rpre1 supply 0 predecoder
-xrwl1 supply rpre1 rrwl1 supply 0 wordline_driver
-xreplica1 rrwl1 pch_b1 done1 supply 0 replica
+xrwl supply supply rwlen0 rrwl supply 0 wordline_driver
+xreplica rrwl pch_b0 done supply 0 replica
 
 * WRITE ROW 0 OF ONE COLUMN
 xdecoder wa_low wa_low wa_low wa_low wwlen wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10
@@ -40,6 +36,8 @@ xcolumn wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl1
 * such fingers with its channel held low, the heaviest case.
 cwwl0 wwl0 0 32.6f
 xrowload 0 wwl0 0 0 sg13_lv_nmos w=6.0u l=0.13u ng=30
+
+.include $ROOT/benches/line_loads.inc
 
 * START STATE
 * The cell under test holds 0 and is written with 1; the other rows hold alternate values.
@@ -61,9 +59,7 @@ xrowload 0 wwl0 0 0 sg13_lv_nmos w=6.0u l=0.13u ng=30
 .ic v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0
 * Control before its first cycle: reads not finished and no write done, so no wordline can open
 * before the reads of the first cycle have closed their latches
-.ic v(xcontrol.rq0)=0 v(xcontrol.rqb0)={vdd} v(xcontrol.rq1)=0 v(xcontrol.rqb1)={vdd}
-.ic v(xcontrol.fin0)=0 v(xcontrol.finb0)={vdd} v(xcontrol.fin1)=0 v(xcontrol.finb1)={vdd}
-.ic v(xcontrol.wdone)=0 v(xcontrol.wdoneb)={vdd}
+.ic v(xcontrol.rq)=0 v(xcontrol.rqb)={vdd} v(xcontrol.wq)=0 v(xcontrol.wqb)={vdd}
 .ic v(xcontrol.xrwcell.q)=0 v(xcontrol.xrwcell.qb)={vdd}
 .ic v(we_q)=0 v(data)=0
 

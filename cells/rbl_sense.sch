@@ -51,13 +51,13 @@ C {lab_pin.sym} 240 400 0 1 {name=l22 sig_type=std_logic lab=SAEB}
 C {lab_pin.sym} 280 370 0 0 {name=l23 sig_type=std_logic lab=store}
 C {lab_pin.sym} 280 400 0 0 {name=l24 sig_type=std_logic lab=VDD}
 T {pass gate, PMOS half} 240 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MLP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MLP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 430 0 0 {name=l25 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 500 400 0 1 {name=l26 sig_type=std_logic lab=store}
 C {lab_pin.sym} 540 370 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 400 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {drives a flip-flop D pin and 5 fF of wire} 500 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 400 0 0 {name=MLN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum, drives a flip-flop D pin and 5 fF of wire} 500 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 400 0 0 {name=MLN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 370 0 0 {name=l29 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 760 400 0 1 {name=l30 sig_type=std_logic lab=store}
 C {lab_pin.sym} 800 430 0 0 {name=l31 sig_type=std_logic lab=VSS}
@@ -88,13 +88,13 @@ C {lab_pin.sym} 1840 430 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 400 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {minimum keeper} 1800 450 0 0 0.2 0.2 {}
 T {OUTPUT} 0 540 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MOP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MOP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l49 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -20 600 0 1 {name=l50 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 20 570 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 600 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {drives a flip-flop D pin and 5 fF of wire} -20 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 600 0 0 {name=MON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum, drives a flip-flop D pin and 5 fF of wire} -20 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 600 0 0 {name=MON l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 570 0 0 {name=l53 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 240 600 0 1 {name=l54 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 280 630 0 0 {name=l55 sig_type=std_logic lab=VSS}

@@ -178,3 +178,57 @@ seeded random sequence of writes and dual reads was run at three corners.
      - The locked ``hold_snm`` and ``hold_snm_0v8`` rows name all five corners, and our own
        duplicate row was removed.
      - ``hold_snm`` and ``hold_snm_0v8`` rows.
+
+Review of the second and third landings
+---------------------------------------
+
+The third landing was run from a clean clone, with the control's nets saved in the model bench's
+three-cycle read at ss and a seeded random sequence at ss with a 3.5 ns period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - PCH_B0/1, SAE0/1, SAEB0/1 and WDEN run about 73 um over the columns, but the macro gave
+       them no wire load, so the power, cycle, checkerboard and model benches ran them bare.
+     - serious
+     - 15 fF on each line in the macro (73 um at 0.2 fF/um), and the same loads with the gates of
+       the other 15 columns in the control, write and read path benches, from one include.
+     - ``power``, ``access_time`` and ``strobe_rails`` rows.
+   * - R17
+     - At ss and 5 ns WDEN fell 0.50 ns after the next edge (0.46 ns at -40 C), pulled down by
+       the next cycle's STP0 with the write row still open.
+     - serious
+     - One replica for both ports; the write latch set by DONE and reset by the flipped replica;
+       the enable moved into the wordline driver; WDEN ended by WWLEN's fall through a gate of
+       its own.
+     - Rows ``write_end`` (ss at -40 C and 125 C) and ``write_end_sf`` of our own, 50 samples:
+       the row below 10 % and WDEN low at least 0.25 ns before the next edge.
+   * - R18
+     - The write replica's target flop takes its next value 0.42 ns after CLK while the previous
+       write still held the replica row open and WDEN high.
+     - serious
+     - WDEN is held low by the flipped replica, so it rises only after the target has changed.
+     - Row ``control_order`` of our own (ss, ff and sf, 50 samples).
+   * - R19
+     - Below 5 ns the previous read's DONE was still high when STP0 cleared the read-finished
+       latches, which set again and started the write before its reads. The read latch set
+       later each cycle until a cycle read nothing.
+     - serious
+     - The read-finished latches are gone, and no latch of one cycle is cleared by the next. The
+       margin of DONE's fall to the end of the next STP0 and STP is measured, and the shortest
+       period is searched with a 34-cycle sequence.
+     - ``done_start_ns`` in the ``write_end`` rows, and ``make record-period``.
+   * - R22
+     - The planted replica fault reran the model bench, with its three-cycle whole-macro read,
+       at five corners.
+     - minor
+     - The model's own rows run on ``model_time``, the model bench without its transistor read,
+       and the fault fails ``model_read_time`` there.
+     - CI's time in the README.

@@ -106,6 +106,52 @@ Read wordline held through the latch reset
    from the third chain stage rather than the first, which unloads the stage that starts SAEB.
    With the drawn column the cycle bench gives 1.758 ns of access at tt and 2.901 ns at ss.
 
+Write ended by the next cycle at ss
+   The write waited for both read-finished latches, which set when SAE closed, went through the
+   predecoder's enable and the wordline driver, and ended four long-channel stages after the
+   replica had flipped. At ss, 1.08 V and 5 ns, WDEN fell 0.5 ns after the next edge, pulled down
+   by the next cycle's STP0 with the row still open. The control bench now carries the write
+   decoder, a column with its write driver and both senses, the read decoders on the same row
+   and the line loads, and measures each margin over four cycles. On it, at ss and 125 C
+   (nominal sample), the first rework (one replica, the write latch set from the DONE chain)
+   left the row closing 0.02 ns before the next edge and WDEN 0.46 ns after it. The steps that
+   closed it, each measured on that bench:
+
+   - the wordline driver's output NMOS doubled to 2 um, and the read enables taken off the read
+     latch's first gate: the row closed 0.22 ns sooner;
+   - the enable moved from the upper predecoder into the wordline driver, a NAND3, so the
+     predecoded lines settle before the enable arrives: 0.05 ns, less than hoped, because the
+     enable line now carries 16 gates;
+   - WDEN from a gate of its own (``wden_gate``) in place of a NOR, an inverter and a NAND3;
+   - the write latch set by DONE itself, because the row's storage nodes cross 0.3 ns after both
+     read wordlines have closed, which is the order that keeps a read of the row being written
+     right;
+   - WDEN ended by WWLEN's fall rather than by the replica wordline's, since the write bitlines
+     restore through 0.2 um devices and pass half the supply 0.09 ns or more after the row is
+     below 10 % (the ``control_order`` row).
+
+   The margin to the next edge was then 0.53 ns at 125 C and 0.43 ns at -40 C (nominal).
+
+Write end one sample short at ss and -40 C
+   Of 50 mismatch samples at ss and -40 C the worst left the row closing 0.247 ns before the next
+   edge, against 0.25 ns. The write latch's reset gate, a NAND3 that drives the two WWLEN
+   inverters, was the slowest stage after the replica. Two NAND3 in parallel took the nominal
+   margin there from 0.40 to 0.52 ns.
+
+Replica target clocked while its driver was on
+   The write replica's target flop takes its next value 0.42 ns after CLK, while at ss the
+   previous write still held the replica row open and WDEN high. WDEN is now held low by the
+   flipped replica itself, so it can rise only after the target has changed, and falls before
+   the next edge. The ``control_order`` row measures both sides of the target's change.
+
+Read-finished latch set by the previous read's DONE
+   Below 5 ns DONE of the previous read was still high when STP0 cleared the read-finished
+   latches, which then set again and let the write start before its reads. Those latches are
+   gone: the write latch is set by DONE, reset by the flipped replica or by WE low, and the
+   replica stays flipped until the next edge, so no state of one cycle is cleared by the next.
+   The read latch still resets from the DONE chain, and the control bench measures that DONE
+   has fallen before the next cycle's start pulses end (``done_start_ns``, 1.0 ns or more at ss).
+
 Layout
 ------
 

@@ -4,7 +4,7 @@
 + RD1_5 RD1_6 RD1_7 RD1_8 RD1_9 RD1_10 RD1_11 RD1_12 RD1_13 RD1_14 RD1_15 VPWR VSS
 
 * CONTROL AND INPUT REGISTER
-xcontrol CLK we_q DONE0 DONE1 ck ckb RWLEN0 RWLEN1 PCH_B0 PCH_B1 SAE0 SAEB0 SAE1 SAEB1 WWLEN WDEN
+xcontrol CLK we_q DONE ck ckb RWLEN0 RWLEN1 PCH_B0 PCH_B1 SAE0 SAEB0 SAE1 SAEB1 WWLEN WDEN
 + VPWR VSS control
 xregister ck WE WA0 WA1 WA2 WA3 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14
 + WD15 RA0_0 RA0_1 RA0_2 RA0_3 RA1_0 RA1_1 RA1_2 RA1_3 we_q wa_q0 wa_q1 wa_q2 wa_q3 wd_q0 wd_q1
@@ -82,12 +82,19 @@ xsense1_13 RBL1_13 PCH_B1 SAE1 SAEB1 spare1_13 RD1_13 VPWR VSS rbl_sense
 xsense1_14 RBL1_14 PCH_B1 SAE1 SAEB1 spare1_14 RD1_14 VPWR VSS rbl_sense
 xsense1_15 RBL1_15 PCH_B1 SAE1 SAEB1 spare1_15 RD1_15 VPWR VSS rbl_sense
 
-* READ REPLICAS
-* Each replica row is decoded as row 15, through a predecoder and wordline driver of its own.
-xrpre0 VPWR VPWR RWLEN0 rnc0_0 rnc0_1 rnc0_2 rpre0 VPWR VSS predecoder
-xrwl0 VPWR rpre0 RRWL0 VPWR VSS wordline_driver
-xreplica0 RRWL0 PCH_B0 DONE0 VPWR VSS replica
-xrpre1 VPWR VPWR RWLEN1 rnc1_0 rnc1_1 rnc1_2 rpre1 VPWR VSS predecoder
-xrwl1 VPWR rpre1 RRWL1 VPWR VSS wordline_driver
-xreplica1 RRWL1 PCH_B1 DONE1 VPWR VSS replica
+* READ REPLICA
+* One replica row times both ports, through a wordline driver of its own with its predecoded
+* inputs held high.
+xrwl VPWR VPWR RWLEN0 RRWL VPWR VSS wordline_driver
+xreplica RRWL PCH_B0 DONE VPWR VSS replica
+
+* LINES ACROSS THE COLUMNS
+* Each runs over the sixteen columns, about 73 um at 0.2 fF/um, until it is drawn.
+cpch_b0 PCH_B0 VSS 15f
+cpch_b1 PCH_B1 VSS 15f
+csae0 SAE0 VSS 15f
+csae1 SAE1 VSS 15f
+csaeb0 SAEB0 VSS 15f
+csaeb1 SAEB1 VSS 15f
+cwden WDEN VSS 15f
 .ends regfile

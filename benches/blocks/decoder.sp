@@ -12,7 +12,7 @@ Row decoder block bench
 .subckt predecoder A0 A1 EN P0 P1 P2 P3 VDD VSS
 .include ../../build/cells/predecoder.spice
 .ends
-.subckt wordline_driver PA PB WL VDD VSS
+.subckt wordline_driver PA PB EN WL VDD VSS
 .include ../../build/cells/wordline_driver.spice
 .ends
 .subckt inv_4 A Y VDD VSS

@@ -12,7 +12,7 @@ Write driver block bench
 .subckt write_driver D WDEN WBL WBLB VDD VSS
 .include ../../build/cells/write_driver.spice
 .ends
-.subckt wordline_driver PA PB WL VDD VSS
+.subckt wordline_driver PA PB EN WL VDD VSS
 .include ../../build/cells/wordline_driver.spice
 .ends
 .subckt bitcell WWL RWL0 RWL1 WBL WBLB RBL0 RBL1 VDD VSS
@@ -47,7 +47,7 @@ cwden wden 0 11f
 * WRITE WORDLINE
 vwwl pb_s 0 pwl(0 0 2.70n 0 2.75n {vdd} 3.25n {vdd} 3.30n 0 7.70n 0 7.75n {vdd} 8.25n {vdd} 8.30n 0 12.70n 0 12.75n {vdd} 13.25n {vdd} 13.30n 0)
 rwwl pb_s pb 1k
-xwwl vdd_rest pb wwl5 vdd_rest 0 wordline_driver
+xwwl vdd_rest vdd_rest pb wwl5 vdd_rest 0 wordline_driver
 xwwlload 0 wwl5 0 0 sg13_lv_nmos w=6.2u l=0.13u ng=4
 cwwl wwl5 0 12f
 

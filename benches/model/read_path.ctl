@@ -1,6 +1,6 @@
 .control
 set num_threads=1
-save v(clk) v(rwl0_0) v(rwl1_1) v(rrwl0) v(rrwl1) v(done0) v(done1) v(sae0) v(sae1) v(rd0) v(rd1)
+save v(clk) v(rwl0_0) v(rwl1_1) v(rrwl) v(done) v(sae0) v(sae1) v(rd0) v(rd1)
 + v(supply)
 tran 10p 5n 0 10p uic
 meas tran supply_volts find v(supply) at=0.5n
@@ -16,10 +16,11 @@ let clock_to_wordline_ns1 = (wordline1 - clock_rise) * 1e9
 echo "clock_to_wordline_ns.port1 = $&clock_to_wordline_ns1"
 
 * REPLICA
-meas tran replica_wordline0 when v(rrwl0)=$&half rise=1 td=0.9n
-meas tran done_rise0 when v(done0)=$&half rise=1 td=0.9n
-meas tran replica_wordline1 when v(rrwl1)=$&half rise=1 td=0.9n
-meas tran done_rise1 when v(done1)=$&half rise=1 td=0.9n
+* One replica times both ports.
+meas tran replica_wordline0 when v(rrwl)=$&half rise=1 td=0.9n
+meas tran done_rise0 when v(done)=$&half rise=1 td=0.9n
+meas tran replica_wordline1 when v(rrwl)=$&half rise=1 td=0.9n
+meas tran done_rise1 when v(done)=$&half rise=1 td=0.9n
 let replica_delay_ns0 = (done_rise0 - replica_wordline0) * 1e9
 echo "replica_delay_ns.port0 = $&replica_delay_ns0"
 let replica_delay_ns1 = (done_rise1 - replica_wordline1) * 1e9

@@ -32,7 +32,7 @@
 .subckt predecoder A0 A1 EN P0 P1 P2 P3 VDD VSS
 .include ../../build/cells/predecoder.spice
 .ends
-.subckt wordline_driver PA PB WL VDD VSS
+.subckt wordline_driver PA PB EN WL VDD VSS
 .include ../../build/cells/wordline_driver.spice
 .ends
 .subckt write_driver D WDEN WBL WBLB VDD VSS
@@ -84,10 +84,10 @@ rra1_3 ra1_3_source ra1_3 1k
 
 * CONTROL
 * The whole control is placed, so CK carries its real load: the clock buffer's own CKB
-* inverter, the delay line, the start pulse gate and the write replica's flop. DONE0 and DONE1
-* are held low, which leaves the read latches set after the first cycle. No state of the
+* inverter, the delay line, the start pulse gate and the write replica's flop. DONE is held
+* low, which leaves the read latch set after the first cycle. No state of the
 * control reaches CK except through these gate loads.
-xcontrol clk we_q 0 0 ck ckb rwlen0 rwlen1 pch_b0 pch_b1 sae0 saeb0 sae1 saeb1 wwlen wden supply 0
+xcontrol clk we_q 0 ck ckb rwlen0 rwlen1 pch_b0 pch_b1 sae0 saeb0 sae1 saeb1 wwlen wden supply 0
 + control
 
 * INPUT REGISTER
@@ -160,7 +160,5 @@ cra1_q3 ra1_q3 0 20f
 
 * START STATE
 * As in the control bench, so the control does not start from mid-rail latches
-.ic v(xcontrol.rq0)=0 v(xcontrol.rqb0)={vdd} v(xcontrol.rq1)=0 v(xcontrol.rqb1)={vdd}
-.ic v(xcontrol.fin0)=0 v(xcontrol.finb0)={vdd} v(xcontrol.fin1)=0 v(xcontrol.finb1)={vdd}
-.ic v(xcontrol.wdone)=0 v(xcontrol.wdoneb)={vdd}
+.ic v(xcontrol.rq)=0 v(xcontrol.rqb)={vdd} v(xcontrol.wq)=0 v(xcontrol.wqb)={vdd}
 .ic v(xcontrol.xrwcell.q)=0 v(xcontrol.xrwcell.qb)={vdd}

@@ -1,8 +1,9 @@
 """Writes the input sources, start state and probes of a whole-macro bench as an ngspice include.
 
-usage: python3 -m regfile.stimulus BENCH SEED OUT [PERIOD_NS]
+usage: python3 -m regfile.stimulus BENCH SEED OUT [PERIOD_NS [CYCLES]]
 """
 
+import io
 import random
 import sys
 
@@ -13,7 +14,7 @@ EDGE_NS = 0.1
 SOURCE_OHMS = "1k"
 
 # Latch pairs of the control that power up in a random state
-LATCHES = [("rq0", "rqb0"), ("rq1", "rqb1"), ("fin0", "finb0"), ("fin1", "finb1"), ("wdone", "wdoneb")]
+LATCHES = [("rq", "rqb"), ("wq", "wqb")]
 
 
 def pins():
@@ -44,10 +45,16 @@ def cell_node(row, column, node="q"):
     return f"xdut.xarray.xcol{column}.xcell{row}_{node}"
 
 
-def write(bench, seed, stream, period=PERIOD_NS):
+def write(bench, seed, stream, period=PERIOD_NS, count=None):
+    """The include of a bench, or of its first count cycles for a shortened trial."""
     cycles = scenario.BENCHES[bench]()
+    if count is not None:
+        if not 1 <= count <= len(cycles):
+            raise ValueError(f"{bench} has {len(cycles)} cycles, not {count}")
+        cycles = cycles[:count]
     stop_ns = scenario.edge_ns(len(cycles), period)
-    lines = [f"* start seed {seed}", f"* period {period:g} ns", "", "* SUPPLY RAMP AND CLOCK",
+    lines = [f"* start seed {seed}", f"* period {period:g} ns", f"* cycles {len(cycles)}", "",
+             "* SUPPLY RAMP AND CLOCK",
              f"vsupply supply 0 pwl(0 {{vdd/2}} {scenario.RAMP_NS}n {{vdd}})",
              f"vclk clk_source 0 pulse(0 {{vdd}} {scenario.FIRST_EDGE_NS}n {EDGE_NS}n {EDGE_NS}n "
              f"{period / 2 - EDGE_NS:g}n {period:g}n)",
@@ -78,11 +85,20 @@ def write(bench, seed, stream, period=PERIOD_NS):
 
 
 def main(argv):
-    if len(argv) not in (3, 4) or argv[0] not in scenario.BENCHES:
-        sys.exit(f"usage: python3 -m regfile.stimulus {{{','.join(scenario.BENCHES)}}} SEED OUT [PERIOD_NS]")
-    period = float(argv[3]) if len(argv) == 4 else PERIOD_NS
+    if len(argv) not in (3, 4, 5) or argv[0] not in scenario.BENCHES:
+        sys.exit(f"usage: python3 -m regfile.stimulus {{{','.join(scenario.BENCHES)}}} SEED OUT "
+                 "[PERIOD_NS [CYCLES]]")
+    try:
+        period = float(argv[3]) if len(argv) >= 4 else PERIOD_NS
+        count = int(argv[4]) if len(argv) == 5 else None
+        if not period > 0:
+            raise ValueError(f"the period must be positive, not {argv[3]}")
+        include = io.StringIO()
+        write(argv[0], int(argv[1]), include, period, count)
+    except ValueError as error:
+        sys.exit(f"stimulus: {error}")
     with open(argv[2], "w") as stream:
-        write(argv[0], int(argv[1]), stream, period)
+        stream.write(include.getvalue())
 
 
 if __name__ == "__main__":
