@@ -40,13 +40,18 @@ Operation
 ---------
 
 All inputs are registered at the rising edge of CLK by an input register inside the macro. The
-two reads are evaluated first. Each read port raises its wordline, and a replica bitline, which
-discharges about 1.55 times slower than a real one, ends the wordline and strobes the sense
-latches. RD0 and RD1 change once, at that strobe, and hold until the strobe of the next cycle, so
-they can be sampled by a flip-flop at the next rising edge of CLK.
+two reads are evaluated first. Both read ports raise their wordlines together, and one replica
+bitline, which discharges about 1.55 times slower than a real one, ends both wordlines and
+strobes the sense latches of both ports. RD0 and RD1 change once, at that strobe, and hold until
+the strobe of the next cycle, so they can be sampled by a flip-flop at the next rising edge of
+CLK.
 
-The write follows once both sense latches have closed. Its wordline ends when a replica cell at
-the far end of a loaded row has flipped, so the pulse follows the cell over every corner.
+The write starts as the replica ends the read wordlines. The read wordlines have closed before
+the cells of the written row flip, so a read of that row keeps the word stored before the
+write. The write wordline ends when a replica cell at the far end of a loaded row has flipped,
+so the pulse follows the cell over every corner, and the write bitlines return high once the
+wordline is closed. Every event of a cycle ends by its own timing before the next rising edge
+of CLK.
 
 Read of the address being written
 ---------------------------------

@@ -19,8 +19,8 @@ behaviour of a read of the address being written are in the [datasheet](doc/data
  | input_register (29 flops of our own, one clock driver)    |
  +----------------------------------------------------------+
    |             |               |                |
- row_decoder   write_driver    row_decoder      row_decoder        replica x2 (own predecoder
- (write)       x16             (read 0)         (read 1)           and wordline driver) -- DONE0/1
+ row_decoder   write_driver    row_decoder      row_decoder        replica, both ports (own
+ (write)       x16             (read 0)         (read 1)           wordline driver) -- DONE
    | WWL[15:0]   | WBL/WBLB      | RWL0[15:0]     | RWL1[15:0]
  +----------------------------------------------------------+
  | array: 16 drawn columns of 16 bitcells, extracted (C only) |
@@ -265,13 +265,27 @@ configuration in `signoff/`, and prints the pending list.
 
 ## Changes to the plan
 
-- The control's start pulse STP0 is a NAND of CK and the seventh delay stage, and STP is nine
-  stages wide from the sixth. The cycle latch of the plan is gone: WDEN is held low by STP0
-  instead. Narrower pulses left latches half set at tt and at sf, -40 C (see `doc/failures.rst`).
+- The control's start pulse STP is nine stages wide from the sixth delay stage. STP0, a NAND of
+  CK and the seventh stage, only holds WDEN low while the register outputs move. The cycle latch
+  and the read-finished latches of the plan are gone, so no latch of one cycle is cleared by the
+  next (see `doc/failures.rst`).
+- One replica times both read ports, which start together, where the plan had one a port. Its
+  wordline driver takes RWLEN0 with its predecoded inputs held high.
+- The write starts at DONE, not once both strobes have closed. DONE ends both read wordlines,
+  and the storage nodes of the written row cross 0.15 ns or more after both read wordlines are
+  below 10 % (the `control_order` row), so a read of that row still returns the old word. The
+  write latch is set by DONE and reset by the flipped write replica or by WE low.
+- The enable of each row decoder goes into its wordline drivers, a NAND3 of the two predecoded
+  lines and the enable, rather than into the upper predecoder, which saves two stages on each
+  edge of every wordline.
+- WDEN falls on WWLEN's fall, through a gate of its own (`wden_gate`), while the row is still
+  closing. The write bitlines restore through 0.2 um devices, so the line pulled low passes half
+  the supply only after the row is below 10 %. WDEN is held low by the flipped replica until the
+  replica's target has changed at the next edge.
+- The lines across the columns (PCH_B0/1, SAE0/1, SAEB0/1, WDEN) carry 15 fF each in the macro,
+  73 um at 0.2 fF/um, until they are drawn.
 - The write replica is a cell of its own, `write_replica`, a copy of the bitcell core that brings
   its storage nodes out through two minimum inverters, with the row and column load beside it.
-- WDEN falls four long-channel stages after WDONE, because the wordline falls about 0.5 ns after
-  WWLEN at ss.
 - The sense inverter trips near 0.60 VDD, not 0.65, and the replica carries two stacks on 1.55
   real bitline loads each (from the read margin record in `doc/records/read_margin.rst`).
 - Supply nets in the SPICE levels are called VPWR, and whole-macro benches name their supply node
@@ -283,8 +297,8 @@ configuration in `signoff/`, and prints the pending list.
   cap the time step at 20 ps and solve with KLU, which gave the default solver's waveforms in 83 %
   of its time.
 - SAE and SAEB come from gates of their own off the DONE chain, one stage apart, so neither is a
-  narrowed copy of the other. RWLEN is a NOR of DONE and the read latch, so the read wordline
-  ends one gate after DONE.
+  narrowed copy of the other. RWLEN is a NOR of DONE and the read latch's first gate, so the
+  read wordline starts one gate after STP and ends one gate after DONE.
 - The column carries WBLB left of WBL, because the drawn cell is point symmetric and the node
   beside read port 0's stack is QB. The substrate and well ties sit in one row at each end of the
   column rather than in the cells.
