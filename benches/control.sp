@@ -79,8 +79,10 @@ xrrow1 0 rwl1_0 0 0 sg13_lv_nmos w=3.0u l=0.13u ng=15
 .include $ROOT/benches/line_loads.inc
 
 * START STATE
-* Row 0 holds 0 and the other rows alternate. The read latch is idle, the write latch reset
-* and the replica holds the opposite of its target, as after a cycle without a write.
+* Row 0 holds 0 and the other rows alternate. The read latch is idle, the write latch reset,
+* the replica bitline precharged and the write replica holding the opposite of its target, as
+* after a cycle without a write. A DONE left high from the supply's start would write row 0
+* before the first read.
 .ic v(xcolumn.xcell0.q)=0 v(xcolumn.xcell0.qb)={vdd}
 .ic v(xcolumn.xcell1.q)={vdd} v(xcolumn.xcell1.qb)=0
 .ic v(xcolumn.xcell2.q)=0 v(xcolumn.xcell2.qb)={vdd}
@@ -98,6 +100,7 @@ xrrow1 0 rwl1_0 0 0 sg13_lv_nmos w=3.0u l=0.13u ng=15
 .ic v(xcolumn.xcell14.q)=0 v(xcolumn.xcell14.qb)={vdd}
 .ic v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0
 .ic v(rbl0)={vdd} v(rbl1)={vdd} v(xsense0.store)=0 v(xsense1.store)=0
+.ic v(xreplica.rbl)={vdd} v(done)=0
 .ic v(xcontrol.rq)=0 v(xcontrol.rqb)={vdd} v(xcontrol.wq)=0 v(xcontrol.wqb)={vdd}
 .ic v(xcontrol.xrwcell.q)=0 v(xcontrol.xrwcell.qb)={vdd}
 .ic v(we_q)=0 v(wd_q)=0

@@ -37,15 +37,12 @@ xstp stpn STP VPWR VSS inv_2
 
 * READ LATCH
 * One replica times both ports, which start together. The enables come off the latch's first
-* gate, one stage after STP, and DONE ends both read wordlines through one gate, doubled to
-* close the rows before the write row opens. The latch
+* gate, one stage after STP, and DONE ends both read wordlines through one gate. The latch
 * resets from the chain to keep DONE lightly loaded.
 xrlata d2 rqb rq VPWR VSS nor2
 xrlatb STP rq rqb VPWR VSS nor2_2
-xren0a rqb DONE RWLEN0 VPWR VSS nor2_2
-xren0b rqb DONE RWLEN0 VPWR VSS nor2_2
-xren1a rqb DONE RWLEN1 VPWR VSS nor2_2
-xren1b rqb DONE RWLEN1 VPWR VSS nor2_2
+xren0 rqb DONE RWLEN0 VPWR VSS nor2_2
+xren1 rqb DONE RWLEN1 VPWR VSS nor2_2
 
 * DONE CHAIN
 * The first stage stays at unit size because it starts SAEB.
@@ -61,10 +58,12 @@ xd9 d8 d9 VPWR VSS inv_min
 
 * STROBES
 * SAE and SAEB are each made by a gate of their own from the chain, one stage apart, so neither
-* is a narrowed copy of the other. Each port's line has a driver of its own.
-xsaen DONE d7 saen VPWR VSS nand2
-xsae0 saen SAE0 VPWR VSS inv_2
-xsae1 saen SAE1 VPWR VSS inv_2
+* is a narrowed copy of the other. Each port's SAE has a gate and a 4x driver of its own, because
+* the pulse is seven stages wide and must lift the whole line at ff.
+xsae0n DONE d7 sae0n VPWR VSS nand2
+xsae0 sae0n SAE0 VPWR VSS inv_4
+xsae1n DONE d7 sae1n VPWR VSS nand2
+xsae1 sae1n SAE1 VPWR VSS inv_4
 xsaebp d1 d8 saebp VPWR VSS nor2
 xsaeb0 saebp SAEB0 VPWR VSS inv_2
 xsaeb1 saebp SAEB1 VPWR VSS inv_2
