@@ -138,6 +138,21 @@ Write end one sample short at ss and -40 C
    inverters, was the slowest stage after the replica. Two NAND3 in parallel took the nominal
    margin there from 0.40 to 0.52 ns.
 
+Strobe too low at ff once one gate drove both ports
+   With one replica, one NAND drove the SAE lines of both ports through two 2x inverters, and
+   DONE carried the doubled RWLEN gates and the write latch's set input. At ff its slower edge
+   left SAE seven stages but only 0.13 ns wide, and the worst of 50 samples reached 0.898 of the
+   supply (``strobe_rails`` asks 0.9), with two bits read wrong in two samples. Each port's SAE
+   now has a NAND and a 4x driver of its own, and RWLEN one gate a port again. The nominal SAE at
+   ff is 0.18 ns wide and reaches the supply.
+
+Control bench written in its power-up cycle
+   The control bench first started with the replica bitline at 0 V, so DONE was high from the
+   supply's start, and in some mismatch samples it set the write latch once WE_Q rose, writing
+   row 0 before its first read. The bench now starts from a precharged replica, as after a cycle
+   without a write. The macro states that a word may be overwritten in the first cycle after
+   power-up.
+
 Replica target clocked while its driver was on
    The write replica's target flop takes its next value 0.42 ns after CLK, while at ss the
    previous write still held the replica row open and WDEN high. WDEN is now held low by the
