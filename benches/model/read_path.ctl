@@ -2,7 +2,7 @@
 set num_threads=1
 save v(clk) v(rwl0_0) v(rwl1_1) v(rrwl) v(done) v(sae0) v(sae1) v(rd0) v(rd1)
 + v(supply)
-tran 10p 5n 0 10p uic
+tran 10p 8n 0 10p uic
 meas tran supply_volts find v(supply) at=0.5n
 let half = supply_volts / 2
 
