@@ -309,3 +309,28 @@ Supply power over the limit
    out. The write path is 0.16 pJ over its budget and the read sense with the replicas 0.21 pJ
    over theirs, mostly from the heavier drawn bitlines, so the row needs work outside the control
    as well.
+
+Supply power over the limit, second round
+   The lines across the columns now carry their estimated loads, and with them the reworked
+   control (one replica, the write from DONE) gave 0.687 mW at tt (power bench, extracted column,
+   `make record-energy`, 3.437 pJ a cycle). The split against the earlier control's 3.549 pJ:
+   control 1.011 pJ (from 0.928), input register 0.485, read decoders 0.222, write decoder 0.126,
+   array 0.044, write drivers 0.630, read senses 0.731, read replica 0.188 (from 0.342). One
+   replica saved 0.15 pJ, and the line loads and the heavier decoder enables added about as much
+   to the control. Three attempts, each a copy of that control with one change, power bench at tt:
+
+   - Attempt 1, the register's clock driven by two 4x inverters a line in place of three:
+     0.681 mW (-0.9 %). Not kept, because the register's clock to Q sets when the read can start.
+   - Attempt 2, the sense's latch and output inverters at minimum size: 0.678 mW (-1.4 %). Kept;
+     access at ss moved from 3.113 to 3.094 ns in the next CI run, within run-to-run change of the
+     sequence.
+   - Attempt 3, the wordline driver's enable devices narrowed to 0.30 and 0.45 um: 0.682 mW
+     (-0.7 %). Not kept, because the write row then closes later.
+
+   The clean-clone CI run then gave 0.689 mW. What is left is mostly charge that the pattern
+   forces: 16 write bitline pairs of about 22 fF swing every cycle (about 0.5 pJ), 16 read
+   bitlines of about 18 fF fall most of the supply (about 0.4 pJ), every RD bit toggles (about
+   0.3 pJ), the register's two clock lines of about 70 fF (about 0.2 pJ) and the seven lines
+   across the columns with the three decoder enables (about 0.6 pJ). At the plan's 0.2 fF/um
+   these come to about 2.0 pJ before any logic, so 2.85 pJ (0.57 mW) is out of reach without
+   shorter lines or a smaller swing. The row stays open with its best figure.
