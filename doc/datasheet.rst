@@ -79,8 +79,8 @@ Timing diagram
    RWL         ____/""""""""\_____________________  (read ports)
    SAE                      _/""\__
    RD0/RD1 =====old word=======X========== new word ================X
-                               |<- access, 1.1 to 2.9 ns
-   WWL                               ____/"""\____  (only if WE)
+                               |<- access, 1.2 to 3.1 ns
+   WWL                         ____/"""\____  (only if WE, from DONE)
                                            |<- write in the cells
 
 The value that an edge samples must be on each input from 0.074 ns after the edge until
@@ -95,7 +95,8 @@ same clock samples it at the next rising edge.
 
 The two plots show the last cycle of the model bench's transistor read, which reads row 9 on
 both ports (RD goes from all ones to all zeros) and writes 0x5555 into row 12, on the extracted
-column at tt and at ss (``make record-waveforms``).
+column at tt and at ss (``make record-waveforms``). They were made on the earlier control, in
+which the write started after both strobes had closed.
 
 Figures at each corner
 ----------------------
@@ -118,61 +119,62 @@ the extracted column with every other block as its schematic.
      - fs
      - Run and view
    * - read access (ns)
-     - 1.758
-     - 2.901
-     - 1.148
-     - 2.352
-     - 1.520
+     - 1.870
+     - 3.094
+     - 1.213
+     - 2.490
+     - 1.617
      - CI, cycle bench, extracted column
    * - read access, model (ns)
-     - 1.688
-     - 2.796
-     - 1.101
-     - 2.264
-     - 1.458
-     - record, model bench, real-number model
+     - 1.798
+     - 2.982
+     - 1.168
+     - 2.405
+     - 1.551
+     - CI, model_time bench, real-number model
    * - earliest RD change (ns)
      - 1.693
      - 2.782
      - 1.109
      - 2.260
      - 1.470
-     - record, three-cycle read, extracted column
-   * - shortest working period (ns)
-     - 3.0 or less
-     - 3.5
-     - 3.0 or less
-     - 3.0 or less
-     - 3.0 or less
-     - record, three-cycle read at 4.0, 3.5 and 3.0 ns, extracted column
+     - record, three-cycle read, extracted column, earlier control
+   * - shortest working period shown (ns)
+     - 5.0
+     - 5.0
+     - 5.0
+     - 5.0
+     - 5.0
+     - CI, cycle bench; the 34-cycle search was not finished on this control
    * - pin setup (ns)
      -
      - -0.150
      - -0.074
      -
      -
-     - ``make record-pin-timing``, control and input register schematics
+     - ``make record-pin-timing``, control and input register schematics, earlier control
    * - pin hold (ns)
      -
      - 0.189
      - 0.091
      -
      -
-     - ``make record-pin-timing``, control and input register schematics
+     - ``make record-pin-timing``, control and input register schematics, earlier control
    * - energy a cycle, 200 MHz, alternating data (pJ)
      - 3.55
      - 2.83
      - 4.43
      - 2.84
      - 4.42
-     - record, power bench, extracted column
+     - record, power bench, extracted column, earlier control (3.44 pJ at tt on the present
+       control, ``make record-energy``)
    * - leakage, clock stopped (uW)
      - 0.38
      - 0.62
      - 0.35
      - 0.25
      - 2.77
-     - record, idle copy of the three-cycle read, extracted column
+     - record, idle copy of the three-cycle read, extracted column, earlier control
    * - hold SNM at 1.08 V, mean minus 3 sigma of 50 samples (mV)
      - 419.3
      - 411.9
@@ -186,19 +188,20 @@ the extracted column with every other block as its schematic.
      - 0.069
      - 0.155
      - 0.087
-     - record, write bench, extracted column
+     - record, write bench, extracted column, earlier control
    * - read bitline droop over 10 ns at 1.32 V and 125 C (mV)
      - 12.0
      - 12.6
      - 18.2
      - 12.3
      - 11.7
-     - record, droop bench, extracted column
+     - record, droop bench, extracted column, earlier control
 
 The write time row of the specification is the worst of 50 mismatch samples at ss and 1.08 V:
-0.240 ns at -40 C and 0.210 ns at 125 C (CI). At ss a period of 3.0 ns read 23 bits wrong, so
-the shortest working period there lies between 3.0 and 3.5 ns. Shorter periods than 3.0 ns were
-not run. Setup and hold are the same for all 29 inputs to within 1 ps. A negative setup means
+0.235 ns at -40 C (CI). The earlier control's three-cycle record gave shorter periods than
+5 ns, but a sequence with cycles without a write and rewrites of a row read wrong there, so
+those figures were withdrawn. The write of the present control ends 0.38 ns or more before the
+next edge at ss, and the shortest period will be given once ``make record-period`` has run. Setup and hold are the same for all 29 inputs to within 1 ps. A negative setup means
 that data may still change after the CLK edge, because the register's clock lags CLK by 0.37 ns
 at ss and 0.17 ns at ff. The ff access time at the CI setting moves 1.2 % at reltol 1e-4, where
 it is 1.134 ns (``doc/failures.rst``).
@@ -227,7 +230,7 @@ Real-number model
 
 ``model/regfile.sv`` models the read path from parameters with physical names. The model bench
 simulates the blocks at each corner for them, runs the model in Icarus and compares its access
-time with a three-cycle transistor read of the whole macro. The model's error was 2.3 to 3.0 %
+time with a three-cycle transistor read of the whole macro. The model's error was 2.35 to 2.76 %
 over the five corners (CI, model bench), against the 10 % that the specification allows. Half the time-step cap moved the model's access time at
 ss by 0.2 % and the transistors' by 0.5 % (``make record-model-convergence``). The model also
 carries the march-C self-test and a seeded sequence of 1024 writes and dual reads, a quarter of

@@ -322,8 +322,7 @@ Supply power over the limit, second round
    - Attempt 1, the register's clock driven by two 4x inverters a line in place of three:
      0.681 mW (-0.9 %). Not kept, because the register's clock to Q sets when the read can start.
    - Attempt 2, the sense's latch and output inverters at minimum size: 0.678 mW (-1.4 %). Kept;
-     access at ss moved from 3.113 to 3.094 ns in the next CI run, within run-to-run change of the
-     sequence.
+     the cycle bench at ss gave 3.113 ns of access with it.
    - Attempt 3, the wordline driver's enable devices narrowed to 0.30 and 0.45 um: 0.682 mW
      (-0.7 %). Not kept, because the write row then closes later.
 

@@ -32,58 +32,79 @@ behaviour of a read of the address being written are in the [datasheet](doc/data
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone with nothing else running (commit
-"Write the datasheet with its figures at every corner and plots, ...", 2921 s of wall time on 8
-cores). The two clean-clone runs before it, of the same circuit, gave the same transistor figures. The whole-macro, write, droop and read margin benches
-run the drawn column as extracted (capacitance only) with every other block as its schematic,
-which signoff reports as "on the schematic". The `snm` and `control` benches hold no column and
-run schematics alone. Mismatch rows are mean minus three sigma over 50 fixed-seed samples for hold SNM, and
-the worst of 50 samples otherwise.
+Every figure below comes from one `.ci/run` in a clean clone of commit "Note the strobe at ff and
+the control bench's power-up cycle among the design failures" (4245 s of wall time and 521
+CPU-minutes on 8 cores, with the shortest-period record running at low priority beside it). The
+whole-macro, write, droop, read margin and control benches run the drawn column as extracted
+(capacitance only) with every other block as its schematic, which signoff reports as "on the
+schematic". The `snm` bench holds no column and runs the bitcell schematic. Mismatch rows are
+mean minus three sigma over 50 fixed-seed samples for hold SNM, and the worst of 50 samples
+otherwise. The table gives the worst figure over the corners that each row names.
 
-| Row | Limit | tt | ss | ff | sf | fs | View | Status |
-|---|---|---|---|---|---|---|---|---|
-| function_typical (checkerboard errors) | 0 | 0 | | | | | extracted column | met |
-| checkerboard (errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | met |
-| disturb (flips) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | met |
-| cycle (errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | met |
-| same_address (errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | met |
-| access_time | at most 3.5 ns | 1.758 | 2.901 | 1.148 | 2.352 | 1.520 | extracted column | met |
-| hold_snm, 1.08 V | at least 120 mV | 419.3 | 411.9 | 408.3 | 427.2 | 369.2 | schematic | met |
-| write_time, ss, 1.08 V, -40 C / 125 C | at most 1 ns | | 0.240 / 0.210 | | | | extracted column | met |
-| droop, 1.32 V, 125 C | at most 100 mV | | | 18.2 | | | extracted column | met |
-| column_droop, 1.32 V, 125 C (column alone) | at most 100 mV | | | 20.6 | | | extracted column | met |
-| power, 200 MHz | at most 0.6 mW | 0.710 | | | | | extracted column | missed after three attempts, pending |
-| model_access (model against a three-cycle transistor read) | at most 10 % | 2.71 | 2.34 | 3.00 | 2.67 | 2.74 | model and extracted column | met |
-| model_read_time (own), the model's access | at most 3.5 ns | 1.688 | 2.796 | 1.101 | 2.264 | 1.458 | model | met |
-| model_random_reads (own), 1024 cycles | 0 | 0 | 0 | 0 | 0 | 0 | model | met |
-| bist (failures), bist_reset (unknown outputs) | 0 | 0, 0 | | | | | model, controller RTL | met |
-| flow_setup, flow_hold (ns), flow_violations | at least 0, 0 | 0.369, 0.058, 0 | | | | | routed controller | met |
-| hold_snm_0v8 (stretch), 0.8 V, 125 C | at least 50 mV | 296.2 | 310.3 | 273.8 | 287.0 | 275.5 | schematic | met |
-| read_0v95 (stretch), 0.95 V, -40 C | 0 errors | | 132 | | | | extracted column | missed |
-| replica_margin (own), 1.08 V | at least 0 ns | | 0.339 | | 0.259 | | extracted column | met |
-| strobe_rails (own), worst strobe level over the supply | 0.9 to 1.1 | | 1.013 to 1.014 | 1.010 to 1.012 | 1.014 to 1.017 | | schematic | met |
+| Row | Limit | Worst | Where | View | Status |
+|---|---|---|---|---|---|
+| function_typical, checkerboard (errors) | 0 | 0 | every corner | extracted column | met |
+| disturb (flips) | 0 | 0 | every corner | extracted column | met |
+| cycle, same_address (errors) | 0 | 0 | every corner | extracted column | met |
+| access_time | at most 3.5 ns | 3.094 ns (tt 1.870, ff 1.213, sf 2.490, fs 1.617) | ss | extracted column | met |
+| hold_snm, 1.08 V | at least 120 mV | 369.2 mV | fs | schematic | met |
+| write_time, ss, 1.08 V, -40 C and 125 C | at most 1 ns | 0.235 ns | ss, -40 C | extracted column | met |
+| droop, 1.32 V, 125 C | at most 100 mV | 18.2 mV | ff | extracted column | met |
+| column_droop, 1.32 V, 125 C (column alone, `signoff/column.toml`) | at most 100 mV | 20.6 mV | ff | extracted column | met |
+| power, 200 MHz | at most 0.6 mW | 0.689 mW | tt | extracted column | missed, pending |
+| model_access (model against a three-cycle transistor read) | at most 10 % | 2.76 % (2.35 % least) | fs | model and extracted column | met |
+| model_read_time (own), the model's access | at most 3.5 ns | 2.982 ns (tt 1.798, ff 1.168, sf 2.405, fs 1.551) | ss | model | met |
+| model_random_reads (own), 1024 cycles | 0 | 0 | every corner | model | met |
+| bist (failures), bist_reset (unknown outputs) | 0 | 0, 0 | | model, controller RTL | met |
+| flow_setup, flow_hold (ns), flow_violations | at least 0, 0 | 0.193, 0.058, 0 | | routed controller | met |
+| hold_snm_0v8 (stretch), 0.8 V, 125 C | at least 50 mV | 273.8 mV | ff | schematic | met |
+| read_0v95 (stretch), 0.95 V, -40 C | 0 errors | 128 | ss | extracted column | missed |
+| replica_margin (own), 1.08 V | at least 0 ns | 0.164 ns | sf | extracted column | met |
+| strobe_rails (own), worst strobe level over the supply | 0.9 to 1.1 | 0.928 to 1.008 | sf | extracted column | met |
+| write_end (own), margin to the next edge | at least 0.25 ns | 0.380 ns | ss, -40 C | extracted column | met |
+| write_end at sf (own) | at least 0.25 ns | 1.341 ns | sf | extracted column | met |
+| control_order (own), orders inside the cycle | at least 0.05 ns | 0.066 ns | ff | extracted column | met |
+| control_reads (own), reads of the row being written | 0 | 0 | ss, ff, sf | extracted column | met |
 
-The drawn column itself signs off in `signoff/column.toml` with SIGNOFF PASS: zero DRC errors,
-an LVS match, its extraction, the `column_droop` row and the planted layout fault caught by LVS.
-The macro's configuration ends in SIGNOFF OPEN, with only the power row open in
-`signoff/pending`. All four planted faults were caught in that run: the droop row, the model's
-access row (the replica stack left out reads 3.63 ns at ss) and the bist row in the macro's
-configuration, and LVS in the column's.
+The drawn column signs off in `signoff/column.toml` with SIGNOFF PASS: zero DRC errors, an LVS
+match, its extraction, the `column_droop` row and the planted layout fault caught by LVS. In the
+macro's configuration every row but power was met. Its faults check failed in that run: the
+planted replica fault left the model's read path run with no strobe inside its 5 ns, so that
+run gave no figure rather than a failing one. The read path run now lasts 8 ns. The faults
+check alone was then run again in a clean clone (FAULTS_RESULT), and the whole `.ci/run` was not
+run again on the last commits. Those commits change that run's length, split the `write_end`
+rows so that the control bench runs once at ss for each temperature, and change documents.
 
-Power misses by 18 %. The drawn bitlines are heavier than the plan's estimate, and three
-attempts in the control took it from 0.730 to 0.710 mW (see the energy by block below).
+Power misses by 15 %, after a design round with three attempts (`doc/failures.rst`, Power).
+The stretch read at 0.95 V, ss and -40 C still misses, because the read settles about 5 ns after
+CLK. Nothing was changed for it, because the one lever with room, a smaller replica factor,
+would give up the read margin that the replica keeps for a cell 4 sigma weak.
 
-The stretch read at 0.95 V, ss and -40 C misses. On the drawn column the read there settles
-about 5 ns after CLK (4.78 and 4.98 ns in the first two cycles), so RD changes after the next
-edge and every later word is read one cycle late. On the schematic with its lighter bitlines it
-settled in 4.37 to 4.46 ns and read right. The first landing's run there had failed for a
-numerical reason instead (`doc/failures.rst`). Nothing was changed for it, because the one lever
-with room, a smaller replica factor, would give up the read margin that the replica keeps for a
-cell 4 sigma weak. The row gates nothing and is printed on every run.
+## The control
 
-The strobe rails row judges the worst level that SAE and SAEB reach as a share of the supply.
-At 50 samples the narrowest SAE was 0.47 ns at ss, 0.19 ns at ff and 0.37 ns at sf (control
-bench at a 5 ps step cap, 50 samples each, run while the control was designed).
+One replica row times both read ports. STP sets the read latch, whose first gate raises RWLEN0
+and RWLEN1, and the replica's DONE ends both through one gate each. The DONE chain opens SAE
+and SAEB for seven stages, then turns the precharge on, and DONE falls once the replica
+bitline is restored. DONE also sets the write latch, when WE was sampled high. The write
+wordline rises as the read wordlines close, and the write replica at the far end of a loaded
+row resets the latch once it has flipped. WDEN, which has driven the write bitlines since the
+start of the cycle, falls with WWLEN, and the bitlines restore after the row has closed. The
+flipped replica holds WDEN low until its target changes at the next edge, so no state of one
+cycle is cleared by the next.
+
+The control bench (`benches/control.sp`) runs the control with the read replica, the three
+decoders on one row, a drawn column with its write driver and both senses, and the line loads,
+over four cycles: a write of 1, a write of 0 while the row is read on both ports, a cycle
+without a write and a write after it. Its figures, worst of 50 samples each (CI run):
+
+| Figure | Meaning | ss, 125 C | ss, -40 C | sf | ff |
+|---|---|---|---|---|---|
+| end_margin_ns | next edge to the later of the row below 10 % and WDEN low, and the previous DONE low to the end of STP and STP0 | 0.506 | 0.380 | 1.341 | |
+| order_ns | the least of: the row's nodes cross after both read wordlines are below 10 %; the low write bitline passes half the supply after the row is below 10 %; the replica's target changes after WDEN falls and before it rises | 0.127 | | 0.109 | 0.066 |
+| read_errors | bits read wrong on both ports in the four cycles | 0 | | 0 | 0 |
+
+At ss and 125 C (nominal sample) the write row closes 0.61 ns and WDEN falls 0.67 ns before
+the next edge, and DONE has fallen 1.0 ns before the next STP ends.
 
 ## The drawn column
 
@@ -126,7 +147,10 @@ datasheet. The `model` bench (`benches/model.sh`) simulates the blocks at each c
 parameters, the extracted column for the bitline and the read path for the delays, then runs the
 model in Icarus and a three-cycle whole-macro read on transistors, and prints
 `access_error_pct`. Our own rows hold the model's access time to the 3.5 ns limit and count its
-wrong bits over 1024 seeded cycles, a quarter of them reading the row being written.
+wrong bits over 1024 seeded cycles, a quarter of them reading the row being written. They run
+on `model_time`, the same bench without its transistor read (`benches/model.sh --model-only`),
+so the planted replica fault, which fails the model's access row, reruns no whole-macro
+transient.
 
 `rtl/march_c.sv` runs march C over the 16 words in 97 cycles. Each read-then-write element takes
 one cycle an address by the read-before-write rule, and both ports are compared on every read,
@@ -139,26 +163,32 @@ at 5 ns with the slow and fast libraries, a 5 % derate and the macro's measured 
 | Planted fault | Patch | Caught by |
 |---|---|---|
 | precharge source on VSS in the read sense | `tests/faults/precharge_source_on_vss.patch` | `droop` row |
-| second read stack of the replica left out | `tests/faults/replica_stack_left_out.patch` | `model_read_time` row (the model's access time) |
+| second read stack of the replica left out | `tests/faults/replica_stack_left_out.patch` | `model_read_time` row (the model's access time, on the `model_time` bench) |
 | march-C down elements stop at address 1 | `tests/faults/march_c_down_skips_address_0.patch` | `bist` row |
 | column rows mirrored the wrong way | `tests/faults/column_rows_mirrored.patch` | LVS in `signoff/column.toml` |
 
 ## Recorded runs
 
-These runs are longer than CI allows or lie outside the rows. Each is a make target.
+These runs are longer than CI allows or lie outside the rows. Each is a make target. The rows
+marked "earlier control" were run on the control of the previous landing (two replicas, the
+write after both strobes) and were not run again on the present one, so they describe that
+circuit.
 
 | Run | Command | View | Result |
 |---|---|---|---|
-| cycle bench at half the 20 ps step cap and at reltol 1e-4, ss and ff (R10) | `make record-convergence` | extracted | ss: access 2.901 ns, 2.886 ns at half the cap (-0.5 %), 2.894 ns at reltol 1e-4 (-0.2 %). ff: 1.148 ns, 1.138 ns (-0.9 %), 1.134 ns (-1.2 %). Every run read with 0 errors and 0 same-address errors. |
-| power bench at tt at half the 20 ps step cap | a copy of the final CI run's deck with a 10 ps cap | extracted | 0.708 mW against 0.710 mW (-0.2 %) |
-| shortest bench of each block at the crossings (below) | `make record-crossings` | extracted column, schematic blocks | every block works at every crossing |
+| shortest working period, 34-cycle sequence, tt and ss (R19) | `make record-period` | extracted column | started at tt (3.5 and 3.0 ns) and ss (5.0, 4.75 and 4.5 ns) and stopped unfinished for lack of session time; no figure |
+| energy by block, power bench at tt | `make record-energy` | extracted column | the table below |
+| control bench at half its 10 ps step cap, ss and -40 C | a copy of the bench's deck at 5 ps | schematic blocks, extracted column | write end margin 0.521 ns against 0.516 ns (+1.0 %), order margin 0.342 ns both |
+| cycle bench at half the 20 ps step cap and at reltol 1e-4, ss and ff (R10), earlier control | `make record-convergence` | extracted | ss: access 2.901 ns, 2.886 ns at half the cap (-0.5 %), 2.894 ns at reltol 1e-4 (-0.2 %). ff: 1.148 ns, 1.138 ns (-0.9 %), 1.134 ns (-1.2 %). Every run read with 0 errors and 0 same-address errors. |
+| power bench at tt at half the 20 ps step cap, earlier control | a copy of the final CI run's deck with a 10 ps cap | extracted | 0.708 mW against 0.710 mW (-0.2 %) |
+| shortest bench of each block at the crossings (below), earlier control | `make record-crossings` | extracted column, schematic blocks | every block works at every crossing |
 | two columns abutted and extracted (R13) | `make record-column-pair` | extracted | 1.2 aF between RBL1 and the next RBL0 |
 | write at sf, 1.08 V, -40 C, 50 samples (R3) | `make record-write-sf` | schematic, first landing | worst 0.116 ns, every sample written by the control's own pulse |
 | read stack and sense trip mismatch at ss and sf, 100 samples (R5) | `make record-read-margin` | schematic, first landing | replica factor 1.55 with two stacks, `doc/records/read_margin.rst` |
-| setup and hold of every input at the pins, ss and ff (R8) | `make record-pin-timing` | control and input register schematics, 10 ps cap | setup -0.150 ns (ss) and -0.074 ns (ff), hold 0.189 ns (ss) and 0.091 ns (ff), the same for all 29 inputs. At ff half the cap moved no figure by a bisection step. |
-| model bench at ss at half its step caps and at reltol 1e-4 | `make record-model-convergence` | extracted column, model | model access 2.796, 2.790 (-0.2 %) and 2.796 ns; transistors 2.863, 2.848 (-0.5 %) and 2.856 ns (-0.2 %); access error 2.34, 2.04 and 2.10 %; no wrong bit in any run |
-| energy, write time, droop, leakage and shortest period at every corner | `make record-datasheet` | extracted column | the datasheet's corner table |
-| one write and two reads at tt and ss with inner nets, and the butterfly at 1.08 V | `make record-waveforms`, `make record-butterfly` | extracted column, bitcell schematic | the datasheet's plots (`make plots`) |
+| setup and hold of every input at the pins, ss and ff (R8), earlier control | `make record-pin-timing` | control and input register schematics, 10 ps cap | setup -0.150 ns (ss) and -0.074 ns (ff), hold 0.189 ns (ss) and 0.091 ns (ff), the same for all 29 inputs. At ff half the cap moved no figure by a bisection step. |
+| model bench at ss at half its step caps and at reltol 1e-4, earlier control | `make record-model-convergence` | extracted column, model | model access 2.796, 2.790 (-0.2 %) and 2.796 ns; transistors 2.863, 2.848 (-0.5 %) and 2.856 ns (-0.2 %); access error 2.34, 2.04 and 2.10 %; no wrong bit in any run |
+| energy, write time, droop, leakage and shortest period at every corner, earlier control | `make record-datasheet` | extracted column | the datasheet's corner table |
+| one write and two reads at tt and ss with inner nets, and the butterfly at 1.08 V, earlier control | `make record-waveforms`, `make record-butterfly` | extracted column, bitcell schematic | the datasheet's plots (`make plots`) |
 | cycle bench at tt from three start seeds (R4) | `make record-start-seeds` | schematic, first landing | seeds 1, 2 and 3: 0 errors, access 1.640, 1.648 and 1.648 ns |
 
 At ff the access time moved by 1.2 % (14 ps) at reltol 1e-4, more than the 1 % that we hold a
@@ -191,41 +221,41 @@ capacitor of the PDK, so the crossing of passives against transistors does not a
 
 ## Energy by block
 
-We split the power bench's supply into one zero-volt source for each block and integrated each
-current over cycles 2 to 9 (extracted column, tt, 1.2 V, 200 MHz, alternating data, the final
-control). The blocks add up to 3.55 pJ a cycle, which matches the power bench's 0.710 mW.
+`make record-energy` splits the power bench's supply into one zero-volt source for each block
+and integrates each current over cycles 2 to 9 (extracted column, tt, 1.2 V, 200 MHz,
+alternating data). "Before" is the previous landing's control; "after" is the reworked control
+with the lines across the columns loaded, before the sense outputs were made minimum size (the
+record of the final commit ran out of its 30 minutes beside the CI run and was not repeated).
 
-| Block | pJ a cycle | Budget |
-|---|---|---|
-| control, with its line drivers (WDEN, PCH_B, SAE, SAEB, WWLEN) and the write replica | 0.93 | 0.20 |
-| read sense, with the precharge of 32 read bitlines | 0.74 | 0.55 + 0.32 |
-| write drivers and write bitlines | 0.63 | 0.47 |
-| input register and its clock | 0.49 | 0.55 |
-| read replicas, with their predecoders and wordline drivers | 0.34 | part of 0.32 |
-| read decoders and wordlines | 0.24 | 0.35 for three |
-| write decoder and wordlines | 0.14 | |
-| array (leakage and cell switching) | 0.04 | 0.05 |
-| total | 3.55 | 3.00 |
+| Block | Before, pJ a cycle | After, pJ a cycle | Budget |
+|---|---|---|---|
+| control, with its line drivers (WDEN, PCH_B, SAE, SAEB, RWLEN, WWLEN) and the write replica | 0.928 | 1.011 | 0.75 |
+| read senses, with the precharge of 32 read bitlines | 0.738 | 0.731 | 0.70 |
+| write drivers and write bitlines | 0.628 | 0.630 | 0.55 |
+| input register and its clock | 0.485 | 0.485 | 0.45 |
+| read replicas (two before, one after) | 0.342 | 0.188 | 0.15 |
+| read decoders and wordlines | 0.244 | 0.222 | 0.20 |
+| write decoder and wordlines | 0.141 | 0.126 | 0.10 |
+| array (leakage and cell switching) | 0.042 | 0.044 | 0.05 |
+| total | 3.549 (0.710 mW) | 3.437 (0.687 mW) | 2.95 |
 
-Power misses its limit after three recorded attempts, all in the control (`doc/failures.rst`,
-Power). The attempts took the control from 1.01 to 0.93 pJ a cycle on the drawn column, and the
-read wordline now ends one gate after DONE. Most of what the control still spends goes into the
-lines it drives (0.34 pJ to the write path, 0.18 pJ to the strobe and precharge drivers), and the
-drawn write bitlines (18.5 fF against about 16 fF with junctions in the plan) and read bitlines
-put the write path 0.16 pJ and the read sense with the replicas 0.21 pJ over their budgets. The
-row stays in `signoff/pending` with its best figure.
+The budget above replaces the plan's. It gives the control the lines that it drives across
+the array, which the plan left out, and it still adds up to 0.59 mW only if each block sheds
+what the table asks. The final circuit takes 0.689 mW in the CI run, so the power row stays
+open with its best figure (`doc/failures.rst`, Power).
 
 ## Simulation time
 
 A whole-macro cycle takes about 34 s on one thread at tt with the 20 ps cap and KLU, and about
-43 s at ss with eight runs sharing the machine (cycle bench, 10 cycles, drawn column). The final
-CI run took 2921 s of wall time on 8 cores, 49 minutes, against the 30 that CI aims at: 2315 s
-for the macro's spec check, 577 s for its three planted faults (the replica fault reruns the
-model bench at five corners) and about half a minute for the rest. CPU time was not measured.
-The checkerboard takes the most, ten halves of 17 or 18 cycles, followed by the cycle bench (six
-runs), the model bench (five), the control and write benches (150 and 100 samples) and the read
-margin bench (100 samples). No corner, sample or cycle that a row needs has been dropped, and the
-three attempts at a cheaper transient are in `doc/failures.rst`.
+43 s at ss with eight runs sharing the machine. The last clean-clone CI run took 4245 s of wall
+time and 521 CPU-minutes on 8 cores (measured with `/usr/bin/time`), against the 30 minutes and
+200 CPU-minutes that CI aims at, with the shortest-period record running at low priority beside
+it. The control bench took about half of it, 250 runs of about 70 s, because its rows asked ss at
+125 C twice. The rows now ask it once, so the bench makes 200 runs. The checkerboard's ten halves
+take most of the rest, then the cycle bench, the model benches and the write and read margin
+benches. The planted replica fault now runs the model bench without its transistor read, in
+about 20 s a corner in place of about 95 s. No corner, sample or cycle that a row needs has
+been dropped. Both CI figures stay in `signoff/pending`.
 
 ## Getting started
 
@@ -257,8 +287,8 @@ configuration in `signoff/`, and prints the pending list.
 | `model/` | the real-number SystemVerilog model of the macro and its read testbench |
 | `rtl/` | the march-C self-test controller |
 | `flow/` | the controller's OpenROAD flow settings, SDC and the macro's pin figures |
-| `benches/` | the signoff benches (snm, write, droop, read_margin, control, cycle, checkerboard, power, model, bist, bist_reset, flow, column_droop), block benches and recorded runs |
-| `python/regfile/` | the butterfly SNM fit, the whole-macro stimulus, the readout of its waveforms, the model bench's parameters and figures, the pin-timing sweep, the layout rule script and the datasheet plots |
+| `benches/` | the signoff benches (snm, write, droop, read_margin, control, cycle, checkerboard, power, model, model_time, bist, bist_reset, flow, column_droop), block benches and recorded runs |
+| `python/regfile/` | the butterfly SNM fit, the whole-macro stimulus and sequences, the readout of its waveforms, the model bench's parameters and figures, the pin-timing sweep, the energy split by block, the layout rule script and the datasheet plots |
 | `signoff/` | the configurations of the macro and the drawn column, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet with its plots, design review table, design failures, recorded results |
