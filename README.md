@@ -71,8 +71,9 @@ match, its extraction, the `column_droop` row and the planted layout fault caugh
 macro's configuration every row but power was met. Its faults check failed in that run: the
 planted replica fault left the model's read path run with no strobe inside its 5 ns, so that
 run gave no figure rather than a failing one. The read path run now lasts 8 ns. The faults
-check alone was then run again in a clean clone (FAULTS_RESULT), and the whole `.ci/run` was not
-run again on the last commits. Those commits change that run's length, split the `write_end`
+check alone was then started again in a clean clone: with the fault the `model_time` bench gave
+3.869 ns at ss against the 3.5 ns limit (2.294 ns at tt), but the check had not finished when the
+session ended, and the whole `.ci/run` was not run again on the last commits. Those commits change that run's length, split the `write_end`
 rows so that the control bench runs once at ss for each temperature, and change documents.
 
 Power misses by 15 %, after a design round with three attempts (`doc/failures.rst`, Power).
