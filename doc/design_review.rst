@@ -208,7 +208,7 @@ three-cycle read at ss and a seeded random sequence at ss with a 3.5 ns period.
      - One replica for both ports; the write latch set by DONE and reset by the flipped replica;
        the enable moved into the wordline driver; WDEN ended by WWLEN's fall through a gate of
        its own.
-     - Rows ``write_end`` (ss at -40 C and 125 C) and ``write_end_sf`` of our own, 50 samples:
+     - Rows ``write_end`` (ss and sf) and ``write_end_cold`` (ss, -40 C) of our own, 50 samples:
        the row below 10 % and WDEN low at least 0.25 ns before the next edge.
    * - R18
      - The write replica's target flop takes its next value 0.42 ns after CLK while the previous
@@ -224,7 +224,8 @@ three-cycle read at ss and a seeded random sequence at ss with a 3.5 ns period.
      - The read-finished latches are gone, and no latch of one cycle is cleared by the next. The
        margin of DONE's fall to the end of the next STP0 and STP is measured, and the shortest
        period is searched with a 34-cycle sequence.
-     - ``done_start_ns`` in the ``write_end`` rows, and ``make record-period``.
+     - ``done_start_ns`` in the ``write_end`` rows. ``make record-period`` is built but its
+       search was not finished on this control, and stands in ``signoff/pending``.
    * - R22
      - The planted replica fault reran the model bench, with its three-cycle whole-macro read,
        at five corners.

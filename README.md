@@ -303,7 +303,7 @@ configuration in `signoff/`, and prints the pending list.
 - One replica times both read ports, which start together, where the plan had one a port. Its
   wordline driver takes RWLEN0 with its predecoded inputs held high.
 - The write starts at DONE, not once both strobes have closed. DONE ends both read wordlines,
-  and the storage nodes of the written row cross 0.15 ns or more after both read wordlines are
+  and the storage nodes of the written row cross 0.066 ns or more after both read wordlines are
   below 10 % (the `control_order` row), so a read of that row still returns the old word. The
   write latch is set by DONE and reset by the flipped write replica or by WE low.
 - The enable of each row decoder goes into its wordline drivers, a NAND3 of the two predecoded
