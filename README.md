@@ -61,8 +61,8 @@ otherwise. The table gives the worst figure over the corners that each row names
 | read_0v95 (stretch), 0.95 V, -40 C | 0 errors | 128 | ss | extracted column | missed |
 | replica_margin (own), 1.08 V | at least 0 ns | 0.164 ns | sf | extracted column | met |
 | strobe_rails (own), worst strobe level over the supply | 0.9 to 1.1 | 0.928 to 1.008 | sf | extracted column | met |
-| write_end (own), margin to the next edge | at least 0.25 ns | 0.380 ns | ss, -40 C | extracted column | met |
-| write_end at sf (own) | at least 0.25 ns | 1.341 ns | sf | extracted column | met |
+| write_end_cold and write_end (own), margin to the next edge, ss | at least 0.25 ns | 0.380 ns (0.506 ns at 125 C) | ss, -40 C | extracted column | met |
+| write_end (own), sf | at least 0.25 ns | 1.341 ns | sf | extracted column | met |
 | control_order (own), orders inside the cycle | at least 0.05 ns | 0.066 ns | ff | extracted column | met |
 | control_reads (own), reads of the row being written | 0 | 0 | ss, ff, sf | extracted column | met |
 
