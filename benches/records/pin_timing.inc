@@ -14,8 +14,8 @@
 .subckt inv_4 A Y VDD VSS
 .include ../../build/cells/inv_4.spice
 .ends
-.subckt inv_delay A Y VDD VSS
-.include ../../build/cells/inv_delay.spice
+.subckt wden_gate WE STPN FLIPN EN Y VDD VSS
+.include ../../build/cells/wden_gate.spice
 .ends
 .subckt nand2 A B Y VDD VSS
 .include ../../build/cells/nand2.spice

@@ -227,12 +227,18 @@ def flips(cells, cycles, vdd, period=PERIOD_NS):
     return count
 
 
-def start_seed(stimulus):
-    """The seed of the start pattern that the stimulus include loaded."""
+def stimulus_text(stimulus):
+    """The text of a stimulus include, which must exist."""
     path = Path(stimulus)
     if not path.is_file():
         raise ReadoutError(f"{path} is missing")
-    found = re.match(r"\* start seed (\d+)\n", path.read_text())
+    return path, path.read_text()
+
+
+def start_seed(stimulus):
+    """The seed of the start pattern that the stimulus include loaded."""
+    path, text = stimulus_text(stimulus)
+    found = re.match(r"\* start seed (\d+)\n", text)
     if not found:
         raise ReadoutError(f"{path} does not begin with its start seed")
     return int(found[1])
@@ -240,10 +246,8 @@ def start_seed(stimulus):
 
 def period_ns(stimulus):
     """The clock period that the stimulus include was written for."""
-    path = Path(stimulus)
-    if not path.is_file():
-        raise ReadoutError(f"{path} is missing")
-    found = re.search(r"(?m)^\* period ([0-9.]+) ns$", path.read_text())
+    path, text = stimulus_text(stimulus)
+    found = re.search(r"(?m)^\* period ([0-9.]+) ns$", text)
     if not found:
         raise ReadoutError(f"{path} gives no clock period")
     return float(found[1])
@@ -251,10 +255,8 @@ def period_ns(stimulus):
 
 def cycle_count(stimulus):
     """The number of cycles that the stimulus include drives, None where it drives the whole sequence."""
-    path = Path(stimulus)
-    if not path.is_file():
-        raise ReadoutError(f"{path} is missing")
-    found = re.search(r"(?m)^\* cycles (.*)$", path.read_text())
+    path, text = stimulus_text(stimulus)
+    found = re.search(r"(?m)^\* cycles (.*)$", text)
     if not found:
         return None
     if not re.fullmatch(r"[1-9][0-9]*", found[1]):
