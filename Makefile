@@ -8,6 +8,10 @@ START_SEED := 1
 JOBS ?= 4
 SIGNOFF := signoff/regfile.toml
 PYTHON_PATH := PYTHONPATH=python
+# The tests and the rule script run in a virtual environment of their own, because a Debian python3
+# refuses pip outside one.
+VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python
 
 .PHONY: all netlists stimuli test signoff clean
 
@@ -33,8 +37,12 @@ build/vectors/%.txt: python/regfile/vectors.py python/regfile/scenario.py
 	@mkdir -p build/vectors
 	$(PYTHON_PATH) python3 -m regfile.vectors $* $(START_SEED) $@
 
-test: all
-	python3 -m pytest -q tests
+$(VENV_PYTHON):
+	python3 -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet pytest numpy klayout
+
+test: all $(VENV_PYTHON)
+	$(VENV_PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run $(SIGNOFF)
@@ -138,8 +146,8 @@ typical: all
 
 .PHONY: rules
 
-rules:
-	$(PYTHON_PATH) python3 -m regfile.rules build/layout/column.gds
+rules: $(VENV_PYTHON)
+	$(PYTHON_PATH) $(VENV_PYTHON) -m regfile.rules build/layout/column.gds
 
 # LAYOUT
 # The column is drawn by our own Magic script and judged by signoff/column.toml.
