@@ -138,6 +138,20 @@ plots: record-datasheet record-waveforms record-butterfly
 	  build/records/waveforms_tt/spec/model/tt/waves/waves.txt build/records/waveforms_ss/spec/model/ss/waves/waves.txt \
 	  build/records/datasheet doc
 
+# Each reduced block bench against its full version, or against itself at half its time-step cap,
+# at the nominal sample of every corner and temperature of its rows.
+.PHONY: record-reduced-blocks record-reduced-convergence
+
+record-reduced-blocks: all
+	@mkdir -p build/records
+	bash benches/records/reduced_benches.sh compare build/records/reduced_blocks > build/records/reduced_blocks.log 2>&1; \
+	  status=$$?; cat build/records/reduced_blocks.log; exit $$status
+
+record-reduced-convergence: all
+	@mkdir -p build/records
+	bash benches/records/reduced_benches.sh convergence build/records/reduced_convergence \
+	  > build/records/reduced_convergence.log 2>&1; status=$$?; cat build/records/reduced_convergence.log; exit $$status
+
 typical: all
 	signoff sim $(SIGNOFF) checkerboard --corner tt --out build/typical
 

@@ -1,6 +1,5 @@
 jinrow-regfile control with its write and read paths and line loads
 .include $ROOT/netlist/column.sp
-.include $ROOT/netlist/row_decoder.sp
 .include $ROOT/netlist/control.sp
 
 * SUPPLIES
@@ -17,7 +16,6 @@ vwe we_source 0 pwl(0 {vdd} 8.45n {vdd} 8.55n 0 13.45n 0 13.55n {vdd})
 rwe we_source we 1k
 vwd wd_source 0 pwl(0 {vdd} 3.45n {vdd} 3.55n 0 8.45n 0 8.55n {vdd})
 rwd wd_source wd 1k
-raddress address 0 1k
 
 * REGISTER BITS
 * WE and the word come from flops of the input register, clocked by the control's CK
@@ -44,14 +42,10 @@ cclock_b clock_b 0 58f
 xrwl supply_load supply_load rwlen0 rrwl supply_load 0 wordline_driver
 xreplica rrwl pch_b0 done supply_load 0 replica
 
-* DECODERS
-* All three select row 0, so a read of the row being written is timed against its write.
-xwdecoder address address address address wwlen wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8
-+ wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 supply_load 0 row_decoder
-xrdecoder0 address address address address rwlen0 rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5
-+ rwl0_6 rwl0_7 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15 supply_load 0 row_decoder
-xrdecoder1 address address address address rwlen1 rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5
-+ rwl1_6 rwl1_7 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15 supply_load 0 row_decoder
+* DECODERS AND OUTPUT LOADS
+* All three decoders select row 0, so a read of the row being written is timed against its write.
+* The decoders are reduced to the selected row's driver, and the output flops to their input stage.
+.include $ROOT/benches/control_reduced.inc
 
 * COLUMN, WRITE DRIVER AND SENSES
 xcolumn wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
@@ -61,10 +55,6 @@ xcolumn wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl1
 xdriver wd_q wden wbl wblb supply_load 0 write_driver
 xsense0 rbl0 pch_b0 sae0 saeb0 rd0 spare0 supply_load 0 rbl_sense
 xsense1 rbl1 pch_b1 sae1 saeb1 spare1 rd1 supply_load 0 rbl_sense
-
-* OUTPUT LOADS
-xload0 load_q0 clk rd0 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload1 load_q1 clk rd1 supply_load supply_load 0 sg13g2_dfrbpq_1
 
 * ROW LOADS
 * The row's 15 other columns: 2.17 fF of extracted write wordline and two 0.20 um access gates
@@ -105,9 +95,13 @@ xrrow1 0 rwl1_0 0 0 sg13_lv_nmos w=3.0u l=0.13u ng=15
 .ic v(xcontrol.xrwcell.q)=0 v(xcontrol.xrwcell.qb)={vdd}
 .ic v(we_q)=0 v(wd_q)=0
 
+* Trapezoidal in place of the configuration's gear. At this cap half the cap moves no figure by
+* 1 %, in about 40 % fewer iterations than gear at half the cap.
+.option method=trap
+
 .control
 set num_threads=1
-tran 10p 22n 0 10p uic
+tran 20p 22n 0 20p uic
 meas tran supply_volts avg v(supply) from=1n to=21n
 let half = supply_volts / 2
 let low = supply_volts / 10

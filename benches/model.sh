@@ -55,7 +55,8 @@ trip=$(sed -n 's/^sense_trip_v *= *\([-0-9.e+]*\).*/\1/p' sense_trip/run.log)
 [ -n "$trip" ] || { echo "model: no sense trip in $SIGNOFF_DIR/sense_trip/run.log" >&2; exit 1; }
 block read_current "$root/benches/model/read_current.inc" ".param sense_trip=$trip"
 block bitline "$root/benches/model/bitline.inc" ".param sense_trip=$trip"
-block read_path "$root/benches/read_path.inc $root/benches/model/read_path.ctl"
+block read_path "$root/benches/read_path.inc $root/benches/model/read_path.ctl" \
+    ".include $root/benches/read_path_reduced.inc"
 
 # FIGURES
 figures=("$root" "$SIGNOFF_VDD")

@@ -1,12 +1,17 @@
 jinrow-regfile read bitline trip against the strobe, both ports
 .include $ROOT/netlist/column.sp
 .include $ROOT/benches/read_path.inc
+* The decoders are reduced to the read rows' drivers, and the output flops to their input stage.
+.include $ROOT/benches/read_path_reduced.inc
+
+* Trapezoidal in place of the configuration's gear. Gear at this cap moved the margin by over 1 %
+* at half the cap at sf, and trapezoidal does not.
+.option method=trap
 
 .control
 set num_threads=1
 save v(clk) v(sae0) v(sae1) v(xsense0.store) v(xsense1.store) v(rd0) v(rd1) v(supply)
-* Half this step cap moved the margin by 0.6 % at ss on the extracted column.
-tran 10p 5n uic
+tran 10p 5n 0 10p uic
 
 * MARGIN
 * From the latch node taking the new level to the strobe closing on it, each port

@@ -1,4 +1,3 @@
-.include $ROOT/netlist/row_decoder.sp
 .include $ROOT/netlist/control.sp
 
 * SUPPLY AND CLOCK
@@ -12,13 +11,6 @@ xcontrol clk 0 done ck ckb rwlen0 rwlen1 pch_b0 pch_b1 sae0 saeb0 sae1 saeb1 wwl
 + control
 xrwl supply supply rwlen0 rrwl supply 0 wordline_driver
 xreplica rrwl pch_b0 done supply 0 replica
-
-* READ DECODERS
-* Port 0 reads row 0 and port 1 reads row 1, each the row farthest from nothing but its driver.
-xdecoder0 0 0 0 0 rwlen0 rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl0_8 rwl0_9
-+ rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15 supply 0 row_decoder
-xdecoder1 supply 0 0 0 rwlen1 rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9
-+ rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15 supply 0 row_decoder
 
 * COLUMN AND SENSE
 xcolumn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7
@@ -38,10 +30,8 @@ crow1 rwl1_1 0 21.9f
 
 .include $ROOT/benches/line_loads.inc
 
-* OUTPUT LOADS
+* OUTPUT LOAD SUPPLY
 vload supply_load 0 {vdd}
-xload0 load_q0 clk rd0 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload1 load_q1 clk rd1 supply_load supply_load 0 sg13g2_dfrbpq_1
 
 * START STATE
 * Row 0 holds 1, so its port 0 stack pulls RBL0 down, and row 1 holds 0, so its port 1 stack

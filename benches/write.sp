@@ -1,6 +1,5 @@
 jinrow-regfile write time through the control's own wordline pulse
 .include $ROOT/netlist/column.sp
-.include $ROOT/netlist/row_decoder.sp
 .include $ROOT/netlist/control.sp
 
 * SUPPLY AND INPUTS
@@ -9,7 +8,6 @@ vclk clk_source 0 pulse(0 {vdd} 1n 0.1n 0.1n 2.4n 5n)
 rclk clk_source clk 1k
 vwe we_source 0 pwl(0 0 0.3n 0 0.4n {vdd})
 rwe we_source we 1k
-rwa wa_low 0 1k
 
 * REGISTER BITS
 * WE and the write word come from flops of the input register, clocked by the control's CK
@@ -23,8 +21,8 @@ xrwl supply supply rwlen0 rrwl supply 0 wordline_driver
 xreplica rrwl pch_b0 done supply 0 replica
 
 * WRITE ROW 0 OF ONE COLUMN
-xdecoder wa_low wa_low wa_low wa_low wwlen wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10
-+ wwl11 wwl12 wwl13 wwl14 wwl15 supply 0 row_decoder
+* The decoder is reduced to row 0's driver.
+.include $ROOT/benches/write_reduced.inc
 xdriver data wden wbl wblb supply 0 write_driver
 xcolumn wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -63,11 +61,14 @@ xrowload 0 wwl0 0 0 sg13_lv_nmos w=6.0u l=0.13u ng=30
 .ic v(xcontrol.xrwcell.q)=0 v(xcontrol.xrwcell.qb)={vdd}
 .ic v(we_q)=0 v(data)=0
 
+* Trapezoidal in place of the configuration's gear. At this cap half the cap moves the time by
+* under 0.1 %, in about half the iterations of gear at 10 ps.
+.option method=trap
+
 .control
 set num_threads=1
-* uic, since the operating point failed for most mismatch samples at ss and -40 C. Half this
-* step cap moved the time by 0.02 % at ss and -40 C on the extracted column.
-tran 10p 6n uic
+* uic, since the operating point failed for most mismatch samples at ss and -40 C
+tran 40p 6n 0 40p uic
 meas tran supply_volts find v(supply) at=0.5n
 let half = supply_volts / 2
 * The wordline rise is the first one in the nanosecond before the crossing, so that a write in

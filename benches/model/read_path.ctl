@@ -1,8 +1,12 @@
+* Trapezoidal in place of the configuration's gear. The strobe width at ff moved by over 1 % from
+* a 10 ps cap to 5 ps with either method, and by under 1 % from 5 ps to 2.5 ps.
+.option method=trap
+
 .control
 set num_threads=1
 save v(clk) v(rwl0_0) v(rwl1_1) v(rrwl) v(done) v(sae0) v(sae1) v(rd0) v(rd1)
 + v(supply)
-tran 10p 8n 0 10p uic
+tran 5p 8n 0 5p uic
 meas tran supply_volts find v(supply) at=0.5n
 let half = supply_volts / 2
 

@@ -1,0 +1,16 @@
+* Relative includes, since the model's block decks put the project's root into their own text only
+.include decoder_path.inc
+.include flop_load.inc
+
+* READ DECODERS
+* Port 0 reads row 0 and port 1 reads row 1, each the row farthest from nothing but its driver.
+xdecoder0 rwlen0 rwl0_0 supply 0 decoder_path
+xrows0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12
++ rwl0_13 rwl0_14 rwl0_15 0 rows_low
+xdecoder1 rwlen1 rwl1_1 supply 0 decoder_path
+xrows1 rwl1_0 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12
++ rwl1_13 rwl1_14 rwl1_15 0 rows_low
+
+* OUTPUT LOADS
+xload0 clk rd0 supply_load 0 flop_load
+xload1 clk rd1 supply_load 0 flop_load
