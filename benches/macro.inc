@@ -21,38 +21,40 @@ xdut clk we wa0 wa1 wa2 wa3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd
 * within 0.1 nV, in 83 % of its time.
 .option reltol=1e-3 klu
 
-* FLIP-FLOP LOADS
-* Each RD bit drives the D pin of a kit flip-flop on a supply of its own, clocked by the bench.
+* READ WORD LOADS
+* Each RD bit drives the D input stage of a kit flip-flop on a supply of its own, clocked by the
+* bench. The rest of the flip-flop is left out because RD never sees it.
+.include $ROOT/benches/flop_load.inc
 vload supply_load 0 {vdd}
-xload_rd0_0 load_q_rd0_0 clk_source rd0_0 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd0_1 load_q_rd0_1 clk_source rd0_1 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd0_2 load_q_rd0_2 clk_source rd0_2 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd0_3 load_q_rd0_3 clk_source rd0_3 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd0_4 load_q_rd0_4 clk_source rd0_4 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd0_5 load_q_rd0_5 clk_source rd0_5 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd0_6 load_q_rd0_6 clk_source rd0_6 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd0_7 load_q_rd0_7 clk_source rd0_7 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd0_8 load_q_rd0_8 clk_source rd0_8 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd0_9 load_q_rd0_9 clk_source rd0_9 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd0_10 load_q_rd0_10 clk_source rd0_10 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd0_11 load_q_rd0_11 clk_source rd0_11 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd0_12 load_q_rd0_12 clk_source rd0_12 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd0_13 load_q_rd0_13 clk_source rd0_13 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd0_14 load_q_rd0_14 clk_source rd0_14 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd0_15 load_q_rd0_15 clk_source rd0_15 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd1_0 load_q_rd1_0 clk_source rd1_0 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd1_1 load_q_rd1_1 clk_source rd1_1 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd1_2 load_q_rd1_2 clk_source rd1_2 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd1_3 load_q_rd1_3 clk_source rd1_3 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd1_4 load_q_rd1_4 clk_source rd1_4 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd1_5 load_q_rd1_5 clk_source rd1_5 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd1_6 load_q_rd1_6 clk_source rd1_6 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd1_7 load_q_rd1_7 clk_source rd1_7 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd1_8 load_q_rd1_8 clk_source rd1_8 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd1_9 load_q_rd1_9 clk_source rd1_9 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd1_10 load_q_rd1_10 clk_source rd1_10 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd1_11 load_q_rd1_11 clk_source rd1_11 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd1_12 load_q_rd1_12 clk_source rd1_12 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd1_13 load_q_rd1_13 clk_source rd1_13 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd1_14 load_q_rd1_14 clk_source rd1_14 supply_load supply_load 0 sg13g2_dfrbpq_1
-xload_rd1_15 load_q_rd1_15 clk_source rd1_15 supply_load supply_load 0 sg13g2_dfrbpq_1
+xload_rd0_0 clk_source rd0_0 supply_load 0 flop_load
+xload_rd0_1 clk_source rd0_1 supply_load 0 flop_load
+xload_rd0_2 clk_source rd0_2 supply_load 0 flop_load
+xload_rd0_3 clk_source rd0_3 supply_load 0 flop_load
+xload_rd0_4 clk_source rd0_4 supply_load 0 flop_load
+xload_rd0_5 clk_source rd0_5 supply_load 0 flop_load
+xload_rd0_6 clk_source rd0_6 supply_load 0 flop_load
+xload_rd0_7 clk_source rd0_7 supply_load 0 flop_load
+xload_rd0_8 clk_source rd0_8 supply_load 0 flop_load
+xload_rd0_9 clk_source rd0_9 supply_load 0 flop_load
+xload_rd0_10 clk_source rd0_10 supply_load 0 flop_load
+xload_rd0_11 clk_source rd0_11 supply_load 0 flop_load
+xload_rd0_12 clk_source rd0_12 supply_load 0 flop_load
+xload_rd0_13 clk_source rd0_13 supply_load 0 flop_load
+xload_rd0_14 clk_source rd0_14 supply_load 0 flop_load
+xload_rd0_15 clk_source rd0_15 supply_load 0 flop_load
+xload_rd1_0 clk_source rd1_0 supply_load 0 flop_load
+xload_rd1_1 clk_source rd1_1 supply_load 0 flop_load
+xload_rd1_2 clk_source rd1_2 supply_load 0 flop_load
+xload_rd1_3 clk_source rd1_3 supply_load 0 flop_load
+xload_rd1_4 clk_source rd1_4 supply_load 0 flop_load
+xload_rd1_5 clk_source rd1_5 supply_load 0 flop_load
+xload_rd1_6 clk_source rd1_6 supply_load 0 flop_load
+xload_rd1_7 clk_source rd1_7 supply_load 0 flop_load
+xload_rd1_8 clk_source rd1_8 supply_load 0 flop_load
+xload_rd1_9 clk_source rd1_9 supply_load 0 flop_load
+xload_rd1_10 clk_source rd1_10 supply_load 0 flop_load
+xload_rd1_11 clk_source rd1_11 supply_load 0 flop_load
+xload_rd1_12 clk_source rd1_12 supply_load 0 flop_load
+xload_rd1_13 clk_source rd1_13 supply_load 0 flop_load
+xload_rd1_14 clk_source rd1_14 supply_load 0 flop_load
+xload_rd1_15 clk_source rd1_15 supply_load 0 flop_load
