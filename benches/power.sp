@@ -7,15 +7,15 @@ jinrow-regfile supply power at 200 MHz
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 53n 0 20p uic
+tran 0.1n 52n 0 20p uic
 wrdata readout.txt v(clk) v(rd0_0) v(rd0_1) v(rd0_2) v(rd0_3) v(rd0_4) v(rd0_5) v(rd0_6) v(rd0_7)
 + v(rd0_8) v(rd0_9) v(rd0_10) v(rd0_11) v(rd0_12) v(rd0_13) v(rd0_14) v(rd0_15) v(rd1_0) v(rd1_1)
 + v(rd1_2) v(rd1_3) v(rd1_4) v(rd1_5) v(rd1_6) v(rd1_7) v(rd1_8) v(rd1_9) v(rd1_10) v(rd1_11)
 + v(rd1_12) v(rd1_13) v(rd1_14) v(rd1_15)
 
 * average over cycles 2 to 9, after the power-up cycles
-meas tran supply_amps avg i(vsupply) from=13n to=53n
-meas tran supply_volts avg v(supply) from=13n to=53n
+meas tran supply_amps avg i(vsupply) from=12n to=52n
+meas tran supply_volts avg v(supply) from=12n to=52n
 let supply_mw = -supply_amps * supply_volts * 1e3
 print supply_mw
 .endc

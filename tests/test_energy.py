@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from regfile import energy
+from regfile import energy, scenario
 from regfile.readout import ReadoutError, read_table
 
 CASES = Path(__file__).parent / "cases" / "energy"
@@ -71,7 +71,7 @@ def test_each_group_gets_its_own_node_and_source():
     for group in groups:
         assert words_of(copy, f"vblock_{group}") == [f"vblock_{group}", f"supply_{group}", "supply", "0"]
     assert "wrdata energy.txt i(vblock_control)" in copy
-    assert words_of(copy, "tran") == "tran 0.1n 53n 0 20p uic".split()
+    assert words_of(copy, "tran") == "tran 0.1n 52n 0 20p uic".split()
 
 
 def test_the_copy_leaves_nothing_on_the_supply():
@@ -81,14 +81,21 @@ def test_the_copy_leaves_nothing_on_the_supply():
         energy.check_split(copy.replace("WBLB0 vpwr_array VSS array", "WBLB0 VPWR VSS array"))
 
 
+def test_the_transient_and_window_follow_the_power_sequence():
+    deck = (Path(__file__).parent.parent / "benches" / "power.sp").read_text()
+    assert energy.TRAN in deck.splitlines()
+    assert f"from={energy.WINDOW_NS[0]:g}n to={energy.WINDOW_NS[1]:g}n" in deck
+    assert energy.WINDOW_NS == (scenario.edge_ns(2), scenario.edge_ns(len(scenario.power())))
+
+
 def test_a_deck_with_another_step_cap_fails():
     with pytest.raises(energy.EnergyError, match="tran"):
-        energy.split(case("small.sp").replace("tran 0.1n 53n 0 20p uic", "tran 0.1n 53n 0 10p uic"))
+        energy.split(case("small.sp").replace("tran 0.1n 52n 0 20p uic", "tran 0.1n 52n 0 10p uic"))
 
 
 # ENERGY
 
-def pulses(area_pc, base_ns=0.2, start_ns=3.0, cycles=10):
+def pulses(area_pc, base_ns=0.2, start_ns=scenario.FIRST_EDGE_NS, cycles=10):
     """Time and current of one triangular pulse a cycle drawn from the supply, each of the given charge."""
     height = -2 * area_pc * 1e-12 / (base_ns * 1e-9)
     time, current = [0.0], [0.0]
@@ -96,14 +103,15 @@ def pulses(area_pc, base_ns=0.2, start_ns=3.0, cycles=10):
         edge = (start_ns + index * PERIOD_NS + 0.5) * 1e-9
         time += [edge, edge + base_ns / 2 * 1e-9, edge + base_ns * 1e-9]
         current += [0.0, height, 0.0]
-    time.append(53e-9)
+    time.append(scenario.edge_ns(cycles) * 1e-9)
     current.append(0.0)
     return time, current
 
 
 def test_integral_of_a_pwl_current():
     time, current = pulses(0.2)
-    assert energy.integral(time, current, 13e-9, 53e-9) == pytest.approx(-8 * 0.2e-12, rel=1e-9)
+    start, stop = (when * 1e-9 for when in energy.WINDOW_NS)
+    assert energy.integral(time, current, start, stop) == pytest.approx(-8 * 0.2e-12, rel=1e-9)
 
 
 def test_integral_interpolates_the_window_ends():

@@ -52,3 +52,14 @@ def test_the_command_writes_a_shortened_include(tmp_path):
     out = tmp_path / "stimulus.inc"
     stimulus.main(["period", "1", str(out), "5.0", "8"])
     assert out.read_text() == include(count=8)
+
+
+@pytest.mark.parametrize("period", [5.0, 3.0])
+def test_the_first_levels_come_after_the_supply_ramp_and_before_the_first_edge(period):
+    for line in include("cycle", period).splitlines():
+        if not line.startswith("v") or " pwl(" not in line or line.startswith("vsupply "):
+            continue
+        times = [float(time) for time in re.findall(r"([0-9.]+)n", line)]
+        assert times == sorted(set(times))
+        assert all(time >= scenario.RAMP_NS for time in times)
+        assert all(time <= scenario.FIRST_EDGE_NS - 0.5 for time in times if time < scenario.FIRST_EDGE_NS)

@@ -10,6 +10,7 @@ import re
 import sys
 from pathlib import Path
 
+from . import scenario
 from .readout import ReadoutError, read_table
 
 # Each instance of the regfile subcircuit must match exactly one group.
@@ -24,9 +25,9 @@ GROUPS = [("control", "control", ["xcontrol"]),
 SUBCIRCUIT = "regfile"
 SUPPLY_PIN = "vpwr"
 BENCH_SOURCE = "vsupply"
-TRAN = "tran 0.1n 53n 0 20p uic"
+TRAN = f"tran 0.1n {scenario.edge_ns(len(scenario.power())):g}n 0 20p uic"
 WAVES = "energy.txt"
-WINDOW_NS = (13.0, 53.0)  # cycles 2 to 9, after the power-up cycles
+WINDOW_NS = (scenario.edge_ns(2), scenario.edge_ns(len(scenario.power())))  # after the power-up cycles
 KCL_TOLERANCE = 1e-3
 BENCH_TOLERANCE = 0.01
 

@@ -6,7 +6,7 @@ import random
 WORDS = 16
 BITS = 16
 PERIOD_NS = 5.0
-FIRST_EDGE_NS = 3.0  # first CLK rise, after the supply ramp
+FIRST_EDGE_NS = 2.0  # first CLK rise, 1 ns after the supply ramp
 RAMP_NS = 1.0
 SETTLE_NS = 4.9  # where in a cycle RD and the cells are sampled
 FULL = (1 << BITS) - 1

@@ -30,11 +30,14 @@ def levels(cycle):
 
 
 def pwl(values, period=PERIOD_NS):
-    """PWL points of a pin that takes values[k] from half a cycle before edge k, with 100 ps edges."""
+    """PWL points of a pin that takes values[k] from half a cycle before edge k, with 100 ps edges.
+
+    The first edge comes less than half a cycle after the supply ramp, so the first cycle's levels are
+    applied at the end of the ramp."""
     points, level = ["0", "0"], 0
     for index, value in enumerate(values):
         if value != level:
-            start = scenario.edge_ns(index, period) - period / 2
+            start = max(scenario.edge_ns(index, period) - period / 2, scenario.RAMP_NS)
             points += [f"{start:.3f}n", "{vdd}" if level else "0", f"{start + EDGE_NS:.3f}n", "{vdd}" if value else "0"]
             level = value
     return " ".join(points)
