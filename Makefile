@@ -120,6 +120,22 @@ record-period: all
 	bash benches/records/period.sh build/records/period > build/records/period.log 2>&1; \
 	  status=$$?; cat build/records/period.log; exit $$status
 
+# Read word loads as the kit flip-flop's input stage against the whole kit cell, on the cycle and
+# power benches at tt, a quarter of an hour. It fails unless access, errors and power agree within
+# 1 %. record-reduced-macro adds the cycle and power benches at tt and the cycle bench at the
+# 0.95 V point with a 40 ps step cap (STEP sets another), and prints whether each pair holds.
+.PHONY: record-read-loads record-reduced-macro
+
+record-read-loads: all
+	@mkdir -p build/records
+	bash benches/records/reduced_macro.sh build/records/read_loads loads > build/records/read_loads.log 2>&1; \
+	  status=$$?; cat build/records/read_loads.log; exit $$status
+
+record-reduced-macro: all
+	@mkdir -p build/records
+	bash benches/records/reduced_macro.sh build/records/reduced_macro > build/records/reduced_macro.log 2>&1; \
+	  status=$$?; cat build/records/reduced_macro.log; exit $$status
+
 # One write and two reads on transistors at tt and ss, with inner nets saved, for the datasheet.
 record-waveforms: all
 	@mkdir -p build/records
