@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
@@ -122,19 +123,31 @@ record-period: all
 
 # Read word loads as the kit flip-flop's input stage against the whole kit cell, on the cycle and
 # power benches at tt, a quarter of an hour. It fails unless access, errors and power agree within
-# 1 %. record-reduced-macro adds the cycle and power benches at tt and the cycle bench at the
-# 0.95 V point with a 40 ps step cap (STEP sets another), and prints whether each pair holds.
-.PHONY: record-read-loads record-reduced-macro
+# 1 %.
+.PHONY: record-read-loads
 
 record-read-loads: all
 	@mkdir -p build/records
-	bash benches/records/reduced_macro.sh build/records/read_loads loads > build/records/read_loads.log 2>&1; \
+	bash benches/records/reduced_macro.sh build/records/read_loads > build/records/read_loads.log 2>&1; \
 	  status=$$?; cat build/records/read_loads.log; exit $$status
 
-record-reduced-macro: all
+# Every whole-macro bench at each point of its rows, as signed off and at half its time-step cap,
+# about four hours of CPU. HALF_CAP_POINTS narrows it to some of the points below.
+HALF_CAP_POINTS ?= cycle:tt:temp=25:vdd=1.2 cycle:ss:temp=125:vdd=1.08 cycle:ff:temp=-40:vdd=1.32 \
+  cycle:sf:temp=-40:vdd=1.08 cycle:fs:temp=125:vdd=1.32 cycle:ss:temp=-40:vdd=0.95 power:tt \
+  checkerboard:tt checkerboard:ss checkerboard:ff checkerboard:sf checkerboard:fs \
+  model:tt model:ss model:ff model:sf model:fs
+
+.PHONY: record-half-cap
+
+record-half-cap: all
 	@mkdir -p build/records
-	bash benches/records/reduced_macro.sh build/records/reduced_macro > build/records/reduced_macro.log 2>&1; \
-	  status=$$?; cat build/records/reduced_macro.log; exit $$status
+	status=0; for point in $(HALF_CAP_POINTS); do \
+	  IFS=: read -r bench corner temp vdd <<< "$$point"; \
+	  at=$${temp:+--at $$temp --at $$vdd}; \
+	  echo "$$point:"; \
+	  bash benches/records/half_cap.sh build/records/half_cap/$${point//[:=]/_} $$bench $$corner $$at || status=1; \
+	done > build/records/half_cap.log 2>&1; cat build/records/half_cap.log; exit $$status
 
 # One write and two reads on transistors at tt and ss, with inner nets saved, for the datasheet.
 record-waveforms: all

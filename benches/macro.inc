@@ -15,10 +15,10 @@ xdut clk we wa0 wa1 wa2 wa3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd
 * START, TOLERANCE AND SOLVER
 * Transients start from the seeded cell and latch states with uic. A DC operating point of
 * the whole macro took ngspice over ten minutes and ended in source stepping. The relative
-* tolerance is ngspice's default here, which ran the macro 2.3 times faster than 1e-4; the
-* decks cap the time step at 20 ps instead, because a coarser step integrated the strobe chain
-* short in cycles without a write. KLU gave the same waveforms as the default solver at tt,
-* within 0.1 nV, in 83 % of its time.
+* tolerance is ngspice's default here, which ran the macro 2.3 times faster than 1e-4. The decks
+* cap the time step at 40 ps, because 0.1 ns integrated the strobe chain short in cycles without a
+* write, while half the cap moved no figure by 1 % at any corner. KLU gave the same waveforms as
+* the default solver at tt, within 0.1 nV, in 83 % of its time.
 .option reltol=1e-3 klu
 
 * READ WORD LOADS

@@ -71,7 +71,7 @@ def test_each_group_gets_its_own_node_and_source():
     for group in groups:
         assert words_of(copy, f"vblock_{group}") == [f"vblock_{group}", f"supply_{group}", "supply", "0"]
     assert "wrdata energy.txt i(vblock_control)" in copy
-    assert words_of(copy, "tran") == "tran 0.1n 52n 0 20p uic".split()
+    assert words_of(copy, "tran") == "tran 0.1n 52n 0 40p uic".split()
 
 
 def test_the_copy_leaves_nothing_on_the_supply():
@@ -90,7 +90,7 @@ def test_the_transient_and_window_follow_the_power_sequence():
 
 def test_a_deck_with_another_step_cap_fails():
     with pytest.raises(energy.EnergyError, match="tran"):
-        energy.split(case("small.sp").replace("tran 0.1n 52n 0 20p uic", "tran 0.1n 52n 0 10p uic"))
+        energy.split(case("small.sp").replace("tran 0.1n 52n 0 40p uic", "tran 0.1n 52n 0 20p uic"))
 
 
 # ENERGY

@@ -87,8 +87,8 @@ def test_cycle_keeps_its_length_and_the_deck_stops_after_it():
     cycles = scenario.cycle()
     assert len(cycles) == 10
     deck = (ROOT / "benches" / "cycle.sp").read_text()
-    stop = re.search(r"(?m)^tran 0\.1n ([0-9.]+)n 0 20p uic$", deck)
-    assert stop and float(stop[1]) == scenario.edge_ns(len(cycles))
+    stops = re.findall(r"(?m)^ *tran 0\.1n ([0-9.]+)n 0 [24]0p uic$", deck)
+    assert len(stops) == 2 and all(float(stop) == scenario.edge_ns(len(cycles)) for stop in stops)
 
 
 def test_cycle_judges_every_cycle_but_the_first():

@@ -12,7 +12,7 @@ vdd=$(sed -n "s/^\.param vdd=//p" "$base/run.sp" | tail -n 1)
 
 # VARIANTS
 declare -A edits=(
-    [half_cap]='s/^tran \(.*\) 0 20p uic$/tran \1 0 10p uic/'
+    [half_cap]='s/^\( *tran [^ ]* [^ ]*\) 0 20p uic$/\1 0 10p uic/; s/^\( *tran [^ ]* [^ ]*\) 0 40p uic$/\1 0 20p uic/'
     [reltol]='s/^\.option reltol=1e-3 klu$/.option reltol=1e-4 klu/'
 )
 for variant in half_cap reltol; do

@@ -24,13 +24,13 @@ variant() {
         sed -e 's/^vclk clk_source 0 pulse(.*$/vclk clk_source 0 0/' "$root/build/stimulus/model_read.inc" \
             > "$folder/stimulus.inc"
         sed -e "s|^\.include $root/build/stimulus/model_read.inc$|.include stimulus.inc\n.save i(vsupply) v(supply)|" \
-            -e 's/^tran 0.1n [0-9.]*n 0 20p uic$/tran 0.1n 10n 0 20p uic\nmeas tran idle_amps avg i(vsupply) from=7n to=10n\nmeas tran idle_volts avg v(supply) from=7n to=10n\nlet leakage_uw = -idle_amps * idle_volts * 1e6\nprint leakage_uw/' \
+            -e 's/^tran 0.1n [0-9.]*n 0 40p uic$/tran 0.1n 10n 0 40p uic\nmeas tran idle_amps avg i(vsupply) from=7n to=10n\nmeas tran idle_volts avg v(supply) from=7n to=10n\nlet leakage_uw = -idle_amps * idle_volts * 1e6\nprint leakage_uw/' \
             -e '/^wrdata/,/^+ v(rd1_12)/d' "$base/read/run.sp" > "$folder/run.sp"
     else
         local stop
         stop=$(sed -n 's/^\* stop at \([0-9.]*\) ns$/\1/p' "$out/model_read_$kind.inc")
         sed -e "s|^\.include $root/build/stimulus/model_read.inc$|.include $out/model_read_$kind.inc|" \
-            -e "s/^tran 0.1n [0-9.]*n 0 20p uic$/tran 0.1n ${stop}n 0 20p uic/" "$base/read/run.sp" > "$folder/run.sp"
+            -e "s/^tran 0.1n [0-9.]*n 0 40p uic$/tran 0.1n ${stop}n 0 40p uic/" "$base/read/run.sp" > "$folder/run.sp"
     fi
     cmp -s "$base/read/run.sp" "$folder/run.sp" && { echo "datasheet: no edit for $kind" >&2; return 1; }
     (cd "$folder" && ngspice -b run.sp > run.log 2>&1)

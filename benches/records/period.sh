@@ -47,8 +47,8 @@ run() {
     cp "$out/$corner/.spiceinit" "$folder/"
     SIGNOFF_HEADER=$out/$corner/header.spice bash "$root/benches/macro_deck.sh" "$root" \
         "jinrow-regfile period sequence at $period ns" "$out/period_$period.inc" > "$folder/run.sp"
-    if ! grep -q '^tran 0\.1n [0-9.]*n 0 20p uic$' "$folder/run.sp"; then
-        echo "period: $folder/run.sp has no transient with a 20 ps step cap" >&2
+    if ! grep -q '^tran 0\.1n [0-9.]*n 0 40p uic$' "$folder/run.sp"; then
+        echo "period: $folder/run.sp has no transient with a 40 ps step cap" >&2
         touch "$folder/failed"
         return 1
     fi

@@ -1,6 +1,6 @@
 """Figures, CPU times and differences of the runs that reduced_macro.sh leaves in OUT.
 
-usage: PYTHONPATH=python python3 benches/records/reduced_macro.py OUT all|loads
+usage: PYTHONPATH=python python3 benches/records/reduced_macro.py OUT
 """
 
 import re
@@ -13,13 +13,11 @@ STIMULI = Path("build/stimulus")
 TOLERANCE = 0.01
 COUNTS = ("errors", "same_address_errors")
 
-# (group, title, first run, second run, labels), with each run's step cap where no labels are given
-PAIRS = [("loads", "cycle tt", "cycle_tt", "cycle_tt_kit", ("input stage", "kit cell")),
-         ("loads", "power tt", "power_tt", "power_tt_kit", ("input stage", "kit cell")),
-         ("loads", "cycle tt, copies run side by side", "cycle_tt_same", "cycle_tt_kit", ("input stage", "kit cell")),
-         ("step", "cycle tt", "cycle_tt", "cycle_tt_step", None),
-         ("step", "power tt", "power_tt", "power_tt_step", None),
-         ("step", "cycle ss 0.95 V -40 C", "cycle_ss_0v95", "cycle_ss_0v95_step", None)]
+# (title, first run, second run)
+PAIRS = [("cycle tt", "cycle_tt", "cycle_tt_kit"),
+         ("power tt", "power_tt", "power_tt_kit"),
+         ("cycle tt, copies run side by side", "cycle_tt_same", "cycle_tt_kit")]
+LABELS = ("input stage", "kit cell")
 
 
 class RunError(Exception):
@@ -30,13 +28,6 @@ def text_of(path):
     if not path.is_file():
         raise RunError(f"{path} is missing")
     return path.read_text()
-
-
-def step_cap(deck):
-    found = re.findall(r"(?m)^tran \S+ \S+ 0 (\S+) uic$", text_of(deck))
-    if len(found) != 1:
-        raise RunError(f"{deck} has no single capped transient")
-    return found[0]
 
 
 def cpu_of(path):
@@ -67,12 +58,12 @@ def figures(bench, folder):
     return found
 
 
-def side(out, name, label):
-    """(label, figures, CPU seconds, time points) of a signoff run or a copy."""
+def side(out, name):
+    """(figures, CPU seconds, time points) of a signoff run or a copy."""
     signoff = (out / name / "deck").exists()
     folder = out / name / "deck" if signoff else out / name
     cpu = cpu_of(out / f"{name}.cpu") if signoff else cpu_of(folder / "cpu.txt")
-    return label or step_cap(folder / "run.sp"), figures(name.split("_")[0], folder), cpu, points(folder / "run.log")
+    return figures(name.split("_")[0], folder), cpu, points(folder / "run.log")
 
 
 def compare(first, second):
@@ -92,31 +83,27 @@ def compare(first, second):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("all", "loads"):
-        sys.exit("usage: python3 benches/records/reduced_macro.py OUT all|loads")
+    if len(argv) != 1:
+        sys.exit("usage: python3 benches/records/reduced_macro.py OUT")
     out = Path(argv[0])
     status, failures = 0, []
-    for group, title, run, copy, labels in PAIRS:
-        if argv[1] == "loads" and group != "loads":
-            continue
+    for title, run, copy in PAIRS:
         try:
-            first = side(out, run, labels and labels[0])
-            second = side(out, copy, labels and labels[1])
+            first, second = side(out, run), side(out, copy)
         except (RunError, readout.ReadoutError) as error:
-            print(f"{group}, {title}: no comparison, {error}")
-            failures.append(f"{group}, {title}")
+            print(f"{title}: no comparison, {error}")
+            failures.append(title)
             status = 1
             continue
-        text, holds = compare(first[1], second[1])
-        change = (second[2] / first[2] - 1) * 100
-        print(f"{group}, {title}: {first[0]} / {second[0]}: {text}; CPU {first[2]:.0f} / {second[2]:.0f} s"
-              f" ({change:+.1f} %), time points {first[3]} / {second[3]}; {'holds' if holds else 'does not hold'}")
+        text, holds = compare(first[0], second[0])
+        change = (second[1] / first[1] - 1) * 100
+        print(f"{title}: {LABELS[0]} / {LABELS[1]}: {text}; CPU {first[1]:.0f} / {second[1]:.0f} s"
+              f" ({change:+.1f} %), time points {first[2]} / {second[2]}; {'holds' if holds else 'does not hold'}")
         if not holds:
-            failures.append(f"{group}, {title}")
-            if group == "loads":
-                status = 1
+            failures.append(title)
+            status = 1
     try:
-        if side(out, "cycle_tt_same", None)[1] != side(out, "cycle_tt", None)[1]:
+        if side(out, "cycle_tt_same")[0] != side(out, "cycle_tt")[0]:
             print("the unchanged copy of the cycle bench gives other figures than the bench")
             status = 1
     except (RunError, readout.ReadoutError) as error:

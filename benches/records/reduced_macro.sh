@@ -1,18 +1,10 @@
 #!/usr/bin/env bash
-# usage: reduced_macro.sh OUT [loads], from the project's root after make all
+# usage: reduced_macro.sh OUT, from the project's root after make all
 # Runs the cycle and power benches at tt with the read word loads as the input stage and as the
-# whole kit flip-flop. Unless only the loads are asked for, it also reruns both at tt and the cycle
-# bench at ss, 0.95 V and -40 C with the step cap in STEP (40p unless given). reduced_macro.py
-# then compares the figures of each pair.
+# whole kit flip-flop, and reduced_macro.py compares the figures of each pair.
 set -euo pipefail
 out=$(realpath -m "$1")
-part=${2:-all}
-case $part in
-    all|loads) ;;
-    *) echo "usage: reduced_macro.sh OUT [loads]" >&2; exit 2 ;;
-esac
 root=$PWD
-step=${STEP:-40p}
 rm -rf "$out"
 mkdir -p "$out"
 echo "commit: $(git log -1 --oneline)"
@@ -78,8 +70,6 @@ kit_run() {
     copy_run "$name" "$2" "$swap" "$out/$name/cells.spice"
 }
 
-at_step="s/^\(tran [^ ]* [^ ]*\) 0 [0-9.]*p uic$/\1 0 $step uic/"
-
 # LOADS
 # Both benches side by side, then the kit cell's copies beside an unchanged copy of the cycle
 # bench, whose CPU time is taken under the same load as the kit cell's.
@@ -102,25 +92,6 @@ if [ "$status" = 0 ]; then
     done
 fi
 
-# STEP CAP
-# The 0.95 V point beside the copies of the tt runs, then its own copy.
-if [ "$part" = all ] && [ "$status" = 0 ]; then
-    echo "load average before the step runs: $(cut -d ' ' -f 1-3 /proc/loadavg)"
-    pids=()
-    bench_run cycle_ss_0v95 cycle ss --at vdd=0.95 --at temp=-40 &
-    pids+=($!)
-    for name in cycle_tt power_tt; do
-        copy_run "${name}_step" "$name" "$at_step" &
-        pids+=($!)
-    done
-    for pid in "${pids[@]}"; do
-        wait "$pid" || status=1
-    done
-    if [ -e "$out/cycle_ss_0v95/deck" ]; then
-        copy_run cycle_ss_0v95_step cycle_ss_0v95 "$at_step" || status=1
-    fi
-fi
-
 # FIGURES
-PYTHONPATH=python python3 benches/records/reduced_macro.py "$out" "$part" || status=1
+PYTHONPATH=python python3 benches/records/reduced_macro.py "$out" || status=1
 exit $status

@@ -28,7 +28,7 @@ vsupply supply 0 pwl(0 {vdd/2} 1.0n {vdd})
 .save i(vsupply) v(supply)
 .control
 set num_threads=1
-tran 0.1n 52n 0 20p uic
+tran 0.1n 52n 0 40p uic
 meas tran supply_amps avg i(vsupply) from=12n to=52n
 .endc
 .end
