@@ -3,7 +3,7 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-STIMULI := $(patsubst %,build/stimulus/%.inc,cycle checkerboard_write checkerboard_inverse power model_read)
+STIMULI := $(patsubst %,build/stimulus/%.inc,cycle checkerboard power model_read)
 VECTORS := $(patsubst %,build/vectors/%.txt,model_read random)
 START_SEED := 1
 JOBS ?= 4

@@ -233,3 +233,24 @@ three-cycle read at ss and a seeded random sequence at ss with a 3.5 ns period.
      - The model's own rows run on ``model_time``, the model bench without its transistor read,
        and the fault fails ``model_read_time`` there.
      - CI's time in the README.
+   * - R23
+     - On a two-core machine CI took about four hours: the control bench alone ran 200 samples
+       of about 74 s on three full decoders at a 10 ps cap, and the whole-macro benches carried
+       32 kit flip-flops as RD loads.
+     - serious
+     - The block benches keep only the selected row's driver of each decoder with the other
+       rows' enable devices as load, the RD loads are the kit flip-flop's input stage with its
+       clocking, each block bench integrates trapezoidally at the cap where half of it moves no
+       figure by 1 %, the whole-macro transients take a 40 ps cap (20 ps at the 0.95 V point),
+       and the sequences start 1 ns sooner. No corner, sample, cycle, row or fault was dropped.
+     - ``make record-reduced-blocks``, ``make record-reduced-convergence``,
+       ``make record-read-loads`` and ``make record-half-cap`` (``doc/records/``), and CI's
+       time from the two-core run in the README.
+   * - R27
+     - With Debian's python3 first on PATH, ``pip install pytest`` stops on the externally
+       managed environment before any test runs.
+     - minor
+     - ``make test`` and ``make rules`` run in a virtual environment under ``build/venv`` that
+       make creates and fills with pytest, numpy and klayout. ``.ci/run`` installs only
+       python3 and its venv module.
+     - ``.ci/run``, and ``make test`` run once with ``/usr/bin`` first on PATH.

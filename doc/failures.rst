@@ -234,6 +234,36 @@ Whole-macro runs too slow for CI
    The aim stays unmet and listed in ``signoff/pending``. About a fifth of the whole-macro
    simulation would have to go, and every corner, sample and cycle left is one that a row needs.
 
+Whole-macro runs too slow for a two-core CI
+   On two cores CI would have taken about four hours. The block benches' decoders are now cut to
+   the selected row's driver with the other rows' enable devices as load, the RD loads to the
+   kit flip-flop's input stage, and each block bench integrates trapezoidally, which at a given
+   cap matched gear at half that cap in about 40 % fewer iterations. The control bench went from
+   69 to 17 s a sample at ss (``doc/records/reduced_benches.rst``). The input stage cut a
+   whole-macro run by 10 to 15 % with access and power unchanged, and a 1 ns shorter start saved
+   about 5 s a run (``doc/records/reduced_macro.rst``). Trapezoidal saved nothing on the whole
+   macro, where the step sits at the cap. A 40 ps cap did, 20 to 35 % of a run, and now holds
+   where it did not before (attempt 2 of the case above): half of it moves the cycle bench's
+   access time by 0.16 to 0.61 % at the five corners, power by 0.21 % and the model's
+   transistor read by under 0.6 %, with no error count changed.
+
+40 ps step cap at the 0.95 V point
+   At 0.95 V, ss and -40 C the cycle bench reads 125 bits wrong at a 20 ps cap and 139 at 40 ps,
+   because RD settles at the next edge and small shifts in time move the count. That point keeps
+   the 20 ps cap, selected in the deck from the supply. Its run at 10 ps has not been made.
+
+Reduced decoder with a floating enable stack
+   The first reduced decoder put the enable NMOS of each unselected driver over a floating node.
+   EN then rose 26 ps sooner at ss and 125 C and the write end margin moved by 11 %, because hot
+   the open stack of a real driver leaks its nodes to ground between cycles, so the enable device
+   turns fully on at each EN rise and loads EN with its channel. The stacks are kept.
+
+Read margin not converged at a 10 ps gear cap
+   With gear at 10 ps, half the cap moved the read margin at sf by 1.6 % (0.1865 to 0.1896 ns)
+   and the ``read_path`` strobe width at ff by 1.2 %, so the ``replica_margin`` figures of the
+   earlier runs rested on an unconverged setting. The read margin bench now integrates
+   trapezoidally at 10 ps (0.58 % at half the cap) and ``read_path`` at 5 ps (0.27 %).
+
 Access time at ff not converged at reltol 1e-3
    At ff the cycle bench's access time is 1.148 ns at the CI setting (20 ps cap, reltol 1e-3) and
    1.134 ns at a 10 ps cap and reltol 1e-4, 1.2 % apart, while half the cap alone moves it 0.9 %

@@ -1,4 +1,3 @@
-import dataclasses
 import shutil
 from pathlib import Path
 
@@ -194,49 +193,44 @@ def test_repeated_time_column_is_read_once(tmp_path):
     assert table["time"] == [0.0, 1e-9] and table["a"] == [1.0, 0.0]
 
 
-# CHECKERBOARD HALVES
+# CHECKERBOARD
 
-def test_halves_cover_the_checkerboard():
-    write, inverse = scenario.checkerboard_write(), scenario.checkerboard_inverse()
-    memory = scenario.start_pattern(1)
-    for cycle in write[:-1]:  # the inverse half begins with the write half's last cycle
-        if cycle.we:
-            memory[cycle.wa] = cycle.wd
-    assert write[-1] == dataclasses.replace(inverse[0], checked=True)
-    assert memory == scenario.start_words("checkerboard_inverse", 1)
-    written = [(cycle.wa, cycle.wd) for cycle in write + inverse[1:] if cycle.we]
-    assert written == [(cycle.wa, cycle.wd) for cycle in scenario.checkerboard() if cycle.we]
-    assert sum(cycle.checked for cycle in write + inverse) == sum(cycle.checked for cycle in scenario.checkerboard())
+def test_checkerboard_reads_every_written_word_on_both_ports():
+    cycles = scenario.checkerboard()
+    written = [(cycle.wa, cycle.wd) for cycle in cycles if cycle.we]
+    assert written == [(row, scenario.checkerboard_word(row)) for row in range(WORDS)] + \
+        [(row, scenario.checkerboard_word(row, inverse=True)) for row in range(WORDS)]
+    for index, cycle in enumerate(cycles):
+        if cycle.we and index > 0:
+            later = cycles[index + 1:index + 3]
+            assert cycle.wa in [read.ra0 for read in later] and cycle.wa in [read.ra1 for read in later]
 
 
-def half_run(folder, bench, flipped=None, wrong=None):
-    cycles = scenario.BENCHES[bench]()
-    words = scenario.expected_reads(cycles, scenario.start_words(bench, 1))
+def checkerboard_run(folder, flipped=None, wrong=None):
+    cycles = scenario.checkerboard()
+    words = scenario.expected_reads(cycles, scenario.start_pattern(1))
     if wrong is not None:
         words[wrong[0]] = (words[wrong[0]][0] ^ wrong[1], words[wrong[0]][1])
     folder.mkdir()
     save(waveforms(cycles, words, [2.0] * len(cycles)), folder / "readout.txt")
-    save(cell_table(cycles, flipped, "_", scenario.start_words(bench, 1)), folder / "cells.txt")
-    stimulus = folder / "stimulus.inc"
-    stimulus.write_text("* start seed 1\n* period 5 ns\n")
-    return [str(stimulus), str(folder)]
+    save(cell_table(cycles, flipped, "_", scenario.start_pattern(1)), folder / "cells.txt")
+    return folder
 
 
-def test_checkerboard_figures_add_both_halves(tmp_path):
-    clean = readout.checkerboard_figures([half_run(tmp_path / "a", "checkerboard_write"),
-                                          half_run(tmp_path / "b", "checkerboard_inverse")], VDD)
+def test_checkerboard_figures_count_errors_and_flips(tmp_path):
+    clean = readout.figures("checkerboard", 1, checkerboard_run(tmp_path / "a"), VDD)
     assert clean == {"errors": 0, "flips": 0}
-    marked = readout.checkerboard_figures([half_run(tmp_path / "c", "checkerboard_write", wrong=(3, 0x0007)),
-                                           half_run(tmp_path / "d", "checkerboard_inverse", flipped=(4, 15, 2),
-                                                    wrong=(9, 0x0001))], VDD)
-    assert marked == {"errors": 4, "flips": 1}
+    marked = readout.figures("checkerboard", 1, checkerboard_run(tmp_path / "b", flipped=(4, 15, 2),
+                                                                 wrong=(20, 0x0007)), VDD)
+    assert marked == {"errors": 3, "flips": 1}
 
 
-def test_checkerboard_fails_when_a_half_is_missing(tmp_path):
-    first = half_run(tmp_path / "a", "checkerboard_write")
-    (tmp_path / "b").mkdir()
+def test_checkerboard_fails_without_cell_states(tmp_path):
+    folder = checkerboard_run(tmp_path / "a")
+    (folder / "cells.txt").unlink()
     with pytest.raises(readout.ReadoutError, match="missing"):
-        readout.checkerboard_figures([first, [first[0], str(tmp_path / "b")]], VDD)
+        readout.figures("checkerboard", 1, folder, VDD)
+
 
 
 # CLOCK PERIOD

@@ -91,6 +91,12 @@ def test_cycle_keeps_its_length_and_the_deck_stops_after_it():
     assert len(stops) == 2 and all(float(stop) == scenario.edge_ns(len(cycles)) for stop in stops)
 
 
+def test_checkerboard_deck_stops_after_its_cycles():
+    deck = (ROOT / "benches" / "checkerboard.sp").read_text()
+    stops = re.findall(r"(?m)^tran 0\.1n ([0-9.]+)n 0 40p uic$", deck)
+    assert len(stops) == 1 and float(stops[0]) == scenario.edge_ns(len(scenario.checkerboard()))
+
+
 def test_cycle_judges_every_cycle_but_the_first():
     assert [cycle.checked for cycle in scenario.cycle()] == [False] + [True] * 9
 

@@ -17,7 +17,7 @@ copy=$out/tree
 mkdir -p "$copy"
 git ls-files -z | rsync -a --from0 --files-from=- ./ "$copy/"
 halve='s/^\( *tran [^ ]* [^ ]*\) 0 20p uic$/\1 0 10p uic/; s/^\( *tran [^ ]* [^ ]*\) 0 40p uic$/\1 0 20p uic/'
-for deck in benches/cycle.sp benches/power.sp benches/macro_deck.sh; do
+for deck in benches/cycle.sp benches/power.sp benches/checkerboard.sp benches/macro_deck.sh; do
     sed -i -e "$halve" "$copy/$deck"
     if cmp -s "$deck" "$copy/$deck"; then
         echo "half_cap: no step cap was halved in $deck" >&2

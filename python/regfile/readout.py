@@ -3,7 +3,6 @@
 usage: python3 -m regfile.readout BENCH STIMULUS RUN_FOLDER VDD
        python3 -m regfile.readout earliest BENCH STIMULUS RUN_FOLDER VDD
        python3 -m regfile.readout wrong BENCH STIMULUS RUN_FOLDER VDD
-       python3 -m regfile.readout checkerboard STIMULUS RUN_FOLDER STIMULUS RUN_FOLDER VDD
 """
 
 import dataclasses
@@ -16,8 +15,7 @@ from . import scenario
 from .scenario import BITS, PERIOD_NS, WORDS
 
 FIGURES = {"cycle": ("access_ns", "errors", "same_address_errors"),
-           "checkerboard_write": ("errors", "flips"),
-           "checkerboard_inverse": ("errors", "flips"),
+           "checkerboard": ("errors", "flips"),
            "power": ("errors",),
            "model_read": ("access_ns", "errors", "same_address_errors"),
            "period": ("errors", "same_address_errors")}
@@ -276,7 +274,7 @@ def sequence(bench, count=None):
 
 def figures(bench, seed, folder, vdd, period=PERIOD_NS, count=None):
     cycles = sequence(bench, count)
-    expected = scenario.expected_reads(cycles, scenario.start_words(bench, seed))
+    expected = scenario.expected_reads(cycles, scenario.start_pattern(seed))
     table = read_table(Path(folder) / "readout.txt")
     for name in ["clk"] + rd_names(0) + rd_names(1):
         column(table, name, "readout.txt")
@@ -289,18 +287,11 @@ def figures(bench, seed, folder, vdd, period=PERIOD_NS, count=None):
     return {name: found[name] for name in FIGURES[bench] if found[name] is not None}
 
 
-def checkerboard_figures(halves, vdd):
-    """Errors and flips of the checkerboard bench, summed over its two halves, given as (stimulus, run folder)."""
-    found = [figures(bench, start_seed(stimulus), folder, vdd, period_ns(stimulus), cycle_count(stimulus))
-             for bench, (stimulus, folder) in zip(("checkerboard_write", "checkerboard_inverse"), halves)]
-    return {name: sum(half[name] for half in found) for name in ("errors", "flips")}
-
-
 def wrong_report(bench, stimulus, folder, vdd):
     """The count of wrong reads and a line for each, in the order of the cycles."""
     seed, period, count = start_seed(stimulus), period_ns(stimulus), cycle_count(stimulus)
     cycles = sequence(bench, count)
-    expected = scenario.expected_reads(cycles, scenario.start_words(bench, seed))
+    expected = scenario.expected_reads(cycles, scenario.start_pattern(seed))
     table = read_table(Path(folder) / "readout.txt")
     for name in ["clk"] + rd_names(0) + rd_names(1):
         column(table, name, "readout.txt")
@@ -310,9 +301,7 @@ def wrong_report(bench, stimulus, folder, vdd):
 
 def main(argv):
     try:
-        if len(argv) == 6 and argv[0] == "checkerboard":
-            found = checkerboard_figures([argv[1:3], argv[3:5]], float(argv[5]))
-        elif len(argv) == 5 and argv[0] == "earliest" and argv[1] in FIGURES:
+        if len(argv) == 5 and argv[0] == "earliest" and argv[1] in FIGURES:
             cycles = sequence(argv[1], cycle_count(argv[2]))
             found = {"earliest_change_ns": earliest_change_ns(read_table(Path(argv[3]) / "readout.txt"), cycles,
                                                               float(argv[4]), period_ns(argv[2]))}
@@ -325,8 +314,7 @@ def main(argv):
         else:
             sys.exit(f"usage: python3 -m regfile.readout {{{','.join(FIGURES)}}} STIMULUS RUN_FOLDER VDD\n"
                      f"       python3 -m regfile.readout earliest {{{','.join(FIGURES)}}} STIMULUS RUN_FOLDER VDD\n"
-                     f"       python3 -m regfile.readout wrong {{{','.join(FIGURES)}}} STIMULUS RUN_FOLDER VDD\n"
-                     "       python3 -m regfile.readout checkerboard STIMULUS RUN_FOLDER STIMULUS RUN_FOLDER VDD")
+                     f"       python3 -m regfile.readout wrong {{{','.join(FIGURES)}}} STIMULUS RUN_FOLDER VDD")
     except (ReadoutError, ValueError) as error:
         sys.exit(f"readout: {error}")
     for name, value in found.items():

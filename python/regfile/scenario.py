@@ -72,20 +72,6 @@ def power():
                   checked=index > 1) for index in range(10)]
 
 
-def checkerboard_write():
-    """The checkerboard bench up to the read of its last row, the first of two halves that run side by side."""
-    return checkerboard()[:WORDS + 1]
-
-
-def checkerboard_inverse():
-    """The rest of the checkerboard bench, from cells that hold the checkerboard. Its first cycle is its power-up
-    cycle, and the second reads row 0 on both ports, because a power-up write may have hit the row 15 it read."""
-    cycles = checkerboard()[WORDS:]
-    cycles[0] = dataclasses.replace(cycles[0], checked=False)
-    cycles[1] = dataclasses.replace(cycles[1], ra1=cycles[1].ra0)
-    return cycles
-
-
 def model_read():
     """The model bench's reference read on transistors: every RD bit of both ports changes in its last cycle,
     which also writes."""
@@ -153,7 +139,7 @@ def period(seed=1):
     return cycles
 
 
-BENCHES = {"cycle": cycle, "checkerboard_write": checkerboard_write, "checkerboard_inverse": checkerboard_inverse,
+BENCHES = {"cycle": cycle, "checkerboard": checkerboard,
            "power": power, "model_read": model_read, "random": random_sequence, "period": period}
 
 
@@ -163,13 +149,6 @@ def start_pattern(seed):
     """Seeded random words that the cells hold when the supply ramp begins."""
     generator = random.Random(seed)
     return [generator.getrandbits(BITS) for _ in range(WORDS)]
-
-
-def start_words(bench, seed):
-    """The words that a bench's cells hold at the start: the checkerboard for its second half, else the seeded pattern."""
-    if bench == "checkerboard_inverse":
-        return [checkerboard_word(row) for row in range(WORDS)]
-    return start_pattern(seed)
 
 
 def expected_reads(cycles, start):

@@ -68,7 +68,7 @@ def write(bench, seed, stream, period=PERIOD_NS, count=None):
         lines.append(f"r{pin} {pin}_source {pin} {SOURCE_OHMS}")
 
     lines += ["", "* START STATE"]
-    words = scenario.start_words(bench, seed)
+    words = scenario.start_pattern(seed)
     for row in range(WORDS):
         for column in range(BITS):
             high = (words[row] >> column) & 1

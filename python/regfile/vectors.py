@@ -10,7 +10,7 @@ from . import scenario
 
 def lines(bench, seed):
     cycles = scenario.BENCHES[bench]()
-    start = scenario.start_words(bench, seed)
+    start = scenario.start_pattern(seed)
     expected = scenario.expected_reads(cycles, start)
     found = [f"{len(cycles)}"] + [f"{word:04x}" for word in start]
     for cycle, (read0, read1) in zip(cycles, expected):
