@@ -159,21 +159,83 @@ changes, at every corner where it would be used.
      - -32.8 %
 
 At the 0.95 V point of the cycle bench the read settles about 5 ns after CLK, and 40 ps reads
-14 bits more wrong than 20 ps. The candidate does not hold there, so we kept gear at 20 ps for
-every whole-macro bench. The checkerboard and the model's transistor read were not run at
-40 ps, and the present 20 ps figures have not been run at half that cap (10 ps) on this deck.
+14 bits more wrong than 20 ps. That point keeps 20 ps, which its deck selects from the supply,
+and every other whole-macro run takes 40 ps. Its own run at 10 ps has not been made.
+
+Half of the 40 ps cap
+---------------------
+
+Gear at 40 ps was then checked against 20 ps at every corner where it is used. Each pair below
+came from two copies of the project that differ only in the cap of the decks, with the input
+stage loads and the 2 ns start.
+
+.. list-table:: Gear at 40 ps and at half of it, extracted column, nominal sample
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - cycle
+     - access time, 20 / 40 ps (ns)
+     - 1.870 / 1.875
+     - 3.094 / 3.113
+     - 1.214 / 1.212
+     - 2.490 / 2.500
+     - 1.617 / 1.621
+   * - cycle
+     - errors and same-address errors
+     - 0 at both caps
+     - 0 at both caps
+     - 0 at both caps
+     - 0 at both caps
+     - 0 at both caps
+   * - checkerboard
+     - errors and flips
+     - 0 at both caps
+     - 0 at both caps
+     - 0 at both caps
+     - 0 at both caps
+     - 0 at both caps
+   * - model, transistor read
+     - access time, 20 / 40 ps (ns)
+     - 1.848 / 1.856
+     - 3.056 / 3.074
+     - 1.200 / 1.199
+     - 2.463 / 2.476
+     - 1.595 / 1.599
+   * - model
+     - access error, 20 / 40 ps (%)
+     - 3.03 / 3.45
+     - 2.52 / 3.09
+     - 3.08 / 3.00
+     - 2.56 / 3.07
+     - 3.13 / 3.38
+
+Every access time moves by under 0.61 % and no count changes. Power at tt moved by 0.21 % (the
+table above). The model's access error is a difference of two times and moves by up to 0.57
+points, well inside the 10 % that its row allows. The checkerboard pairs ran as the two halves of
+the time; the bench now runs its 34 cycles as one deck with the same cap. Across the five
+corners the checkerboard took 6,595 s of CPU at 20 ps and 5,183 s at 40 ps, with up to eight
+runs sharing the machine.
 
 Runs
 ----
 
-``make record-reduced-macro`` runs the read word loads and the three step cap pairs above and
-prints every figure, CPU time and difference into ``build/records/reduced_macro.log``, in about
-half an hour. ``make record-read-loads`` runs the loads alone and fails unless access, errors
-and power agree within 1 %. CPU times are user and system seconds from ``/usr/bin/time``, and
-those of a signoff run include a few seconds of signoff's own. They move by up to a tenth with
-the load that other runs put on the machine, so the loads were also timed as two copies run side
-by side. The one-minute load average of the 8-core machine was 2.2 to 3.9 when each part of the
-record began.
+``make record-read-loads`` runs the loads and fails unless access, errors and power agree
+within 1 %. ``make record-half-cap`` runs each whole-macro bench at each point of its rows as
+signed off and in a copy of the project with every cap halved, and prints both sets of figures.
+The 20 and 40 ps study above came from the earlier form of the loads record, which also ran the
+step pairs before the decks moved to 40 ps. The half-cap pairs of the table were made by hand in
+two clones of the project with the caps edited, before ``make record-half-cap`` existed, and
+that target was run for the model bench at tt, where it gave the figures of the table. CPU
+times are user and system seconds from ``/usr/bin/time``, and those of a signoff run include a
+few seconds of signoff's own. They move by up to a tenth with the load that other runs put on
+the machine, so the loads were also timed as two copies run side by side. The one-minute load
+average of the 8-core machine was 2.2 to 3.9 when each part of the loads record began.
 
 The 13 ns runs, the start measurements and the saved-node comparison were copies of the cycle
 bench's deck at tt, made by hand with one edit each and run with ``ngspice -b`` in their own

@@ -185,7 +185,7 @@ circuit.
 | block benches with the decoders reduced, against the full decoders and kit flip-flops, nominal sample at every corner of their rows (R23) | `make record-reduced-blocks` | extracted column, schematic blocks | no figure moved by more than 2.2 ps or 1 % (`doc/records/reduced_benches.rst`) |
 | block benches at half their step caps, the same points | `make record-reduced-convergence` | extracted column, schematic blocks | worst the control's write end margin at ss, 0.6069 ns against 0.6125 ns (-0.92 %, trapezoidal at 20 and 10 ps) |
 | RD loads as the kit flip-flop's input stage against the whole cell, tt, at the earlier 20 ps cap (R23) | `make record-read-loads` | extracted column | access 1.8702 ns both, power 0.68877 against 0.68872 mW, 10 to 15 % less CPU (`doc/records/reduced_macro.rst`) |
-| whole-macro benches at half their 40 ps step cap (R23) | `make record-half-cap`; the runs below were copies of the decks with the cap halved, before the target existed, and the target was run for the model bench at tt | extracted column | CYCLE_HALF_CAP |
+| whole-macro benches at half their 40 ps step cap (R23) | `make record-half-cap` (the pairs were made by hand in copies of the project with the caps halved, before the target existed, and the target itself was run for the model bench at tt) | extracted column | cycle access within 0.61 % at every corner, power 0.21 %, the model's transistor read within 0.6 %, and no error, same-address error or flip count changed, checkerboard included (`doc/records/reduced_macro.rst`) |
 | cycle bench at half the 20 ps step cap and at reltol 1e-4, ss and ff (R10), earlier control | `make record-convergence` | extracted | ss: access 2.901 ns, 2.886 ns at half the cap (-0.5 %), 2.894 ns at reltol 1e-4 (-0.2 %). ff: 1.148 ns, 1.138 ns (-0.9 %), 1.134 ns (-1.2 %). Every run read with 0 errors and 0 same-address errors. |
 | power bench at tt at half the 20 ps step cap, earlier control | a copy of the final CI run's deck with a 10 ps cap | extracted | 0.708 mW against 0.710 mW (-0.2 %) |
 | shortest bench of each block at the crossings (below), earlier control | `make record-crossings` | extracted column, schematic blocks | every block works at every crossing |
