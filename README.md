@@ -32,49 +32,49 @@ behaviour of a read of the address being written are in the [datasheet](doc/data
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit "Note the strobe at ff and
-the control bench's power-up cycle among the design failures" (4245 s of wall time and 521
-CPU-minutes on 8 cores, with the shortest-period record running at low priority beside it). The
-whole-macro, write, droop, read margin and control benches run the drawn column as extracted
-(capacitance only) with every other block as its schematic, which signoff reports as "on the
-schematic". The `snm` bench holds no column and runs the bitcell schematic. Mismatch rows are
-mean minus three sigma over 50 fixed-seed samples for hold SNM, and the worst of 50 samples
-otherwise. The table gives the worst figure over the corners that each row names.
+Every figure below comes from one `.ci/run` in a clean clone of commit "Drop the convergence
+rows that the half-cap runs now close, and restate the 0.95 V and ff rows", confined to two
+cores (`taskset -c 0,1`) with an empty HOME and nothing else running: 5675 s of wall time and
+186.6 CPU-minutes (user and system, `/usr/bin/time`). The commits after it change only
+documents. The whole-macro, write, droop, read margin and control benches run the drawn column
+as extracted (capacitance only) with every other block as its schematic, which signoff reports
+as "on the schematic". The `snm` bench holds no column and runs the bitcell schematic. Mismatch
+rows are mean minus three sigma over 50 fixed-seed samples for hold SNM, and the worst of 50
+samples otherwise. The table gives the worst figure over the corners that each row names.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
 | function_typical, checkerboard (errors) | 0 | 0 | every corner | extracted column | met |
 | disturb (flips) | 0 | 0 | every corner | extracted column | met |
 | cycle, same_address (errors) | 0 | 0 | every corner | extracted column | met |
-| access_time | at most 3.5 ns | 3.094 ns (tt 1.870, ff 1.213, sf 2.490, fs 1.617) | ss | extracted column | met |
+| access_time | at most 3.5 ns | 3.113 ns (tt 1.875, ff 1.212, sf 2.500, fs 1.621) | ss | extracted column | met |
 | hold_snm, 1.08 V | at least 120 mV | 369.2 mV | fs | schematic | met |
-| write_time, ss, 1.08 V, -40 C and 125 C | at most 1 ns | 0.235 ns | ss, -40 C | extracted column | met |
+| write_time, ss, 1.08 V, -40 C and 125 C | at most 1 ns | 0.222 ns (0.210 ns at 125 C) | ss, -40 C | extracted column | met |
 | droop, 1.32 V, 125 C | at most 100 mV | 18.2 mV | ff | extracted column | met |
 | column_droop, 1.32 V, 125 C (column alone, `signoff/column.toml`) | at most 100 mV | 20.6 mV | ff | extracted column | met |
-| power, 200 MHz | at most 0.6 mW | 0.689 mW | tt | extracted column | missed, pending |
-| model_access (model against a three-cycle transistor read) | at most 10 % | 2.76 % (2.35 % least) | fs | model and extracted column | met |
-| model_read_time (own), the model's access | at most 3.5 ns | 2.982 ns (tt 1.798, ff 1.168, sf 2.405, fs 1.551) | ss | model | met |
+| power, 200 MHz | at most 0.6 mW | 0.690 mW | tt | extracted column | missed, pending |
+| model_access (model against a three-cycle transistor read) | at most 10 % | 3.45 % (3.00 % least) | tt | model and extracted column | met |
+| model_read_time (own), the model's access | at most 3.5 ns | 2.979 ns (tt 1.792, ff 1.163, sf 2.400, fs 1.545) | ss | model | met |
 | model_random_reads (own), 1024 cycles | 0 | 0 | every corner | model | met |
 | bist (failures), bist_reset (unknown outputs) | 0 | 0, 0 | | model, controller RTL | met |
 | flow_setup, flow_hold (ns), flow_violations | at least 0, 0 | 0.193, 0.058, 0 | | routed controller | met |
 | hold_snm_0v8 (stretch), 0.8 V, 125 C | at least 50 mV | 273.8 mV | ff | schematic | met |
-| read_0v95 (stretch), 0.95 V, -40 C | 0 errors | 128 | ss | extracted column | missed |
-| replica_margin (own), 1.08 V | at least 0 ns | 0.164 ns | sf | extracted column | met |
-| strobe_rails (own), worst strobe level over the supply | 0.9 to 1.1 | 0.928 to 1.008 | sf | extracted column | met |
-| write_end_cold and write_end (own), margin to the next edge, ss | at least 0.25 ns | 0.380 ns (0.506 ns at 125 C) | ss, -40 C | extracted column | met |
-| write_end (own), sf | at least 0.25 ns | 1.341 ns | sf | extracted column | met |
-| control_order (own), orders inside the cycle | at least 0.05 ns | 0.066 ns | ff | extracted column | met |
+| read_0v95 (stretch), 0.95 V, -40 C | 0 errors | 125 | ss | extracted column | missed |
+| replica_margin (own), 1.08 V | at least 0 ns | 0.156 ns (0.210 ns at ss) | sf | extracted column | met |
+| strobe_rails (own), worst strobe level over the supply | 0.9 to 1.1 | 0.931 to 1.008 | sf | extracted column | met |
+| write_end_cold and write_end (own), margin to the next edge, ss | at least 0.25 ns | 0.380 ns (0.504 ns at 125 C) | ss, -40 C | extracted column | met |
+| write_end (own), sf | at least 0.25 ns | 1.340 ns | sf | extracted column | met |
+| control_order (own), orders inside the cycle | at least 0.05 ns | 0.071 ns | ff | extracted column | met |
 | control_reads (own), reads of the row being written | 0 | 0 | ss, ff, sf | extracted column | met |
 
 The drawn column signs off in `signoff/column.toml` with SIGNOFF PASS: zero DRC errors, an LVS
 match, its extraction, the `column_droop` row and the planted layout fault caught by LVS. In the
-macro's configuration every row but power was met. Its faults check failed in that run: the
-planted replica fault left the model's read path run with no strobe inside its 5 ns, so that
-run gave no figure rather than a failing one. The read path run now lasts 8 ns. The faults
-check alone was then started again in a clean clone: with the fault the `model_time` bench gave
-3.869 ns at ss against the 3.5 ns limit (2.294 ns at tt), but the check had not finished when the
-session ended, and the whole `.ci/run` was not run again on the last commits. Those commits change that run's length, split the `write_end`
-rows so that the control bench runs once at ss for each temperature, and change documents.
+macro's configuration every row but power was met, and all three planted faults were caught:
+the precharge fault by the droop row (1305.5 mV), the replica fault by `model_read_time`
+(3.865 ns at ss) and the march-C fault by `bist` (6 failures). The replica margin's worst sample is 8 ps
+lower than in the previous landing's run, which integrated gear at 10 ps, a setting that half
+the cap showed to be unconverged at sf (`doc/failures.rst`, Read margin not converged at a 10 ps
+gear cap). At the nominal sample the two settings differ by under 0.1 ps.
 
 Power misses by 15 %, after a design round with three attempts (`doc/failures.rst`, Power).
 The stretch read at 0.95 V, ss and -40 C still misses, because the read settles about 5 ns after
@@ -103,8 +103,8 @@ sample of its four corners (`doc/records/reduced_benches.rst`). Its figures, wor
 
 | Figure | Meaning | ss, 125 C | ss, -40 C | sf | ff |
 |---|---|---|---|---|---|
-| end_margin_ns | next edge to the later of the row below 10 % and WDEN low, and the previous DONE low to the end of STP and STP0 | 0.506 | 0.380 | 1.341 | |
-| order_ns | the least of: the row's nodes cross after both read wordlines are below 10 %; the low write bitline passes half the supply after the row is below 10 %; the replica's target changes after WDEN falls and before it rises | 0.127 | | 0.109 | 0.066 |
+| end_margin_ns | next edge to the later of the row below 10 % and WDEN low, and the previous DONE low to the end of STP and STP0 | 0.504 | 0.380 | 1.340 | |
+| order_ns | the least of: the row's nodes cross after both read wordlines are below 10 %; the low write bitline passes half the supply after the row is below 10 %; the replica's target changes after WDEN falls and before it rises | 0.148 | | 0.128 | 0.071 |
 | read_errors | bits read wrong on both ports in the four cycles | 0 | | 0 | 0 |
 
 At ss and 125 C (nominal sample) the write row closes 0.61 ns and WDEN falls 0.67 ns before
@@ -250,21 +250,46 @@ record of the final commit ran out of its 30 minutes beside the CI run and was n
 
 The budget above replaces the plan's. It gives the control the lines that it drives across
 the array, which the plan left out, and it still adds up to 0.59 mW only if each block sheds
-what the table asks. The final circuit takes 0.689 mW in the CI run, so the power row stays
+what the table asks. The final circuit takes 0.690 mW in the CI run, so the power row stays
 open with its best figure (`doc/failures.rst`, Power).
 
 ## Simulation time
 
-A whole-macro cycle takes about 34 s on one thread at tt with the 20 ps cap and KLU, and about
-43 s at ss with eight runs sharing the machine. The last clean-clone CI run took 4245 s of wall
-time and 521 CPU-minutes on 8 cores (measured with `/usr/bin/time`), against the 30 minutes and
-200 CPU-minutes that CI aims at, with the shortest-period record running at low priority beside
-it. The control bench took about half of it, 250 runs of about 70 s, because its rows asked ss at
-125 C twice. The rows now ask it once, so the bench makes 200 runs. The checkerboard's ten halves
-take most of the rest, then the cycle bench, the model benches and the write and read margin
-benches. The planted replica fault now runs the model bench without its transistor read, in
-about 20 s a corner in place of about 95 s. No corner, sample or cycle that a row needs has
-been dropped. Both CI figures stay in `signoff/pending`.
+CI must finish on a two-core machine inside its 120 minutes. The final clean-clone `.ci/run`,
+confined to two cores with `taskset -c 0,1`, took 5675 s of wall time (95 minutes) and 186.6
+CPU-minutes, within the 110 minutes and 200 CPU-minutes that we hold it to. It is still over the
+30 minutes that CI aims at. The spec check took 5539 s of it, and its runs took, from the times
+of their files, about these minutes of one core:
+
+| Bench | Runs | Minutes | Each |
+|---|---|---|---|
+| checkerboard | 5 | 72.5 | 870 s |
+| control | 200 | 49.7 | 15 s |
+| cycle | 6 | 27.0 | 270 s |
+| read_margin | 100 | 8.4 | 5 s |
+| model | 5 | 7.7 | 92 s, beside its transistor read |
+| write | 100 | 6.0 | 3.6 s |
+| power | 1 | 5.2 | 312 s |
+| snm | 500 | 4.2 | 0.5 s |
+| flow | 1 | 2.0 | 120 s |
+| model_time | 5 | 1.3 | 16 s |
+
+The planted faults took 87 s and the column's configuration about a minute. No corner, sample,
+cycle, row or fault was dropped to get there. The runs were made cheaper instead:
+
+- The block benches cut each decoder to the selected row's driver with the other rows' enable
+  devices as its load, and integrate trapezoidally at the cap where half of it moves no figure
+  by 1 %. The control bench went from 69 to 17 s a sample at ss. They keep the configuration's
+  reltol of 1e-4, because 1e-3 moved no figure and saved no time while the step sat at the cap.
+- RD drives the kit flip-flop's input stage with its clocking rather than the whole cell, 10 to
+  15 % of every whole-macro run.
+- The whole-macro transients cap their step at 40 ps rather than 20 ps (20 ps remains at the
+  0.95 V point), 20 to 35 % of a run, and start 1 ns sooner.
+- The checkerboard runs its 34 cycles as one deck, with one power-up cycle a corner in place of
+  two.
+
+A whole-macro run spends about 13 s reading and setting up its 5,000 devices, and the control
+bench about 3 s, most of it in the expansion of the kit's device subcircuits.
 
 ## Getting started
 
