@@ -141,8 +141,11 @@ print sae_high_v saeb_low_v strobe_width_ns saeb_width_ns strobe_delay_ns strobe
 
 * WRITE END
 * Each write must leave its row below 10 % of the supply, and WDEN low, before the next edge.
-* The bitline pulled low may pass half the supply only once the row is below 10 %. Cycles 1 and 4 write
-* 1 and pull WBLB low, cycle 2 writes 0 and pulls WBL low.
+* The bitline pulled low may pass 40 % of the supply only once the row is below 10 %. Cycles 1
+* and 4 write 1 and pull WBLB low, cycle 2 writes 0 and pulls WBL low.
+* The equalized pair settles near half the supply, so the low line is timed at 40 % of it, which
+* it passes sooner than half.
+let forty = supply_volts * 0.4
 let write_end_ns = 5
 let wden_order_ns = 5
 let index = 0
@@ -152,12 +155,12 @@ foreach edge 1n 6n 16n
   meas tran row_closed when v(wwl0)=$&low fall=1 td=$&row_up
   meas tran wden_off when v(wden)=$&low fall=1 td=$&row_up
   if index eq 1
-    meas tran restored when v(wbl)=$&half rise=1 td=$&row_up
+    meas tran released when v(wbl)=$&forty rise=1 td=$&row_up
   else
-    meas tran restored when v(wblb)=$&half rise=1 td=$&row_up
+    meas tran released when v(wblb)=$&forty rise=1 td=$&row_up
   end
   let write_end_ns = min(write_end_ns, (next - max(row_closed, wden_off)) * 1e9)
-  let wden_order_ns = min(wden_order_ns, (restored - row_closed) * 1e9)
+  let wden_order_ns = min(wden_order_ns, (released - row_closed) * 1e9)
   let index = index + 1
 end
 

@@ -104,9 +104,10 @@ xflip0 tgt qbn_rep flip0 VPWR VSS nor2
 xflipn flip1 flip0 flipn VPWR VSS nor2_2
 
 * WRITE DRIVER ENABLE
-* WDEN falls once the replica has flipped and WWLEN has fallen. The write bitlines restore
-* through small devices, so the line pulled low passes half the supply only after the row is
-* below 10 %. WDEN rises again only after the replica's target has changed in the next cycle.
+* WDEN falls once the replica has flipped and WWLEN has fallen. The write bitlines equalize
+* through a small transmission gate, so the line pulled low passes 40 % of the supply only after
+* the row is below 10 %. WDEN rises again only after the replica's target has changed in the
+* next cycle.
 xwden WE_Q stp0n flipn WWLEN wdenn VPWR VSS wden_gate
 xwdena wdenn WDEN VPWR VSS inv_4
 xwdenb wdenn WDEN VPWR VSS inv_4

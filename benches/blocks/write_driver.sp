@@ -32,7 +32,7 @@ vrest vdd_rest 0 {vdd}
 
 * DATA
 * Cycle 0 writes 1 and cycle 1 writes 0. In cycle 2, D turns to 1 only after WDEN has
-* risen, so the driver has to overturn its own pull-ups.
+* risen, so the driver has to turn both lines round while it drives them.
 vd d_s 0 pwl(0 0 0.5n 0 0.6n {vdd} 5.5n {vdd} 5.6n 0 10.9n 0 11n {vdd})
 rd d_s d 1k
 
@@ -144,6 +144,9 @@ coblb15 oblb15 0 9f
 
 * START STATE
 * Row 5 starts at 0, opposite to the first write, and the other rows hold a checkerboard.
+* The pair starts equalized at half the supply, as after a write. Left to the operating point,
+* the floating pair settles wherever leakage takes it, near ground at tt.
+.ic v(wbl)={vdd/2} v(wblb)={vdd/2}
 .ic v(xcolumn.xcell0.q)=0 v(xcolumn.xcell0.qb)=1.08 v(xcolumn.xcell1.q)=1.08 v(xcolumn.xcell1.qb)=0
 .ic v(xcolumn.xcell2.q)=0 v(xcolumn.xcell2.qb)=1.08 v(xcolumn.xcell3.q)=1.08 v(xcolumn.xcell3.qb)=0
 .ic v(xcolumn.xcell4.q)=0 v(xcolumn.xcell4.qb)=1.08 v(xcolumn.xcell5.q)=0 v(xcolumn.xcell5.qb)=1.08
@@ -161,15 +164,29 @@ let low = vdd * 0.1
 let mid = vdd * 0.5
 let high = vdd * 0.9
 
-* SWING AND RESTORE
-meas tran swing0 trig v(wden) val=$&mid rise=1 targ v(wblb) val=$&low fall=1
-meas tran swing1 trig v(wden) val=$&mid rise=2 targ v(wbl) val=$&low fall=1
-meas tran restore0 trig v(wden) val=$&mid fall=1 targ v(wblb) val=$&high rise=1
-meas tran restore1 trig v(wden) val=$&mid fall=2 targ v(wbl) val=$&high rise=1
-meas tran late trig v(d) val=$&mid rise=2 targ v(wblb) val=$&low fall=2
-meas tran overturn trig v(d) val=$&mid rise=2 targ v(wbl) val=$&high rise=2
+* SWING AND EQUALIZE
+* The pair is equalized once the lines are within 10 % of the supply of each other.
+meas tran wden_up0 when v(wden)=$&mid rise=1
+meas tran wden_up1 when v(wden)=$&mid rise=2
+meas tran swing0 when v(wblb)=$&low fall=1 td=$&wden_up0
+meas tran swing1 when v(wbl)=$&low fall=1 td=$&wden_up1
+let swing0 = swing0 - wden_up0
+let swing1 = swing1 - wden_up1
+let gap = v(wbl) - v(wblb)
+meas tran wden_down0 when v(wden)=$&mid fall=1
+meas tran wden_down1 when v(wden)=$&mid fall=2
+meas tran shut0 when gap=$&low fall=1 td=$&wden_down0
+meas tran shut1 when gap=-$&low rise=1 td=$&wden_down1
+meas tran level0 find v(wbl) at=5.5n
+meas tran level1 find v(wbl) at=10.5n
+meas tran turn when v(d)=$&mid rise=2
+meas tran late when v(wblb)=$&low fall=1 td=$&turn
+meas tran overturn when v(wbl)=$&high rise=1 td=$&turn
+let late = late - turn
+let overturn = overturn - turn
 let swing_ns = max(swing0, swing1) * 1e9
-let restore_ns = max(restore0, restore1) * 1e9
+let equalize_ns = max(shut0 - wden_down0, shut1 - wden_down1) * 1e9
+let rest_level = min(level0, level1) / vdd
 let late_swing_ns = late * 1e9
 let overturn_ns = overturn * 1e9
 
@@ -203,6 +220,6 @@ meas tran charge_wden integ i(vwden) from=5n to=10n
 let energy_pj = -16 * charge_dut * vdd * 1e12
 let wden_pj = -charge_wden * vdd * 1e12
 
-print swing_ns restore_ns late_swing_ns overturn_ns errors energy_pj wden_pj
+print swing_ns equalize_ns rest_level late_swing_ns overturn_ns errors energy_pj wden_pj
 .endc
 .end

@@ -107,7 +107,7 @@ xrdecoder1 ra1_q0 ra1_q1 ra1_q2 ra1_q3 0 rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1
 + rwl1_7 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15 supply 0 row_decoder
 
 * WRITE DRIVERS ON THE WORD OUTPUTS
-* WDEN is low at the clock edge, so the bitlines stay precharged.
+* WDEN is low at the clock edge, so the bitlines stay equalized.
 xwrite0 wd_q0 0 wbl0 wblb0 supply 0 write_driver
 xwrite1 wd_q1 0 wbl1 wblb1 supply 0 write_driver
 xwrite2 wd_q2 0 wbl2 wblb2 supply 0 write_driver
