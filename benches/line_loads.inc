@@ -23,4 +23,4 @@ xpch1 supply_lines pch_b1 supply_lines supply_lines sg13_lv_pmos w=7.5u l=0.13u 
 xwdenn 0 wden 0 0 sg13_lv_nmos w=10.5u l=0.13u ng=15
 xwdenin 0 wden 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
 xwdenip supply_lines wden supply_lines supply_lines sg13_lv_pmos w=4.5u l=0.13u ng=15
-xwdenp supply_lines wden supply_lines supply_lines sg13_lv_pmos w=3.0u l=0.13u ng=15
+xwdenp supply_lines wden supply_lines supply_lines sg13_lv_pmos w=7.5u l=0.13u ng=15

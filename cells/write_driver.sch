@@ -75,15 +75,15 @@ C {lab_pin.sym} 540 370 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 400 0 0 {name=l32 sig_type=std_logic lab=VDD}
 T {shared header, open only while WDEN is high} 500 450 0 0 0.2 0.2 {}
 T {EQUALIZER} 0 540 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNQ l=0.13u w=0.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNQ l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l33 sig_type=std_logic lab=WBL}
 C {lab_pin.sym} -20 600 0 1 {name=l34 sig_type=std_logic lab=wdenb}
 C {lab_pin.sym} 20 630 0 0 {name=l35 sig_type=std_logic lab=WBLB}
 C {lab_pin.sym} 20 600 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {shorts the pair while WDEN is low, so the rising line starts from half the supply} -20 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 600 0 0 {name=MPQ l=0.13u w=0.20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 600 0 0 {name=MPQ l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 630 0 0 {name=l45 sig_type=std_logic lab=WBL}
 C {lab_pin.sym} 240 600 0 1 {name=l46 sig_type=std_logic lab=WDEN}
 C {lab_pin.sym} 280 570 0 0 {name=l47 sig_type=std_logic lab=WBLB}
 C {lab_pin.sym} 280 600 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {PMOS half of the gate, for the line near the supply} 240 650 0 0 0.2 0.2 {}
+T {PMOS half, sized for ss and -40 C, where both halves are near threshold at mid-rail} 240 650 0 0 0.2 0.2 {}
