@@ -47,11 +47,11 @@ the strobe of the next cycle, so they can be sampled by a flip-flop at the next 
 CLK.
 
 The write starts as the replica ends the read wordlines. The read wordlines have closed before
-the cells of the written row flip, so a read of that row keeps the word stored before the
-write. The write wordline ends when a replica cell at the far end of a loaded row has flipped,
-so the pulse follows the cell over every corner, and the write bitlines return high once the
-wordline is closed. Every event of a cycle ends by its own timing before the next rising edge
-of CLK.
+the cells of the written row flip, so a read of that row keeps the word stored before the write.
+The write wordline ends when a replica cell at the far end of a loaded row has flipped, so the
+pulse follows the cell over every corner. Once the wordline is closed, each pair of write
+bitlines is shorted to about half the supply, and the next write drives it to both rails from
+there. Every event of a cycle ends by its own timing before the next rising edge of CLK.
 
 Read of the address being written
 ---------------------------------
