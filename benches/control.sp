@@ -23,8 +23,7 @@ xwe we ck ckb we_q supply_load 0 flop
 xwd wd ck ckb wd_q supply_load 0 flop
 
 * CONTROL
-xcontrol clk we_q done ck ckb rwlen0 rwlen1 pch_b0 pch_b1 sae0 saeb0 sae1 saeb1 wwlen wden
-+ supply 0 control
+xcontrol clk we_q done ck ckb rwlen0 rwlen1 pch_b sae saeb wwlen wden supply 0 control
 
 * REGISTER CLOCK DRIVER ON CK
 xckb1 ck clock_b supply_load 0 inv_4
@@ -40,7 +39,7 @@ cclock_b clock_b 0 58f
 
 * READ REPLICA
 xrwl supply_load supply_load rwlen0 rrwl supply_load 0 wordline_driver
-xreplica rrwl pch_b0 done supply_load 0 replica
+xreplica rrwl pch_b done supply_load 0 replica
 
 * DECODERS AND OUTPUT LOADS
 * All three decoders select row 0, so a read of the row being written is timed against its write.
@@ -53,8 +52,8 @@ xcolumn wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl1
 + rwl0_13 rwl0_14 rwl0_15 rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9
 + rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15 rbl0 rbl1 wbl wblb supply_load 0 column
 xdriver wd_q wden wbl wblb supply_load 0 write_driver
-xsense0 rbl0 pch_b0 sae0 saeb0 rd0 spare0 supply_load 0 rbl_sense
-xsense1 rbl1 pch_b1 sae1 saeb1 spare1 rd1 supply_load 0 rbl_sense
+xsense0 rbl0 pch_b sae saeb rd0 spare0 supply_load 0 rbl_sense
+xsense1 rbl1 pch_b sae saeb spare1 rd1 supply_load 0 rbl_sense
 
 * ROW LOADS
 * The row's 15 other columns: 2.17 fF of extracted write wordline and two 0.20 um access gates
@@ -109,7 +108,8 @@ let high = supply_volts - low
 
 * STROBE LEVELS AND WIDTHS
 * Each strobe is measured in every cycle. The pulse must cross half the supply, otherwise the
-* measure fails and the run is void.
+* measure fails and the run is void. SAE and SAEB each reach both ports' senses now, so the one
+* line is held to the limits that took the worse of the two port lines before.
 let sae_high_v = 2 * supply_volts
 let saeb_low_v = -supply_volts
 let strobe_width_ns = 5
@@ -117,24 +117,18 @@ let saeb_width_ns = 5
 let strobe_delay_ns = 0
 foreach edge 1n 6n 11n 16n
   let stop = $edge + 5n
-  meas tran peak0 max v(sae0) from=$edge to=$&stop
-  meas tran peak1 max v(sae1) from=$edge to=$&stop
-  meas tran trough0 min v(saeb0) from=$edge to=$&stop
-  meas tran trough1 min v(saeb1) from=$edge to=$&stop
-  let sae_high_v = min(sae_high_v, min(peak0, peak1))
-  let saeb_low_v = max(saeb_low_v, max(trough0, trough1))
+  meas tran peak max v(sae) from=$edge to=$&stop
+  meas tran trough min v(saeb) from=$edge to=$&stop
+  let sae_high_v = min(sae_high_v, peak)
+  let saeb_low_v = max(saeb_low_v, trough)
   meas tran clock_rise when v(clk)=$&half rise=1 td=$edge
-  meas tran up0 when v(sae0)=$&half rise=1 td=$edge
-  meas tran down0 when v(sae0)=$&half fall=1 td=$&up0
-  meas tran up1 when v(sae1)=$&half rise=1 td=$edge
-  meas tran down1 when v(sae1)=$&half fall=1 td=$&up1
-  meas tran open0 when v(saeb0)=$&half fall=1 td=$edge
-  meas tran close0 when v(saeb0)=$&half rise=1 td=$&open0
-  meas tran open1 when v(saeb1)=$&half fall=1 td=$edge
-  meas tran close1 when v(saeb1)=$&half rise=1 td=$&open1
-  let strobe_width_ns = min(strobe_width_ns, min(down0 - up0, down1 - up1) * 1e9)
-  let saeb_width_ns = min(saeb_width_ns, min(close0 - open0, close1 - open1) * 1e9)
-  let strobe_delay_ns = max(strobe_delay_ns, (max(max(up0, up1), max(open0, open1)) - clock_rise) * 1e9)
+  meas tran sae_up when v(sae)=$&half rise=1 td=$edge
+  meas tran sae_down when v(sae)=$&half fall=1 td=$&sae_up
+  meas tran saeb_open when v(saeb)=$&half fall=1 td=$edge
+  meas tran saeb_close when v(saeb)=$&half rise=1 td=$&saeb_open
+  let strobe_width_ns = min(strobe_width_ns, (sae_down - sae_up) * 1e9)
+  let saeb_width_ns = min(saeb_width_ns, (saeb_close - saeb_open) * 1e9)
+  let strobe_delay_ns = max(strobe_delay_ns, (max(sae_up, saeb_open) - clock_rise) * 1e9)
 end
 let strobe_swing = min(sae_high_v, supply_volts - saeb_low_v) / supply_volts
 print sae_high_v saeb_low_v strobe_width_ns saeb_width_ns strobe_delay_ns strobe_swing

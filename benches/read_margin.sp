@@ -10,20 +10,20 @@ jinrow-regfile read bitline trip against the strobe, both ports
 
 .control
 set num_threads=1
-save v(clk) v(sae0) v(sae1) v(xsense0.store) v(xsense1.store) v(rd0) v(rd1) v(supply)
+save v(clk) v(sae) v(xsense0.store) v(xsense1.store) v(rd0) v(rd1) v(supply)
 tran 10p 5n 0 10p uic
 
 * MARGIN
-* From the latch node taking the new level to the strobe closing on it, each port
+* From each port's latch node taking the new level to the strobe closing on it. Both ports close
+* on the one SAE line, and each port is still printed, so the worse of the two is the figure.
 meas tran supply_volts find v(supply) at=0.5n
 let half = supply_volts / 2
 meas tran store0 when v(xsense0.store)=$&half rise=1 td=1n
-meas tran close0 when v(sae0)=$&half fall=1 td=1n
 meas tran store1 when v(xsense1.store)=$&half rise=1 td=1n
-meas tran close1 when v(sae1)=$&half fall=1 td=1n
-let margin_ns = (close0 - store0) * 1e9
+meas tran sae_close when v(sae)=$&half fall=1 td=1n
+let margin_ns = (sae_close - store0) * 1e9
 print margin_ns
-let margin_ns = (close1 - store1) * 1e9
+let margin_ns = (sae_close - store1) * 1e9
 print margin_ns
 
 * READ WORDS

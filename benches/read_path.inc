@@ -7,18 +7,17 @@ rclk clk_source clk 1k
 
 * CONTROL WITH THE READ REPLICA
 * No write, so the cycle ends once both strobes have closed.
-xcontrol clk 0 done ck ckb rwlen0 rwlen1 pch_b0 pch_b1 sae0 saeb0 sae1 saeb1 wwlen wden supply 0
-+ control
+xcontrol clk 0 done ck ckb rwlen0 rwlen1 pch_b sae saeb wwlen wden supply 0 control
 xrwl supply supply rwlen0 rrwl supply 0 wordline_driver
-xreplica rrwl pch_b0 done supply 0 replica
+xreplica rrwl pch_b done supply 0 replica
 
 * COLUMN AND SENSE
 xcolumn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7
 + rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15 rwl1_0 rwl1_1 rwl1_2 rwl1_3
 + rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15
 + rbl0 rbl1 supply supply supply 0 column
-xsense0 rbl0 pch_b0 sae0 saeb0 rd0 spare0 supply 0 rbl_sense
-xsense1 rbl1 pch_b1 sae1 saeb1 spare1 rd1 supply 0 rbl_sense
+xsense0 rbl0 pch_b sae saeb rd0 spare0 supply 0 rbl_sense
+xsense1 rbl1 pch_b sae saeb spare1 rd1 supply 0 rbl_sense
 
 * ROW LOADS
 * The selected lines carry the read gates and the extracted wire, 1.46 fF a column, of the row's

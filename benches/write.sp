@@ -15,10 +15,9 @@ xwe we ck ckb we_q supply 0 flop
 xdata we ck ckb data supply 0 flop
 
 * CONTROL WITH THE READ REPLICA
-xcontrol clk we_q done ck ckb rwlen0 rwlen1 pch_b0 pch_b1 sae0 saeb0 sae1 saeb1 wwlen wden supply 0
-+ control
+xcontrol clk we_q done ck ckb rwlen0 rwlen1 pch_b sae saeb wwlen wden supply 0 control
 xrwl supply supply rwlen0 rrwl supply 0 wordline_driver
-xreplica rrwl pch_b0 done supply 0 replica
+xreplica rrwl pch_b done supply 0 replica
 
 * WRITE ROW 0 OF ONE COLUMN
 * The decoder is reduced to row 0's driver.

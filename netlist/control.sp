@@ -1,5 +1,4 @@
-.subckt control CLK WE_Q DONE CK CKB RWLEN0 RWLEN1 PCH_B0 PCH_B1 SAE0 SAEB0 SAE1 SAEB1 WWLEN WDEN
-+ VPWR VSS
+.subckt control CLK WE_Q DONE CK CKB RWLEN0 RWLEN1 PCH_B SAE SAEB WWLEN WDEN VPWR VSS
 
 * CLOCK BUFFER
 xclk1 CLK clkn VPWR VSS inv_1
@@ -58,22 +57,18 @@ xd9 d8 d9 VPWR VSS inv_min
 
 * STROBES
 * SAE and SAEB are each made by a gate of their own from the chain, one stage apart, so neither
-* is a narrowed copy of the other. Each port's SAE has a gate and a 4x driver of its own, because
-* the pulse is seven stages wide and must lift the whole line at ff.
-xsae0n DONE d7 sae0n VPWR VSS nand2
-xsae0 sae0n SAE0 VPWR VSS inv_4
-xsae1n DONE d7 sae1n VPWR VSS nand2
-xsae1 sae1n SAE1 VPWR VSS inv_4
+* is a narrowed copy of the other. Each line serves the senses of both ports. SAE has a 4x driver
+* because the pulse is seven stages wide and must lift the whole line at ff.
+xsaen DONE d7 saen VPWR VSS nand2
+xsae saen SAE VPWR VSS inv_4
 xsaebp d1 d8 saebp VPWR VSS nor2
-xsaeb0 saebp SAEB0 VPWR VSS inv_2
-xsaeb1 saebp SAEB1 VPWR VSS inv_2
+xsaeb saebp SAEB VPWR VSS inv_4
 
 * PRECHARGE
 xidle DONE d9 idle VPWR VSS nand2
 xpchn rqb idle pchn VPWR VSS nand2
 xpcha pchn pchp VPWR VSS inv_1
-xpch0 pchp PCH_B0 VPWR VSS inv_2
-xpch1 pchp PCH_B1 VPWR VSS inv_2
+xpch pchp PCH_B VPWR VSS inv_2
 
 * WRITE START
 * DONE starts the write. Both read wordlines close while the write wordline rises, and the row's

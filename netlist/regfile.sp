@@ -4,8 +4,7 @@
 + RD1_5 RD1_6 RD1_7 RD1_8 RD1_9 RD1_10 RD1_11 RD1_12 RD1_13 RD1_14 RD1_15 VPWR VSS
 
 * CONTROL AND INPUT REGISTER
-xcontrol CLK we_q DONE ck ckb RWLEN0 RWLEN1 PCH_B0 PCH_B1 SAE0 SAEB0 SAE1 SAEB1 WWLEN WDEN
-+ VPWR VSS control
+xcontrol CLK we_q DONE ck ckb RWLEN0 RWLEN1 PCH_B SAE SAEB WWLEN WDEN VPWR VSS control
 xregister ck WE WA0 WA1 WA2 WA3 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14
 + WD15 RA0_0 RA0_1 RA0_2 RA0_3 RA1_0 RA1_1 RA1_2 RA1_3 we_q wa_q0 wa_q1 wa_q2 wa_q3 wd_q0 wd_q1
 + wd_q2 wd_q3 wd_q4 wd_q5 wd_q6 wd_q7 wd_q8 wd_q9 wd_q10 wd_q11 wd_q12 wd_q13 wd_q14 wd_q15 ra0_q0
@@ -49,52 +48,50 @@ xwrite15 wd_q15 WDEN WBL15 WBLB15 VPWR VSS write_driver
 
 * READ SENSE
 * A stored 1 pulls RBL0 low and leaves RBL1 high, so port 0 takes OUTN and port 1 OUTP.
-xsense0_0 RBL0_0 PCH_B0 SAE0 SAEB0 RD0_0 spare0_0 VPWR VSS rbl_sense
-xsense0_1 RBL0_1 PCH_B0 SAE0 SAEB0 RD0_1 spare0_1 VPWR VSS rbl_sense
-xsense0_2 RBL0_2 PCH_B0 SAE0 SAEB0 RD0_2 spare0_2 VPWR VSS rbl_sense
-xsense0_3 RBL0_3 PCH_B0 SAE0 SAEB0 RD0_3 spare0_3 VPWR VSS rbl_sense
-xsense0_4 RBL0_4 PCH_B0 SAE0 SAEB0 RD0_4 spare0_4 VPWR VSS rbl_sense
-xsense0_5 RBL0_5 PCH_B0 SAE0 SAEB0 RD0_5 spare0_5 VPWR VSS rbl_sense
-xsense0_6 RBL0_6 PCH_B0 SAE0 SAEB0 RD0_6 spare0_6 VPWR VSS rbl_sense
-xsense0_7 RBL0_7 PCH_B0 SAE0 SAEB0 RD0_7 spare0_7 VPWR VSS rbl_sense
-xsense0_8 RBL0_8 PCH_B0 SAE0 SAEB0 RD0_8 spare0_8 VPWR VSS rbl_sense
-xsense0_9 RBL0_9 PCH_B0 SAE0 SAEB0 RD0_9 spare0_9 VPWR VSS rbl_sense
-xsense0_10 RBL0_10 PCH_B0 SAE0 SAEB0 RD0_10 spare0_10 VPWR VSS rbl_sense
-xsense0_11 RBL0_11 PCH_B0 SAE0 SAEB0 RD0_11 spare0_11 VPWR VSS rbl_sense
-xsense0_12 RBL0_12 PCH_B0 SAE0 SAEB0 RD0_12 spare0_12 VPWR VSS rbl_sense
-xsense0_13 RBL0_13 PCH_B0 SAE0 SAEB0 RD0_13 spare0_13 VPWR VSS rbl_sense
-xsense0_14 RBL0_14 PCH_B0 SAE0 SAEB0 RD0_14 spare0_14 VPWR VSS rbl_sense
-xsense0_15 RBL0_15 PCH_B0 SAE0 SAEB0 RD0_15 spare0_15 VPWR VSS rbl_sense
-xsense1_0 RBL1_0 PCH_B1 SAE1 SAEB1 spare1_0 RD1_0 VPWR VSS rbl_sense
-xsense1_1 RBL1_1 PCH_B1 SAE1 SAEB1 spare1_1 RD1_1 VPWR VSS rbl_sense
-xsense1_2 RBL1_2 PCH_B1 SAE1 SAEB1 spare1_2 RD1_2 VPWR VSS rbl_sense
-xsense1_3 RBL1_3 PCH_B1 SAE1 SAEB1 spare1_3 RD1_3 VPWR VSS rbl_sense
-xsense1_4 RBL1_4 PCH_B1 SAE1 SAEB1 spare1_4 RD1_4 VPWR VSS rbl_sense
-xsense1_5 RBL1_5 PCH_B1 SAE1 SAEB1 spare1_5 RD1_5 VPWR VSS rbl_sense
-xsense1_6 RBL1_6 PCH_B1 SAE1 SAEB1 spare1_6 RD1_6 VPWR VSS rbl_sense
-xsense1_7 RBL1_7 PCH_B1 SAE1 SAEB1 spare1_7 RD1_7 VPWR VSS rbl_sense
-xsense1_8 RBL1_8 PCH_B1 SAE1 SAEB1 spare1_8 RD1_8 VPWR VSS rbl_sense
-xsense1_9 RBL1_9 PCH_B1 SAE1 SAEB1 spare1_9 RD1_9 VPWR VSS rbl_sense
-xsense1_10 RBL1_10 PCH_B1 SAE1 SAEB1 spare1_10 RD1_10 VPWR VSS rbl_sense
-xsense1_11 RBL1_11 PCH_B1 SAE1 SAEB1 spare1_11 RD1_11 VPWR VSS rbl_sense
-xsense1_12 RBL1_12 PCH_B1 SAE1 SAEB1 spare1_12 RD1_12 VPWR VSS rbl_sense
-xsense1_13 RBL1_13 PCH_B1 SAE1 SAEB1 spare1_13 RD1_13 VPWR VSS rbl_sense
-xsense1_14 RBL1_14 PCH_B1 SAE1 SAEB1 spare1_14 RD1_14 VPWR VSS rbl_sense
-xsense1_15 RBL1_15 PCH_B1 SAE1 SAEB1 spare1_15 RD1_15 VPWR VSS rbl_sense
+xsense0_0 RBL0_0 PCH_B SAE SAEB RD0_0 spare0_0 VPWR VSS rbl_sense
+xsense0_1 RBL0_1 PCH_B SAE SAEB RD0_1 spare0_1 VPWR VSS rbl_sense
+xsense0_2 RBL0_2 PCH_B SAE SAEB RD0_2 spare0_2 VPWR VSS rbl_sense
+xsense0_3 RBL0_3 PCH_B SAE SAEB RD0_3 spare0_3 VPWR VSS rbl_sense
+xsense0_4 RBL0_4 PCH_B SAE SAEB RD0_4 spare0_4 VPWR VSS rbl_sense
+xsense0_5 RBL0_5 PCH_B SAE SAEB RD0_5 spare0_5 VPWR VSS rbl_sense
+xsense0_6 RBL0_6 PCH_B SAE SAEB RD0_6 spare0_6 VPWR VSS rbl_sense
+xsense0_7 RBL0_7 PCH_B SAE SAEB RD0_7 spare0_7 VPWR VSS rbl_sense
+xsense0_8 RBL0_8 PCH_B SAE SAEB RD0_8 spare0_8 VPWR VSS rbl_sense
+xsense0_9 RBL0_9 PCH_B SAE SAEB RD0_9 spare0_9 VPWR VSS rbl_sense
+xsense0_10 RBL0_10 PCH_B SAE SAEB RD0_10 spare0_10 VPWR VSS rbl_sense
+xsense0_11 RBL0_11 PCH_B SAE SAEB RD0_11 spare0_11 VPWR VSS rbl_sense
+xsense0_12 RBL0_12 PCH_B SAE SAEB RD0_12 spare0_12 VPWR VSS rbl_sense
+xsense0_13 RBL0_13 PCH_B SAE SAEB RD0_13 spare0_13 VPWR VSS rbl_sense
+xsense0_14 RBL0_14 PCH_B SAE SAEB RD0_14 spare0_14 VPWR VSS rbl_sense
+xsense0_15 RBL0_15 PCH_B SAE SAEB RD0_15 spare0_15 VPWR VSS rbl_sense
+xsense1_0 RBL1_0 PCH_B SAE SAEB spare1_0 RD1_0 VPWR VSS rbl_sense
+xsense1_1 RBL1_1 PCH_B SAE SAEB spare1_1 RD1_1 VPWR VSS rbl_sense
+xsense1_2 RBL1_2 PCH_B SAE SAEB spare1_2 RD1_2 VPWR VSS rbl_sense
+xsense1_3 RBL1_3 PCH_B SAE SAEB spare1_3 RD1_3 VPWR VSS rbl_sense
+xsense1_4 RBL1_4 PCH_B SAE SAEB spare1_4 RD1_4 VPWR VSS rbl_sense
+xsense1_5 RBL1_5 PCH_B SAE SAEB spare1_5 RD1_5 VPWR VSS rbl_sense
+xsense1_6 RBL1_6 PCH_B SAE SAEB spare1_6 RD1_6 VPWR VSS rbl_sense
+xsense1_7 RBL1_7 PCH_B SAE SAEB spare1_7 RD1_7 VPWR VSS rbl_sense
+xsense1_8 RBL1_8 PCH_B SAE SAEB spare1_8 RD1_8 VPWR VSS rbl_sense
+xsense1_9 RBL1_9 PCH_B SAE SAEB spare1_9 RD1_9 VPWR VSS rbl_sense
+xsense1_10 RBL1_10 PCH_B SAE SAEB spare1_10 RD1_10 VPWR VSS rbl_sense
+xsense1_11 RBL1_11 PCH_B SAE SAEB spare1_11 RD1_11 VPWR VSS rbl_sense
+xsense1_12 RBL1_12 PCH_B SAE SAEB spare1_12 RD1_12 VPWR VSS rbl_sense
+xsense1_13 RBL1_13 PCH_B SAE SAEB spare1_13 RD1_13 VPWR VSS rbl_sense
+xsense1_14 RBL1_14 PCH_B SAE SAEB spare1_14 RD1_14 VPWR VSS rbl_sense
+xsense1_15 RBL1_15 PCH_B SAE SAEB spare1_15 RD1_15 VPWR VSS rbl_sense
 
 * READ REPLICA
 * One replica row times both ports, through a wordline driver of its own with its predecoded
 * inputs held high.
 xrwl VPWR VPWR RWLEN0 RRWL VPWR VSS wordline_driver
-xreplica RRWL PCH_B0 DONE VPWR VSS replica
+xreplica RRWL PCH_B DONE VPWR VSS replica
 
 * LINES ACROSS THE COLUMNS
-* Each runs over the sixteen columns, about 73 um at 0.2 fF/um, until it is drawn.
-cpch_b0 PCH_B0 VSS 15f
-cpch_b1 PCH_B1 VSS 15f
-csae0 SAE0 VSS 15f
-csae1 SAE1 VSS 15f
-csaeb0 SAEB0 VSS 15f
-csaeb1 SAEB1 VSS 15f
+* Each runs over the sixteen columns, about 73 um at 0.2 fF/um, until it is drawn. PCH_B, SAE and
+* SAEB each serve the senses of both ports.
+cpch_b PCH_B VSS 15f
+csae SAE VSS 15f
+csaeb SAEB VSS 15f
 cwden WDEN VSS 15f
 .ends regfile

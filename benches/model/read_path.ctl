@@ -4,7 +4,7 @@
 
 .control
 set num_threads=1
-save v(clk) v(rwl0_0) v(rwl1_1) v(rrwl) v(done) v(sae0) v(sae1) v(rd0) v(rd1)
+save v(clk) v(rwl0_0) v(rwl1_1) v(rrwl) v(done) v(sae) v(rd0) v(rd1)
 + v(supply)
 tran 5p 8n 0 5p uic
 meas tran supply_volts find v(supply) at=0.5n
@@ -31,15 +31,11 @@ let replica_delay_ns1 = (done_rise1 - replica_wordline1) * 1e9
 echo "replica_delay_ns.port1 = $&replica_delay_ns1"
 
 * STROBE
-* Port 0 reads a 1 and port 1 a 0, from latches that hold the opposite.
-meas tran open0 when v(sae0)=$&half rise=1 td=0.9n
-meas tran close0 when v(sae0)=$&half fall=1 td=0.9n
-meas tran open1 when v(sae1)=$&half rise=1 td=0.9n
-meas tran close1 when v(sae1)=$&half fall=1 td=0.9n
-let strobe_width_ns0 = (close0 - open0) * 1e9
-echo "strobe_width_ns.port0 = $&strobe_width_ns0"
-let strobe_width_ns1 = (close1 - open1) * 1e9
-echo "strobe_width_ns.port1 = $&strobe_width_ns1"
+* Port 0 reads a 1 and port 1 a 0, from latches that hold the opposite. One SAE line serves both.
+meas tran sae_open when v(sae)=$&half rise=1 td=0.9n
+meas tran sae_close when v(sae)=$&half fall=1 td=0.9n
+let strobe_width_ns = (sae_close - sae_open) * 1e9
+echo "strobe_width_ns = $&strobe_width_ns"
 meas tran output0 when v(rd0)=$&half rise=1 td=0.9n
 meas tran output1 when v(rd1)=$&half fall=1 td=0.9n
 let strobe_to_output_ns0 = (output0 - done_rise0) * 1e9

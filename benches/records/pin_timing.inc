@@ -87,8 +87,7 @@ rra1_3 ra1_3_source ra1_3 1k
 * inverter, the delay line, the start pulse gate and the write replica's flop. DONE is held
 * low, which leaves the read latch set after the first cycle. No state of the
 * control reaches CK except through these gate loads.
-xcontrol clk we_q 0 ck ckb rwlen0 rwlen1 pch_b0 pch_b1 sae0 saeb0 sae1 saeb1 wwlen wden supply 0
-+ control
+xcontrol clk we_q 0 ck ckb rwlen0 rwlen1 pch_b sae saeb wwlen wden supply 0 control
 
 * INPUT REGISTER
 xregister ck we wa0 wa1 wa2 wa3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14

@@ -8,7 +8,7 @@ out=$2
 rm -rf "$out"
 signoff sim signoff/regfile.toml model --corner "$corner" -j 2 --out "$out" > "$out.signoff.log"
 base=$out/spec/model/$corner
-nets="v(clk) v(xdut.rwl0_9) v(xdut.rwl1_9) v(xdut.rbl0_0) v(xdut.rbl1_0) v(xdut.sae0) v(xdut.sae1)
+nets="v(clk) v(xdut.rwl0_9) v(xdut.rwl1_9) v(xdut.rbl0_0) v(xdut.rbl1_0) v(xdut.sae)
 v(rd0_0) v(rd1_0) v(xdut.wwl12) v(xdut.wbl0) v(xdut.wblb0) v(xdut.xarray.xcol0.xcell12_q)"
 nets=$(echo $nets)
 

@@ -44,7 +44,7 @@ def cycle(path, corner, out):
     time = [value * 1e9 for value in readout.column(table, "time", path)]
     start, stop = edge_ns(TIMED_CYCLE) - 0.5, edge_ns(TIMED_CYCLE + 1)
     window = [index for index, value in enumerate(time) if start <= value <= stop]
-    groups = [("Read wordlines and strobes", ["clk", "xdut.rwl0_9", "xdut.rwl1_9", "xdut.sae0"]),
+    groups = [("Read wordlines and strobes", ["clk", "xdut.rwl0_9", "xdut.rwl1_9", "xdut.sae"]),
               ("Read bitlines and outputs, bit 0", ["xdut.rbl0_0", "xdut.rbl1_0", "rd0_0", "rd1_0"]),
               ("Write of row 12, bit 0", ["xdut.wwl12", "xdut.wbl0", "xdut.wblb0",
                                           "xdut.xarray.xcol0.xcell12_q"])]
