@@ -57,8 +57,9 @@ xd9 d8 d9 VPWR VSS inv_min
 
 * STROBES
 * SAE and SAEB are each made by a gate of their own from the chain, one stage apart, so neither
-* is a narrowed copy of the other. Each line serves the senses of both ports. SAE has a 4x driver
-* because the pulse is seven stages wide and must lift the whole line at ff.
+* is a narrowed copy of the other. Each line serves the senses of both ports. Both drivers are 4x
+* because the pulses are seven stages wide and must swing the whole line at ff. A 2x SAEB driver
+* left the line 61 mV above ground there.
 xsaen DONE d7 saen VPWR VSS nand2
 xsae saen SAE VPWR VSS inv_4
 xsaebp d1 d8 saebp VPWR VSS nor2
