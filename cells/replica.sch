@@ -10,17 +10,17 @@ C {opin.sym} -200 80 0 0 {name=p3 lab=DONE}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=VSS}
 T {ROW LOAD} 0 -60 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MROW l=0.13u w=2.80u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MROW l=0.13u w=3.0u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {access gates of the other 14 cells in a row, one finger each} -20 50 0 0 0.2 0.2 {}
+T {access gates of the other 15 cells in a row, one finger each} -20 50 0 0 0.2 0.2 {}
 C {capa.sym} 260 0 0 0 {name=CROW m=1 value=23f}
 C {lab_pin.sym} 260 -30 0 0 {name=l5 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 260 30 0 0 {name=l6 sig_type=std_logic lab=VSS}
 T {read wordline wire, 16 extracted columns of 1.46 fF} 240 50 0 0 0.2 0.2 {}
-T {READ STACKS} 0 140 0 0 0.4 0.4 {}
+T {READ STACK} 0 140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MA1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l7 sig_type=std_logic lab=rbl}
 C {lab_pin.sym} -20 200 0 1 {name=l8 sig_type=std_logic lab=RWL}
@@ -33,35 +33,23 @@ C {lab_pin.sym} 240 200 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 230 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 200 0 0 {name=l14 sig_type=std_logic lab=VSS}
 T {driver as in the bitcell, gate tied high} 240 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MA2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 170 0 0 {name=l15 sig_type=std_logic lab=rbl}
-C {lab_pin.sym} 500 200 0 1 {name=l16 sig_type=std_logic lab=RWL}
-C {lab_pin.sym} 540 230 0 0 {name=l17 sig_type=std_logic lab=stack2}
-C {lab_pin.sym} 540 200 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {access as in the bitcell} 500 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=MD2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 170 0 0 {name=l19 sig_type=std_logic lab=stack2}
-C {lab_pin.sym} 760 200 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 800 230 0 0 {name=l21 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 800 200 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {driver as in the bitcell, gate tied high} 760 250 0 0 0.2 0.2 {}
 T {BITLINE LOAD} 0 340 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MDRAIN l=0.13u w=9.60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MDRAIN l=0.13u w=4.80u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l23 sig_type=std_logic lab=rbl}
 C {lab_pin.sym} -20 400 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 430 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l26 sig_type=std_logic lab=VSS}
-T {off device standing for 48 access drains} -20 450 0 0 0.2 0.2 {}
-C {capa.sym} 260 400 0 0 {name=CWIRE m=1 value=50f}
+T {off device standing for 24 access drains} -20 450 0 0 0.2 0.2 {}
+C {capa.sym} 260 400 0 0 {name=CWIRE m=1 value=23.7f}
 C {lab_pin.sym} 260 370 0 0 {name=l27 sig_type=std_logic lab=rbl}
 C {lab_pin.sym} 260 430 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {3.1 extracted read bitlines of 14.3 fF and 2.1 more sense inverter gates, so that each stack sees 1.55 bitlines} 240 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MPRE l=0.13u w=1.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.55 extracted read bitlines of 14.3 fF and 0.55 more sense inverter gates, so that the stack sees 1.55 bitlines} 240 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MPRE l=0.13u w=0.775u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 430 0 0 {name=l29 sig_type=std_logic lab=rbl}
 C {lab_pin.sym} 500 400 0 1 {name=l30 sig_type=std_logic lab=PCH_B}
 C {lab_pin.sym} 540 370 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 400 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {3.1 precharge devices, so the replica restores as fast as a bitline} 500 450 0 0 0.2 0.2 {}
+T {1.55 precharge devices, so the replica restores as fast as a bitline} 500 450 0 0 0.2 0.2 {}
 T {SKEWED INVERTER} 0 540 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MSP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l33 sig_type=std_logic lab=DONE}
