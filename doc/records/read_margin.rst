@@ -4,9 +4,9 @@ Read margin and replica factor
 A read raises RWL, and a cell whose gate node is high discharges its read bitline through
 its two-transistor stack (access and driver, both 0.20/0.13 um). The ``rbl_sense`` cell
 senses the bitline with a high-skewed inverter and passes the result through a latch that
-is transparent while SAE is high. The ``replica`` cell times the read. It holds two
-always-on stacks on a bitline loaded like 3.1 real bitlines, so each stack sees 1.55
-bitlines, and its own copy of the skewed inverter drives DONE.
+is transparent while SAE is high. The ``replica`` cell times the read. It holds one
+always-on stack on a bitline loaded like 1.55 real bitlines, and its own copy of the skewed
+inverter drives DONE.
 
 .. list-table:: Cell ports
    :header-rows: 1
@@ -114,14 +114,19 @@ stacks average their currents, so the combined relative spread is
 and the factor that covers a 4 sigma combination is F = 1 / (1 - 4 sigma_c). The current
 term is taken as a share of the current, so a slow cell is covered at its true 1/I cost.
 
-sf sets the factor: 1.54 with two stacks. We use k = 2 and F = 1.55. One stack would need
-1.66, about 0.05 ns more at ss. Four stacks would save 0.06 of the factor while doubling
-the replica's energy and area.
+sf sets the factor: 1.54 with two stacks and 1.66 with one. The replica first carried
+two stacks at F = 1.55. It now carries one stack at the same F, which by this estimate
+covers 3.6 sigma rather than 4, because the second stack and its load cost about 43 fJ a
+cycle at tt, a quarter of the replica's energy. F = 1.66 would restore 4 sigma for about
+0.06 ns more at ss. The estimate covers the strobe's opening, while the replica_margin row
+measures to its closing, seven stages later. There the worst of 50 mismatch samples at sf
+is 0.155 ns with one stack, against 0.156 ns with two, with a sigma of 0.013 ns.
 
-The replica bitline carries one off device of 9.6 um standing for 48 access drains,
-a precharge device of 3.1 times the sense's, and 33.5 fF. The capacitor is 3.1 bitline
-wires and 2.1 more sense inverter gates, trimmed against the runs below so that the
-replica bitline falls 1.55 times slower per stack than a real one.
+The replica bitline carries one off device of 4.8 um standing for 24 access drains,
+a precharge device of 1.55 times the sense's, and 23.7 fF. The capacitor is 1.55 bitline
+wires and 0.55 more sense inverter gates, so that the replica bitline falls 1.55 times
+slower than a real one. Halving the two-stack load in this way moved the replica bitline's
+crossing of 0.6 V and DONE by less than 5 ps at tt, ss and sf.
 
 Read path
 ---------
