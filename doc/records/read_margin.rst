@@ -116,7 +116,7 @@ term is taken as a share of the current, so a slow cell is covered at its true 1
 
 sf sets the factor: 1.54 with two stacks and 1.66 with one. The replica first carried
 two stacks at F = 1.55. It now carries one stack at the same F, which by this estimate
-covers 3.6 sigma rather than 4, because the second stack and its load cost about 43 fJ a
+covers 3.6 sigma rather than 4, because the second stack and its load cost about 44 fJ a
 cycle at tt, a quarter of the replica's energy. F = 1.66 would restore 4 sigma for about
 0.06 ns more at ss. The estimate covers the strobe's opening, while the replica_margin row
 measures to its closing, seven stages later. There the worst of 50 mismatch samples at sf
