@@ -8,13 +8,18 @@ vsupply supply 0 {vdd}
 vload supply_load 0 {vdd}
 
 * INPUTS
-* Edges at 1, 6, 11 and 16 ns. The first two cycles write row 0 with 1 and then 0, the third
-* writes nothing and the fourth writes 1 again. Every cycle reads row 0 on both ports.
-vclk clk_source 0 pulse(0 {vdd} 1n 0.1n 0.1n 2.4n 5n)
+* Edges at 1 ns and every period after it, 5 ns unless a search sets another. The first two cycles
+* write row 0 with 1 and then 0, the third writes nothing and the fourth writes 1 again. Every
+* cycle reads row 0 on both ports. WE and the word change half a period after an edge.
+.param period=5n
+.csparam period={period}
+vclk clk_source 0 pulse(0 {vdd} 1n 0.1n 0.1n {period/2-0.1n} {period})
 rclk clk_source clk 1k
-vwe we_source 0 pwl(0 {vdd} 8.45n {vdd} 8.55n 0 13.45n 0 13.55n {vdd})
+vwe we_source 0 pwl(0 {vdd} {1n+1.5*period-0.05n} {vdd} {1n+1.5*period+0.05n} 0
++ {1n+2.5*period-0.05n} 0 {1n+2.5*period+0.05n} {vdd})
 rwe we_source we 1k
-vwd wd_source 0 pwl(0 {vdd} 3.45n {vdd} 3.55n 0 8.45n 0 8.55n {vdd})
+vwd wd_source 0 pwl(0 {vdd} {1n+0.5*period-0.05n} {vdd} {1n+0.5*period+0.05n} 0
++ {1n+1.5*period-0.05n} 0 {1n+1.5*period+0.05n} {vdd})
 rwd wd_source wd 1k
 
 * REGISTER BITS
@@ -100,8 +105,10 @@ xrrow1 0 rwl1_0 0 0 sg13_lv_nmos w=3.0u l=0.13u ng=15
 
 .control
 set num_threads=1
-tran 20p 22n 0 20p uic
-meas tran supply_volts avg v(supply) from=1n to=21n
+let last_edge = 1n + 4 * period
+let stop_time = last_edge + 1n
+tran 20p $&stop_time 0 20p uic
+meas tran supply_volts avg v(supply) from=1n to=$&last_edge
 let half = supply_volts / 2
 let low = supply_volts / 10
 let high = supply_volts - low
@@ -115,16 +122,17 @@ let saeb_low_v = -supply_volts
 let strobe_width_ns = 5
 let saeb_width_ns = 5
 let strobe_delay_ns = 0
-foreach edge 1n 6n 11n 16n
-  let stop = $edge + 5n
-  meas tran peak max v(sae) from=$edge to=$&stop
-  meas tran trough min v(saeb) from=$edge to=$&stop
+foreach k 0 1 2 3
+  let edge = 1n + $k * period
+  let stop = edge + period
+  meas tran peak max v(sae) from=$&edge to=$&stop
+  meas tran trough min v(saeb) from=$&edge to=$&stop
   let sae_high_v = min(sae_high_v, peak)
   let saeb_low_v = max(saeb_low_v, trough)
-  meas tran clock_rise when v(clk)=$&half rise=1 td=$edge
-  meas tran sae_up when v(sae)=$&half rise=1 td=$edge
+  meas tran clock_rise when v(clk)=$&half rise=1 td=$&edge
+  meas tran sae_up when v(sae)=$&half rise=1 td=$&edge
   meas tran sae_down when v(sae)=$&half fall=1 td=$&sae_up
-  meas tran saeb_open when v(saeb)=$&half fall=1 td=$edge
+  meas tran saeb_open when v(saeb)=$&half fall=1 td=$&edge
   meas tran saeb_close when v(saeb)=$&half rise=1 td=$&saeb_open
   let strobe_width_ns = min(strobe_width_ns, (sae_down - sae_up) * 1e9)
   let saeb_width_ns = min(saeb_width_ns, (saeb_close - saeb_open) * 1e9)
@@ -143,9 +151,10 @@ let forty = supply_volts * 0.4
 let write_end_ns = 5
 let wden_order_ns = 5
 let index = 0
-foreach edge 1n 6n 16n
-  let next = $edge + 5n
-  meas tran row_up when v(wwl0)=$&half rise=1 td=$edge
+foreach k 0 1 3
+  let edge = 1n + $k * period
+  let next = edge + period
+  meas tran row_up when v(wwl0)=$&half rise=1 td=$&edge
   meas tran row_closed when v(wwl0)=$&low fall=1 td=$&row_up
   meas tran wden_off when v(wden)=$&low fall=1 td=$&row_up
   if index eq 1
@@ -161,11 +170,12 @@ end
 * READ BEFORE WRITE
 * Both read wordlines of row 0 are below 10 % before the storage nodes of the row cross.
 let read_first_ns = 5
-foreach edge 1n 6n 16n
-  meas tran row_flips when v(xcolumn.xcell0.q)=v(xcolumn.xcell0.qb) cross=1 td=$edge
-  meas tran read0_up when v(rwl0_0)=$&half rise=1 td=$edge
+foreach k 0 1 3
+  let edge = 1n + $k * period
+  meas tran row_flips when v(xcolumn.xcell0.q)=v(xcolumn.xcell0.qb) cross=1 td=$&edge
+  meas tran read0_up when v(rwl0_0)=$&half rise=1 td=$&edge
   meas tran read0_closed when v(rwl0_0)=$&low fall=1 td=$&read0_up
-  meas tran read1_up when v(rwl1_0)=$&half rise=1 td=$edge
+  meas tran read1_up when v(rwl1_0)=$&half rise=1 td=$&edge
   meas tran read1_closed when v(rwl1_0)=$&low fall=1 td=$&read1_up
   let read_first_ns = min(read_first_ns, (row_flips - max(read0_closed, read1_closed)) * 1e9)
 end
@@ -173,12 +183,13 @@ end
 * CYCLE START AGAINST THE PREVIOUS READ
 * DONE of the previous cycle is below half the supply before the next start pulses end.
 let done_start_ns = 5
-foreach edge 6n 11n 16n
-  let previous = $edge - 5n
+foreach k 1 2 3
+  let edge = 1n + $k * period
+  let previous = edge - period
   meas tran done_up when v(done)=$&half rise=1 td=$&previous
   meas tran done_down when v(done)=$&half fall=1 td=$&done_up
-  meas tran start_ends when v(xcontrol.stp)=$&half fall=1 td=$edge
-  meas tran early_ends when v(xcontrol.stp0n)=$&half rise=1 td=$edge
+  meas tran start_ends when v(xcontrol.stp)=$&half fall=1 td=$&edge
+  meas tran early_ends when v(xcontrol.stp0n)=$&half rise=1 td=$&edge
   let done_start_ns = min(done_start_ns, (min(start_ends, early_ends) - done_down) * 1e9)
 end
 
@@ -187,12 +198,14 @@ end
 * before this cycle's WDEN rises, in the write after a write and in the cycle after it.
 meas tran previous_up when v(wwl0)=$&half rise=1 td=1n
 meas tran previous_off when v(wden)=$&low fall=1 td=$&previous_up
-meas tran target_moves when v(xcontrol.tgt)=$&half cross=1 td=6n
-meas tran wden_on when v(wden)=$&low rise=1 td=6n
+let edge1 = 1n + period
+let edge2 = 1n + 2 * period
+meas tran target_moves when v(xcontrol.tgt)=$&half cross=1 td=$&edge1
+meas tran wden_on when v(wden)=$&low rise=1 td=$&edge1
 let target_ns = min(target_moves - previous_off, wden_on - target_moves) * 1e9
-meas tran previous_up when v(wwl0)=$&half rise=1 td=6n
+meas tran previous_up when v(wwl0)=$&half rise=1 td=$&edge1
 meas tran previous_off when v(wden)=$&low fall=1 td=$&previous_up
-meas tran target_moves when v(xcontrol.tgt)=$&half cross=1 td=11n
+meas tran target_moves when v(xcontrol.tgt)=$&half cross=1 td=$&edge2
 let target_ns = min(target_ns, (target_moves - previous_off) * 1e9)
 let end_margin_ns = min(write_end_ns, done_start_ns)
 let order_ns = min(min(read_first_ns, wden_order_ns), target_ns)
@@ -205,7 +218,7 @@ let read_errors = 0
 let expected = 0
 let cycle = 0
 foreach word 0 1 0 0
-  let sample = 5.9n + 5n * cycle
+  let sample = 1n + (cycle + 1) * period - 0.1n
   meas tran port0 find v(rd0) at=$&sample
   meas tran port1 find v(rd1) at=$&sample
   let read_errors = read_errors + ((port0 gt half) ne $word) + ((port1 gt half) ne $word)
@@ -214,8 +227,8 @@ end
 print read_errors
 
 * CONTROL ENERGY
-meas tran control_amps avg i(vsupply) from=1n to=21n
-let control_pj = -control_amps * supply_volts * 5n * 1e12
+meas tran control_amps avg i(vsupply) from=1n to=$&last_edge
+let control_pj = -control_amps * supply_volts * period * 1e12
 print control_pj
 .endc
 .end
