@@ -113,13 +113,23 @@ record-energy: all
 	bash benches/records/energy.sh build/records/energy > build/records/energy.log 2>&1; \
 	  status=$$?; cat build/records/energy.log; exit $$status
 
-# Shortest working period at tt and ss on the period sequence. It runs two simulations at a time
-# unless JOBS is given on the command line (JOBS=8 on a free machine), and CORNERS, PERIODS and
-# CYCLES narrow a trial.
+# Shortest working period: a search on the control bench at ss (125 C and -40 C), sf and tt, nominal
+# first and then 50 samples at the candidate, then one run of the 34-cycle period sequence on the
+# whole macro at each point's candidate. About an hour on eight cores.
 record-period: all
 	@mkdir -p build/records
-	bash benches/records/period.sh build/records/period > build/records/period.log 2>&1; \
-	  status=$$?; cat build/records/period.log; exit $$status
+	bash benches/records/period_control.sh build/records/period_control > build/records/period.log 2>&1; \
+	  status=$$?; \
+	  sed -n 's/^candidate \([^ ]*\) \([0-9.]*\)$$/\1 \2/p' build/records/period.log > build/records/period_candidates.txt; \
+	  while read -r point period; do \
+	    CORNERS=$$point PERIODS=$$period JOBS=1 bash benches/records/period.sh build/records/period/$$point \
+	      > build/records/period_$$point.log 2>&1 & \
+	  done < build/records/period_candidates.txt; \
+	  wait; \
+	  while read -r point period; do \
+	    cat build/records/period_$$point.log; grep -q "shortest working period $$period " build/records/period_$$point.log || status=1; \
+	  done < build/records/period_candidates.txt >> build/records/period.log; \
+	  cat build/records/period.log; exit $$status
 
 # Read word loads as the kit flip-flop's input stage against the whole kit cell, on the cycle and
 # power benches at tt, a quarter of an hour. It fails unless access, errors and power agree within

@@ -3,7 +3,8 @@
 # Runs the period sequence on the whole macro at each corner and candidate period, and prints the
 # wrong bits of every run and the shortest period that still writes and reads right. The model
 # bench of each corner supplies the corner's header and the cells with the drawn column extracted.
-# CORNERS, PERIODS, JOBS (runs at a time) and CYCLES (a shortened trial) may be set.
+# CORNERS, PERIODS, JOBS (runs at a time) and CYCLES (a shortened trial) may be set. A corner
+# with a temperature other than its own is named with it, as ss_-40.
 set -euo pipefail
 out=$(realpath -m "$1")
 root=$PWD
@@ -24,8 +25,9 @@ done
 # Only the header and the cells of the model bench's run are used, so its figures and exit status
 # are not read. Each model run holds two simulations at a time.
 corner_files() {
-    local corner=$1 headers
-    signoff sim signoff/regfile.toml model --corner "$corner" --samples 0 -j 1 --out "$out/model_$corner" \
+    local corner=$1 headers at=()
+    [[ $corner == *_* ]] && at=(--at "temp=${corner#*_}")
+    signoff sim signoff/regfile.toml model --corner "${corner%%_*}" "${at[@]}" --samples 0 -j 1 --out "$out/model_$corner" \
         > "$out/model_$corner.log" 2>&1 || true
     headers=("$out/model_$corner"/spec/model/*/header.spice)
     if [ "${#headers[@]}" != 1 ] || [ ! -s "${headers[0]}" ] || [ ! -s "${headers[0]%/*}/macro_cells.spice" ]; then
