@@ -33,11 +33,9 @@ xcontrol clk we_q done ck ckb rwlen0 rwlen1 pch_b sae saeb wwlen wden supply 0 c
 * REGISTER CLOCK DRIVER ON CK
 xckb1 ck clock_b supply_load 0 inv_4
 xckb2 ck clock_b supply_load 0 inv_4
-xckb3 ck clock_b supply_load 0 inv_4
 xckn ck clock_n supply_load 0 inv_4
 xck1 clock_n clock supply_load 0 inv_4
 xck2 clock_n clock supply_load 0 inv_4
-xck3 clock_n clock supply_load 0 inv_4
 * wire and the clock gates of 29 flops
 cclock clock 0 58f
 cclock_b clock_b 0 58f

@@ -7,11 +7,9 @@
 * of a flop conduct through one device. The flop's input inverter covers that window.
 xckb1 CK clock_b VDD VSS inv_4
 xckb2 CK clock_b VDD VSS inv_4
-xckb3 CK clock_b VDD VSS inv_4
 xckn CK clock_n VDD VSS inv_4
 xck1 clock_n clock VDD VSS inv_4
 xck2 clock_n clock VDD VSS inv_4
-xck3 clock_n clock VDD VSS inv_4
 
 * CLOCK WIRES
 * About 150 um a line across the register at 0.2 fF/um.
