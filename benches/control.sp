@@ -104,9 +104,9 @@ xrrow1 0 rwl1_0 0 0 sg13_lv_nmos w=3.0u l=0.13u ng=15
 .control
 set num_threads=1
 let last_edge = 1n + 4 * period
-* The run goes on 2 ns past the last edge, because at ss and -40 C the last write's low bitline
+* The run goes on 1.5 ns past the last edge, because at ss and -40 C the last write's low bitline
 * passes 40 % of the supply up to 0.7 ns after that edge.
-let stop_time = last_edge + 2n
+let stop_time = last_edge + 1.5n
 tran 20p $&stop_time 0 20p uic
 meas tran supply_volts avg v(supply) from=1n to=$&last_edge
 let half = supply_volts / 2

@@ -63,7 +63,8 @@ First review
      - With WDEN held high across writes, each driver must overturn its cross-coupled pair, which
        still moves the write bitlines after the read bitlines are released.
      - minor
-     - WDEN falls two stages after WWLEN, and every write starts from both lines high.
+     - WDEN falls two stages after WWLEN. The pair is equalized while WDEN is low and driven both
+       ways while it is high, with no cross-coupled pair left to overturn.
      - ``checkerboard`` and ``disturb`` rows, whose writes alternate data.
    * - R8
      - Pin hold time is measured nowhere, while a controller launches about 0.11 ns after the edge.
@@ -195,7 +196,8 @@ three-cycle read at ss and a seeded random sequence at ss with a 3.5 ns period.
      - Fix
      - Covered by
    * - R16
-     - PCH_B0/1, SAE0/1, SAEB0/1 and WDEN run about 73 um over the columns, but the macro gave
+     - PCH_B0/1, SAE0/1, SAEB0/1 and WDEN (now PCH_B, SAE, SAEB and WDEN) run about 73 um over
+       the columns, but the macro gave
        them no wire load, so the power, cycle, checkerboard and model benches ran them bare.
      - serious
      - 15 fF on each line in the macro (73 um at 0.2 fF/um), and the same loads with the gates of
@@ -254,3 +256,27 @@ three-cycle read at ss and a seeded random sequence at ss with a 3.5 ns period.
        make creates and fills with pytest, numpy and klayout. ``.ci/run`` installs only
        python3 and its venv module.
      - ``.ci/run``, and ``make test`` run once with ``/usr/bin`` first on PATH.
+   * - R24
+     - At tt the control took 0.925 pJ a cycle, of which 0.54 pJ went to its lines across the
+       array, each write discharged and restored one write bitline in every column (about 0.5 pJ),
+       and the macro took 3.44 pJ a cycle against 3.0.
+     - serious
+     - Write bitlines equalized while WDEN is low and driven both ways while it is high, one
+       precharge and one strobe pair for both ports, one replica stack on half the load, and two
+       4x drivers for each register clock phase. The read enable stays in the wordline drivers,
+       because in the upper predecoder it delays the read wordline's fall by 77 ps at ff.
+     - ``power`` row and the energy table in the README, with ``disturb``, ``cycle``,
+       ``same_address``, ``control_order`` and ``replica_margin`` still met.
+   * - R25
+     - The shortest period was unknown, and its 34-cycle whole-macro search cost hours.
+     - minor
+     - The search runs on the control bench with the period as a parameter, at ss at both
+       temperatures, sf and tt, nominal first and then 50 samples at the candidate, and each
+       candidate is run once on the whole macro with the 34-cycle period sequence.
+     - ``make record-period`` and the datasheet's period row.
+   * - R26
+     - The datasheet gave energy, write time, droop, leakage, the earliest RD change, pin timing
+       and the waveform plots of a control that no longer exists.
+     - minor
+     - Those records were run again on the present circuit.
+     - The datasheet's run column.

@@ -17,7 +17,7 @@ bench() {
     # signoff sim exits 1 on a missed row, so the figure line decides
     signoff sim signoff/regfile.toml "$name" --corner "$corner" --samples 0 -j 1 --out "$out/${name}_$corner" \
         > "$out/${name}_$corner.log" 2>&1 || true
-    grep -q "^$name $corner: " "$out/${name}_$corner.log" || { echo "datasheet: $name at $corner failed" >&2; return 1; }
+    grep -qE "^$name $corner( [^:]*)?: " "$out/${name}_$corner.log" || { echo "datasheet: $name at $corner failed" >&2; return 1; }
 }
 export -f bench
 export out

@@ -6,8 +6,9 @@ corners=(tt ss ff sf fs)
 periods=(4.0 3.5 3.0)
 
 # TABLE
+# A figure over several values is printed as a range, whose upper end is taken.
 figure() {
-    sed -n "s/.*[ ,]$2=\([-0-9.e+]*\).*/\1/p" "$1" | head -n 1
+    sed -n "s/.*[ ,]$2=\([-0-9.e+]*\).*/\1/p" "$1" | head -n 1 | sed 's/.*\.\.//'
 }
 for corner in "${corners[@]}"; do
     base=$out/model_$corner/spec/model/$corner

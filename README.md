@@ -15,7 +15,7 @@ behaviour of a read of the address being written are in the [datasheet](doc/data
  CLK  WE WA[3:0] WD[15:0]       RA0[3:0]        RA1[3:0]
   |    |    |       |              |               |
  +----------------------------------------------------------+
- | control (clock buffer, pulses, write replica cell)        |-- PCH_B0/1, SAE0/1, RWLEN0/1, WWLEN, WDEN
+ | control (clock buffer, pulses, write replica cell)        |-- PCH_B, SAE, SAEB, RWLEN0/1, WWLEN, WDEN
  | input_register (29 flops of our own, one clock driver)    |
  +----------------------------------------------------------+
    |             |               |                |
@@ -89,7 +89,7 @@ and SAEB for seven stages, then turns the precharge on, and DONE falls once the 
 bitline is restored. DONE also sets the write latch, when WE was sampled high. The write
 wordline rises as the read wordlines close, and the write replica at the far end of a loaded
 row resets the latch once it has flipped. WDEN, which has driven the write bitlines since the
-start of the cycle, falls with WWLEN, and the bitlines restore after the row has closed. The
+start of the cycle, falls with WWLEN, and the pair is equalized after the row has closed. The
 flipped replica holds WDEN low until its target changes at the next edge, so no state of one
 cycle is cleared by the next.
 
@@ -134,7 +134,7 @@ PDK's deck, a unique LVS match, and the `column_droop` row on the extracted colu
 The edge shield leaves 1.2 aF of the 3 fF that the schematic had assumed between neighbouring
 read bitlines, so the array adds no coupling between columns. The extracted bitlines are heavier
 than the 9 fF estimate, and the replicas' bitline and row loads now follow the extracted figures
-(50 fF on the replica bitline for two stacks at 1.55 bitlines each, 23 fF and 35 fF of read and
+(23.7 fF on the replica bitline for one stack at 1.55 bitlines, 23 fF and 35 fF of read and
 write wordline). The column layout is shown in `doc/column_layout.png`.
 
 ![column](doc/column_layout.png)
@@ -167,7 +167,7 @@ at 5 ns with the slow and fast libraries, a 5 % derate and the macro's measured 
 | Planted fault | Patch | Caught by |
 |---|---|---|
 | precharge source on VSS in the read sense | `tests/faults/precharge_source_on_vss.patch` | `droop` row |
-| second read stack of the replica left out | `tests/faults/replica_stack_left_out.patch` | `model_read_time` row (the model's access time, on the `model_time` bench) |
+| replica bitline still loaded for two stacks after the second was removed | `tests/faults/replica_load_for_two_stacks.patch` | `model_read_time` row (the model's access time, on the `model_time` bench) |
 | march-C down elements stop at address 1 | `tests/faults/march_c_down_skips_address_0.patch` | `bist` row |
 | column rows mirrored the wrong way | `tests/faults/column_rows_mirrored.patch` | LVS in `signoff/column.toml` |
 
@@ -345,15 +345,21 @@ configuration in `signoff/`, and prints the pending list.
   lines and the enable, rather than into the upper predecoder, which saves two stages on each
   edge of every wordline.
 - WDEN falls on WWLEN's fall, through a gate of its own (`wden_gate`), while the row is still
-  closing. The write bitlines restore through 0.2 um devices, so the line pulled low passes half
+  closing. The plan restored both write bitlines high between writes. Each write driver now
+  equalizes its pair through a 0.5 um transmission gate while WDEN is low and drives both lines
+  while it is high, so a changing column draws half of C*VDD^2 and the low line passes 40 % of
   the supply only after the row is below 10 %. WDEN is held low by the flipped replica until the
   replica's target has changed at the next edge.
-- The lines across the columns (PCH_B0/1, SAE0/1, SAEB0/1, WDEN) carry 15 fF each in the macro,
-  73 um at 0.2 fF/um, until they are drawn.
+- Both ports share one precharge line (PCH_B) and one strobe pair (SAE, SAEB), where the plan
+  had a set a port. The lines across the columns (PCH_B, SAE, SAEB, WDEN) carry 15 fF each in the
+  macro, 73 um at 0.2 fF/um, until they are drawn.
+- The register's clock phases are driven by two 4x inverters each, for the power row.
 - The write replica is a cell of its own, `write_replica`, a copy of the bitcell core that brings
   its storage nodes out through two minimum inverters, with the row and column load beside it.
-- The sense inverter trips near 0.60 VDD, not 0.65, and the replica carries two stacks on 1.55
-  real bitline loads each (from the read margin record in `doc/records/read_margin.rst`).
+- The sense inverter trips near 0.60 VDD, not 0.65, and the replica carries one stack on 1.55
+  real bitline loads, where the plan had two (from the read margin record in
+  `doc/records/read_margin.rst`). One stack covers about 3.6 sigma of its own mismatch by that
+  record's rule, against 4 with two stacks, and the 50-sample `replica_margin` row stays met.
 - Supply nets in the SPICE levels are called VPWR, and whole-macro benches name their supply node
   `supply`. Beside the parameter `vdd` that every signoff deck carries, ngspice connected a net
   called VDD to nothing once it was passed through a long subcircuit line, and every cell lost
