@@ -273,6 +273,13 @@ Access time at ff not converged at reltol 1e-3
    to 55 % more time in every whole-macro bench, which CI can't carry. The datasheet gives the ff
    access time of the tightest run, and the case stays in ``signoff/pending``.
 
+Leakage record read an input edge
+   The datasheet record gave 12.9 uW of leakage at tt, where the previous record gave 0.38 uW.
+   The sequences had been started 1 ns sooner, which moved the model stimulus's input edge from
+   10.5 to 9.5 ns, inside the 7 to 10 ns window that the leakage copy averaged, and the input
+   stages' charge at that edge was read as leakage (a 0.5 mA spike at 9.5 ns). The window is now
+   6.5 to 9.5 ns, between the input edges.
+
 Readout stopped on a repeated column
    ngspice's ``wrdata ... all`` writes the time column twice, and the readout took the second copy
    as more samples. It now keeps the first column of each name.

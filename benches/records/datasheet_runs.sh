@@ -13,7 +13,8 @@ done
 
 # LEAKAGE AND PERIOD RUNS
 # Copies of the model bench's transistor read: one with the clock held low and the supply
-# current averaged from 7 to 10 ns, after the input edge at 5.5 ns, and one for each period.
+# current averaged from 6.5 to 9.5 ns, between the input edges at 4.5 and 9.5 ns, and one for
+# each period.
 variant() {
     local corner=$1 kind=$2 base folder
     base=$out/model_$corner/spec/model/$corner
@@ -24,7 +25,7 @@ variant() {
         sed -e 's/^vclk clk_source 0 pulse(.*$/vclk clk_source 0 0/' "$root/build/stimulus/model_read.inc" \
             > "$folder/stimulus.inc"
         sed -e "s|^\.include $root/build/stimulus/model_read.inc$|.include stimulus.inc\n.save i(vsupply) v(supply)|" \
-            -e 's/^tran 0.1n [0-9.]*n 0 40p uic$/tran 0.1n 10n 0 40p uic\nmeas tran idle_amps avg i(vsupply) from=7n to=10n\nmeas tran idle_volts avg v(supply) from=7n to=10n\nlet leakage_uw = -idle_amps * idle_volts * 1e6\nprint leakage_uw/' \
+            -e 's/^tran 0.1n [0-9.]*n 0 40p uic$/tran 0.1n 10n 0 40p uic\nmeas tran idle_amps avg i(vsupply) from=6.5n to=9.5n\nmeas tran idle_volts avg v(supply) from=6.5n to=9.5n\nlet leakage_uw = -idle_amps * idle_volts * 1e6\nprint leakage_uw/' \
             -e '/^wrdata/,/^+ v(rd1_12)/d' "$base/read/run.sp" > "$folder/run.sp"
     else
         local stop

@@ -232,26 +232,30 @@ capacitor of the PDK, so the crossing of passives against transistors does not a
 
 `make record-energy` splits the power bench's supply into one zero-volt source for each block
 and integrates each current over cycles 2 to 9 (extracted column, tt, 1.2 V, 200 MHz,
-alternating data). "Before" is the previous landing's control; "after" is the reworked control
-with the lines across the columns loaded, before the sense outputs were made minimum size (the
-record of the final commit ran out of its 30 minutes beside the CI run and was not repeated).
+alternating data). "Before" is the previous landing's circuit, split by the same tool on the
+same bench. "After" is the present circuit. Each change is in `doc/failures.rst` (Power, third
+round) with the power that it gave alone.
 
 | Block | Before, pJ a cycle | After, pJ a cycle | Budget |
 |---|---|---|---|
-| control, with its line drivers (WDEN, PCH_B, SAE, SAEB, RWLEN, WWLEN) and the write replica | 0.928 | 1.011 | 0.75 |
-| read senses, with the precharge of 32 read bitlines | 0.738 | 0.731 | 0.70 |
-| write drivers and write bitlines | 0.628 | 0.630 | 0.55 |
-| input register and its clock | 0.485 | 0.485 | 0.45 |
-| read replicas (two before, one after) | 0.342 | 0.188 | 0.15 |
-| read decoders and wordlines | 0.244 | 0.222 | 0.20 |
-| write decoder and wordlines | 0.141 | 0.126 | 0.10 |
-| array (leakage and cell switching) | 0.042 | 0.044 | 0.05 |
-| total | 3.549 (0.710 mW) | 3.437 (0.687 mW) | 2.95 |
+| control, with its line drivers (WDEN, PCH_B, SAE, SAEB, RWLEN0/1, WWLEN) and the write replica | 1.064 | 0.930 | 0.935 |
+| read senses, with the precharge of 32 read bitlines | 0.703 | 0.689 | 0.690 |
+| input register and its clock | 0.483 | 0.464 | 0.465 |
+| write drivers and write bitlines | 0.631 | 0.378 | 0.380 |
+| read decoders and wordlines | 0.223 | 0.223 | 0.225 |
+| read replica | 0.176 | 0.131 | 0.132 |
+| write decoder and wordlines | 0.126 | 0.126 | 0.127 |
+| array (leakage and cell switching) | 0.045 | 0.044 | 0.045 |
+| total | 3.451 (0.690 mW) | 2.985 (0.597 mW) | 2.999 (0.600 mW) |
 
-The budget above replaces the plan's. It gives the control the lines that it drives across
-the array, which the plan left out, and it still adds up to 0.59 mW only if each block sheds
-what the table asks. The final circuit takes 0.690 mW in the CI run, so the power row stays
-open with its best figure (`doc/failures.rst`, Power).
+The write bitlines gave most of the saving: each write used to pull one line of every column to
+ground and restore it, and now a changing column swings each line by half the supply from the
+equalized level. Every column of the power bench changes in every cycle, so a column that keeps
+its data still costs the same half swing. Sharing the pair only when the data changes, as the
+cited scheme does, would spare those columns but not this bench. The budget above replaces the
+previous one. It is each block's present figure rounded up, and it adds up to the 0.6 mW of the
+specification, so a block that grows past its budget must be paid for by another. At half the 40 ps step cap the
+power bench gives 0.594 mW (`make record-half-cap`, -0.46 %).
 
 ## Simulation time
 
