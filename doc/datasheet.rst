@@ -66,7 +66,9 @@ Power-up
 
 The macro has no reset pin. Every self-timed latch of the control is cleared within the first
 cycle, whatever state it powers up in. The contents of the array are undefined after power-up,
-and a word may be overwritten during the first cycle.
+and a word may be overwritten during the first cycle. The write of the first cycle itself may not land: in 3 of 50
+mismatch samples at sf and -40 C the wordline opened before the first edge and closed before
+the new word had been driven onto the write bitlines (``make record-write-sf``).
 
 Timing diagram
 --------------
@@ -84,8 +86,10 @@ Timing diagram
                                            |<- write in the cells
 
 The value that an edge samples must be on each input from 0.074 ns after the edge until
-0.189 ns after it, the worse of ss and ff (pin setup and hold below). A register on the same
-clock that launches the inputs therefore needs a clock-to-output of at least 0.19 ns.
+0.169 ns after it, the worse of ss and ff (pin setup and hold below). A register on the same
+clock that launches the inputs therefore needs a clock-to-output of at least 0.17 ns. The
+OpenROAD flow of the self-test controller still holds the previous record's 0.189 ns, which is
+the stricter of the two.
 RD is valid from the access time until the next cycle's first RD change, so a flip-flop on the
 same clock samples it at the next rising edge.
 
@@ -95,8 +99,7 @@ same clock samples it at the next rising edge.
 
 The two plots show the last cycle of the model bench's transistor read, which reads row 9 on
 both ports (RD goes from all ones to all zeros) and writes 0x5555 into row 12, on the extracted
-column at tt and at ss (``make record-waveforms``). They were made on the earlier control, in
-which the write started after both strobes had closed.
+column at tt and at ss (``make record-waveforms``).
 
 Figures at each corner
 ----------------------
@@ -133,41 +136,41 @@ the extracted column with every other block as its schematic.
      - 1.551
      - CI, model_time bench, real-number model
    * - earliest RD change (ns)
-     - 1.693
-     - 2.782
-     - 1.109
-     - 2.260
-     - 1.470
-     - record, three-cycle read, extracted column, earlier control
-   * - shortest working period shown (ns)
+     - 1.755
+     - 2.892
+     - 1.139
+     - 2.330
+     - 1.528
+     - record, three-cycle read, extracted column
+   * - shortest working period (ns)
+     - 3.25
      - 5.0
-     - 5.0
-     - 5.0
-     - 5.0
-     - 5.0
-     - CI, cycle bench; the 34-cycle search was not finished on this control
+     -
+     - 4.0
+     -
+     - ``make record-period``, control bench with 50 samples and the 34-cycle sequence on the
+       whole macro, extracted column; ss also at -40 C; ff and fs not searched
    * - pin setup (ns)
      -
-     - -0.150
+     - -0.146
      - -0.074
      -
      -
-     - ``make record-pin-timing``, control and input register schematics, earlier control
+     - ``make record-pin-timing``, control and input register schematics
    * - pin hold (ns)
      -
-     - 0.189
-     - 0.091
+     - 0.169
+     - 0.081
      -
      -
-     - ``make record-pin-timing``, control and input register schematics, earlier control
+     - ``make record-pin-timing``, control and input register schematics
    * - energy a cycle, 200 MHz, alternating data (pJ)
-     - 3.55
-     - 2.83
-     - 4.43
-     - 2.84
-     - 4.42
-     - record, power bench, extracted column, earlier control (3.44 pJ at tt on the present
-       control, ``make record-energy``)
+     - 2.98
+     - 2.36
+     - 3.72
+     - 2.39
+     - 3.75
+     - record, power bench, extracted column
    * - leakage, clock stopped (uW)
      - 0.38
      - 0.62
@@ -183,27 +186,31 @@ the extracted column with every other block as its schematic.
      - 369.2
      - CI, snm bench, bitcell schematic
    * - write time, nominal (ns)
-     - 0.109
-     - 0.176
-     - 0.069
-     - 0.155
-     - 0.087
-     - record, write bench, extracted column, earlier control
+     - 0.117
+     - 0.188
+     - 0.074
+     - 0.169
+     - 0.093
+     - record, write bench, extracted column
    * - read bitline droop over 10 ns at 1.32 V and 125 C (mV)
      - 12.0
      - 12.6
      - 18.2
      - 12.3
      - 11.7
-     - record, droop bench, extracted column, earlier control
+     - record, droop bench, extracted column
 
 The write time row of the specification is the worst of 50 mismatch samples at ss and 1.08 V:
-0.235 ns at -40 C (CI). The earlier control's three-cycle record gave shorter periods than
-5 ns, but a sequence with cycles without a write and rewrites of a row read wrong there, so
-those figures were withdrawn. The write of the present control ends 0.38 ns or more before the
-next edge at ss, and the shortest period will be given once ``make record-period`` has run. Setup and hold are the same for all 29 inputs to within 1 ps. A negative setup means
-that data may still change after the CLK edge, because the register's clock lags CLK by 0.37 ns
-at ss and 0.17 ns at ff. The ff access time at the CI setting moves 1.2 % at reltol 1e-4, where
+WRITE_CI (CI). The shortest period was searched on the control bench with the period as a
+parameter, from 5 ns down in steps of 0.5 and then 0.25 ns, first at the nominal sample and then
+with 50 mismatch samples, and each point's result was run once on the whole macro with the
+34-cycle period sequence, which read no bit wrong at any of them. Below it the write's end is the first to fail: the
+write row below 10 % and WDEN low, with the previous DONE low before the start pulses end, at
+least 0.25 ns before the next edge. At 4.75 ns at ss the worst of 50 samples leaves 0.068 ns at
+-40 C and 0.223 ns at 125 C, at 3.0 ns at tt 0.219 ns, and at 3.75 ns at sf the nominal sample
+0.203 ns. Setup and hold are the same for all 29 inputs to within 1 ps. A negative setup means
+that data may still change after the CLK edge, because the register's clock lags CLK by 0.35 ns
+at ss and 0.16 ns at ff. The ff access time at the CI setting moves 1.2 % at reltol 1e-4, where
 it is 1.134 ns (``doc/failures.rst``).
 
 .. image:: access.png
@@ -230,8 +237,9 @@ Real-number model
 
 ``model/regfile.sv`` models the read path from parameters with physical names. The model bench
 simulates the blocks at each corner for them, runs the model in Icarus and compares its access
-time with a three-cycle transistor read of the whole macro. The model's error was 2.35 to 2.76 %
-over the five corners (CI, model bench), against the 10 % that the specification allows. Half the time-step cap moved the model's access time at
-ss by 0.2 % and the transistors' by 0.5 % (``make record-model-convergence``). The model also
+time with a three-cycle transistor read of the whole macro. The model's error was MODEL_ERR
+over the five corners (CI, model bench), against the 10 % that the specification allows. At ss
+half the time-step caps moved the transistors' read by 0.9 % and reltol 1e-4 by 1.1 %, while
+the model's access did not move (``make record-model-convergence``). The model also
 carries the march-C self-test and a seeded sequence of 1024 writes and dual reads, a quarter of
 them reading the row being written, with no wrong bit at any corner.

@@ -273,6 +273,18 @@ Access time at ff not converged at reltol 1e-3
    to 55 % more time in every whole-macro bench, which CI can't carry. The datasheet gives the ff
    access time of the tightest run, and the case stays in ``signoff/pending``.
 
+First-cycle write missed at sf after the driver change
+   The recorded write bench at sf, 1.08 V and -40 C (``make record-write-sf``, 50 samples) found
+   no crossing of the cell in samples 29, 33 and 50. In those samples the control's power-up
+   state opens the wordline before the first clock edge, as the bench's start already allowed,
+   and the write of the new word gets only the last 0.2 ns of that pulse. The old driver met it
+   with the line pulled low from a precharged pair through 1 um devices. The new one starts
+   from both lines at ground in this bench and lifts the high line through its 0.3 um pull-up,
+   which reached only 0.22 V before the row closed. Every other sample, and the 50 samples of
+   the ``write_time`` row at ss at both temperatures, wrote within the control's own pulse. The
+   datasheet states that a word may be overwritten in the first cycle after power-up. This one
+   is not fixed yet and stands in ``signoff/pending``.
+
 Leakage record read an input edge
    The datasheet record gave 12.9 uW of leakage at tt, where the previous record gave 0.38 uW.
    The sequences had been started 1 ns sooner, which moved the model stimulus's input edge from

@@ -173,43 +173,39 @@ at 5 ns with the slow and fast libraries, a 5 % derate and the macro's measured 
 
 ## Recorded runs
 
-These runs are longer than CI allows or lie outside the rows. Each is a make target. The rows
-marked "earlier control" were run on the control of the previous landing (two replicas, the
-write after both strobes) and were not run again on the present one, so they describe that
-circuit.
+These runs are longer than CI allows or lie outside the rows. Each is a make target. Rows marked
+"previous landing" ran on the circuit before this round's power changes (write bitlines
+restored high, a precharge and strobe set a port, two replica stacks, three register clock
+drivers a phase) and compare bench settings rather than the circuit.
 
 | Run | Command | View | Result |
 |---|---|---|---|
-| shortest working period, 34-cycle sequence, tt and ss (R19) | `make record-period` | extracted column | started at tt (3.5 and 3.0 ns) and ss (5.0, 4.75 and 4.5 ns) and stopped unfinished for lack of session time; no figure |
+| shortest working period (R25) | `make record-period` | extracted column | control bench, nominal then 50 samples: 3.25 ns at tt, 5.0 ns at ss (125 C and -40 C), 4.0 ns at sf; the 34-cycle sequence on the whole macro at each read no bit wrong. Below each, the write's end margin is the first to fail (the datasheet) |
 | energy by block, power bench at tt | `make record-energy` | extracted column | the table below |
-| block benches with the decoders reduced, against the full decoders and kit flip-flops, nominal sample at every corner of their rows (R23) | `make record-reduced-blocks` | extracted column, schematic blocks | no figure moved by more than 2.2 ps or 1 % (`doc/records/reduced_benches.rst`) |
-| block benches at half their step caps, the same points | `make record-reduced-convergence` | extracted column, schematic blocks | worst the control's write end margin at ss, 0.6069 ns against 0.6125 ns (-0.92 %, trapezoidal at 20 and 10 ps) |
-| RD loads as the kit flip-flop's input stage against the whole cell, tt, at the earlier 20 ps cap (R23) | `make record-read-loads` | extracted column | access 1.8702 ns both, power 0.68877 against 0.68872 mW, 10 to 15 % less CPU (`doc/records/reduced_macro.rst`) |
-| whole-macro benches at half their 40 ps step cap (R23) | `make record-half-cap` (the pairs were made by hand in copies of the project with the caps halved, before the target existed, and the target itself was run for the model bench at tt) | extracted column | cycle access within 0.61 % at every corner, power 0.21 %, the model's transistor read within 0.6 %, and no error, same-address error or flip count changed, checkerboard included (`doc/records/reduced_macro.rst`) |
-| cycle bench at half the 20 ps step cap and at reltol 1e-4, ss and ff (R10), earlier control | `make record-convergence` | extracted | ss: access 2.901 ns, 2.886 ns at half the cap (-0.5 %), 2.894 ns at reltol 1e-4 (-0.2 %). ff: 1.148 ns, 1.138 ns (-0.9 %), 1.134 ns (-1.2 %). Every run read with 0 errors and 0 same-address errors. |
-| power bench at tt at half the 20 ps step cap, earlier control | a copy of the final CI run's deck with a 10 ps cap | extracted | 0.708 mW against 0.710 mW (-0.2 %) |
-| shortest bench of each block at the crossings (below), earlier control | `make record-crossings` | extracted column, schematic blocks | every block works at every crossing |
+| whole-macro benches at half their 40 ps step cap | `make record-half-cap` for power at tt and cycle at ss | extracted column | power 0.59697 and 0.59422 mW (-0.46 %), ss access 3.014 and 2.990 ns (-0.8 %), no error count changed. The other points (every cycle corner, checkerboard, model) are from the previous landing, within 0.61 % (`doc/records/reduced_macro.rst`) |
+| cycle bench at half the 40 ps step cap and at reltol 1e-4, ss and ff (R10) | `make record-convergence` | extracted column | ss: access 3.014, 2.990 (-0.8 %) and 2.986 ns (-0.9 %). ff: 1.179, 1.182 (+0.3 %) and 1.169 ns (-0.8 %). Every run read with 0 errors and 0 same-address errors. |
+| model bench at ss at half its step caps and at reltol 1e-4 | `make record-model-convergence` | extracted column, model | model access 2.890 ns in all three; transistors 2.958, 2.931 (-0.9 %) and 2.925 ns (-1.1 %); access error 2.30, 1.40 and 1.20 %; no wrong bit in any run. The 1.1 % stands open in `signoff/pending` |
+| energy, write time, droop, leakage, earliest RD change at every corner | `make record-datasheet` | extracted column | the datasheet's corner table |
+| setup and hold of every input at the pins, ss and ff (R8) | `make record-pin-timing` | control and input register schematics, 10 ps cap | setup -0.146 ns (ss) and -0.074 ns (ff), hold 0.169 ns (ss) and 0.081 ns (ff), the same for all 29 inputs |
+| shortest bench of each block at the crossings (below) | `make record-crossings` | extracted column, schematic blocks | every block works at every crossing |
+| write at sf, 1.08 V, -40 C, 50 samples (R3) | `make record-write-sf` | extracted column | 47 samples written by the control's own pulse, worst 0.828 ns and next 0.214 ns; in samples 29, 33 and 50 the power-up state opened the wordline before the first edge and the cell was not written (`doc/failures.rst`, pending) |
+| read stack and sense trip mismatch at ss and sf, 100 samples (R5) | `make record-read-margin` | schematic | the replica factor of 1.55 (`doc/records/read_margin.rst`) |
+| one write and two reads at tt and ss with inner nets, and the butterfly at 1.08 V | `make record-waveforms`, `make record-butterfly` | extracted column, bitcell schematic | the datasheet's plots |
 | two columns abutted and extracted (R13) | `make record-column-pair` | extracted | 1.2 aF between RBL1 and the next RBL0 |
-| write at sf, 1.08 V, -40 C, 50 samples (R3) | `make record-write-sf` | schematic, first landing | worst 0.116 ns, every sample written by the control's own pulse |
-| read stack and sense trip mismatch at ss and sf, 100 samples (R5) | `make record-read-margin` | schematic, first landing | replica factor 1.55 with two stacks, `doc/records/read_margin.rst` |
-| setup and hold of every input at the pins, ss and ff (R8), earlier control | `make record-pin-timing` | control and input register schematics, 10 ps cap | setup -0.150 ns (ss) and -0.074 ns (ff), hold 0.189 ns (ss) and 0.091 ns (ff), the same for all 29 inputs. At ff half the cap moved no figure by a bisection step. |
-| model bench at ss at half its step caps and at reltol 1e-4, earlier control | `make record-model-convergence` | extracted column, model | model access 2.796, 2.790 (-0.2 %) and 2.796 ns; transistors 2.863, 2.848 (-0.5 %) and 2.856 ns (-0.2 %); access error 2.34, 2.04 and 2.10 %; no wrong bit in any run |
-| energy, write time, droop, leakage and shortest period at every corner, earlier control | `make record-datasheet` | extracted column | the datasheet's corner table |
-| one write and two reads at tt and ss with inner nets, and the butterfly at 1.08 V, earlier control | `make record-waveforms`, `make record-butterfly` | extracted column, bitcell schematic | the datasheet's plots (`make plots`) |
-| cycle bench at tt from three start seeds (R4) | `make record-start-seeds` | schematic, first landing | seeds 1, 2 and 3: 0 errors, access 1.640, 1.648 and 1.648 ns |
+| block benches with the decoders reduced, against the full decoders and kit flip-flops (R23), previous landing | `make record-reduced-blocks` | extracted column, schematic blocks | no figure moved by more than 2.2 ps or 1 % (`doc/records/reduced_benches.rst`) |
+| block benches at half their step caps, the same points, previous landing | `make record-reduced-convergence` | extracted column, schematic blocks | worst the control's write end margin at ss, 0.6069 ns against 0.6125 ns (-0.92 %, trapezoidal at 20 and 10 ps) |
+| RD loads as the kit flip-flop's input stage against the whole cell, tt (R23), previous landing | `make record-read-loads` | extracted column | access 1.8702 ns both, power 0.68877 against 0.68872 mW (`doc/records/reduced_macro.rst`) |
 
-The whole-macro benches now cap their step at 40 ps, where half the cap moves every figure by
-under 1 % at every corner and changes no error count. The 0.95 V point of the stretch read keeps
-20 ps, because at 40 ps its count of wrong bits moved from 125 to 139. Its run at 10 ps has not
-been made. At ff the access time moved by 1.2 % (14 ps) at reltol 1e-4 on the earlier control,
-at a 20 ps cap. The whole-macro benches keep reltol 1e-3, because 1e-4 takes about 2.5 times as
-long, and the reltol run has not been repeated on the present macro, so it stands open in
-`signoff/pending`. The last three records were run on the schematic of the first landing and
-were not run again on the drawn column.
+The whole-macro benches cap their step at 40 ps. The 0.95 V point of the stretch read keeps
+20 ps, because at 40 ps its count of wrong bits moved from 125 to 139 on the previous landing.
+Its run at 10 ps has not been made. The cycle bench at ss and ff now moves by under 1 % at half
+the cap and at reltol 1e-4, so the whole-macro benches keep reltol 1e-3. The start-seed record
+of the first landing (R4) was not run again, because it rewrites the cycle stimulus that the
+other records read, and it is no longer given.
 
-In the model bench every time moved by under 1 % at half the caps, while the access error, a
-difference of two times, moved by up to 0.6 points (2.52 % at 20 ps and 3.09 % at 40 ps, ss). We
-take the error as converged to that 0.6 points, well inside the 10 % that the row allows.
+In the model bench at ss the transistor read moved by 0.9 % at half the caps and by 1.1 % at
+reltol 1e-4, while the model's access did not move, so the access error went from 2.30 to
+1.20 %. That error is well inside the 10 % that the row allows, and the 1.1 % stands open.
 
 The crossings are slow and cold (ss, 1.08 V, -40 C), and fast and hot at the lowest supply (ff
 and fs, 1.08 V, 125 C). Every bench ran at its nominal sample. The block benches of the
@@ -220,13 +216,13 @@ capacitor of the PDK, so the crossing of passives against transistors does not a
 | Block | Bench and figure | ss, -40 C | ff, 125 C | fs, 125 C |
 |---|---|---|---|---|
 | bitcell | `snm`, hold SNM at 1.08 V | 487 mV | 390 mV | 404 mV |
-| write path | `write`, wordline to crossing | 0.182 ns | 0.105 ns | 0.125 ns |
+| write path | `write`, wordline to crossing | 0.195 ns | 0.113 ns | 0.134 ns |
 | column and sense | `droop`, 10 ns | 12.3 mV | 16.4 mV | 10.2 mV |
-| control | `control`, worst strobe level over the supply / SAE width | 1.021 / 0.516 ns | 1.008 / 0.313 ns | 1.013 / 0.386 ns |
-| whole macro | `cycle`, access and errors | 3.005 ns, 0 | 1.741 ns, 0 | 2.202 ns, 0 |
-| row decoder | `blocks/decoder.sp`, far-end rise / highest unselected line | 0.120 ns / 5.0 % | 0.094 ns / 6.6 % | 0.119 ns / 5.4 % |
-| write driver | `blocks/write_driver.sp`, swing / errors | 0.288 ns / 0 | 0.170 ns / 0 | 0.199 ns / 0 |
-| input register flop | `blocks/flop.sp`, clock to Q / race errors | 0.454 ns / 0 | 0.280 ns / 0 | 0.355 ns / 0 |
+| control | `control`, worst strobe level over the supply / SAE width | 1.019 / 0.425 ns | 1.006 / 0.249 ns | 1.010 / 0.320 ns |
+| whole macro | `cycle`, access and errors | 3.110 ns, 0 | 1.808 ns, 0 | 2.300 ns, 0 |
+| row decoder | `blocks/decoder.sp`, far-end rise / highest unselected line | 0.136 ns / 2.2 % | 0.109 ns / 3.0 % | 0.135 ns / 2.5 % |
+| write driver | `blocks/write_driver.sp`, swing / errors | WD_SS / 0 | 0.156 ns / 0 | 0.185 ns / 0 |
+| input register flop | `blocks/flop.sp`, clock to Q / race errors | FLOP_SS / 0 | 0.287 ns / 0 | 0.374 ns / 0 |
 
 ## Energy by block
 
