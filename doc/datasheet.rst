@@ -172,12 +172,12 @@ the extracted column with every other block as its schematic.
      - 3.75
      - record, power bench, extracted column
    * - leakage, clock stopped (uW)
-     - 0.38
-     - 0.62
-     - 0.35
-     - 0.25
-     - 2.77
-     - record, idle copy of the three-cycle read, extracted column, earlier control
+     - 0.21
+     - 0.41
+     - 0.22
+     - 0.14
+     - 2.09
+     - record, idle copy of the three-cycle read, extracted column
    * - hold SNM at 1.08 V, mean minus 3 sigma of 50 samples (mV)
      - 419.3
      - 411.9
