@@ -104,11 +104,12 @@ sample of its four corners (`doc/records/reduced_benches.rst`). Its figures, wor
 | Figure | Meaning | ss, 125 C | ss, -40 C | sf | ff |
 |---|---|---|---|---|---|
 | end_margin_ns | next edge to the later of the row below 10 % and WDEN low, and the previous DONE low to the end of STP and STP0 | 0.504 | 0.380 | 1.340 | |
-| order_ns | the least of: the row's nodes cross after both read wordlines are below 10 %; the low write bitline passes half the supply after the row is below 10 %; the replica's target changes after WDEN falls and before it rises | 0.148 | | 0.128 | 0.071 |
+| order_ns | the least of: the row's nodes cross after both read wordlines are below 10 %; the low write bitline passes 40 % of the supply after the row is below 10 %; the replica's target changes after WDEN falls and before it rises | 0.148 | | 0.128 | 0.071 |
 | read_errors | bits read wrong on both ports in the four cycles | 0 | | 0 | 0 |
 
-At ss and 125 C (nominal sample) the write row closes 0.61 ns and WDEN falls 0.67 ns before
-the next edge, and DONE has fallen 1.0 ns before the next STP ends.
+At ss and 125 C (nominal sample, the 5 ns run of `make record-period`) the later of the write
+row below 10 % and WDEN low comes 0.64 ns before the next edge, and DONE has fallen 1.25 ns
+before the next STP ends.
 
 ## The drawn column
 
@@ -189,7 +190,7 @@ drivers a phase) and compare bench settings rather than the circuit.
 | setup and hold of every input at the pins, ss and ff (R8) | `make record-pin-timing` | control and input register schematics, 10 ps cap | setup -0.146 ns (ss) and -0.074 ns (ff), hold 0.169 ns (ss) and 0.081 ns (ff), the same for all 29 inputs |
 | shortest bench of each block at the crossings (below) | `make record-crossings` | extracted column, schematic blocks | every block works at every crossing |
 | write at sf, 1.08 V, -40 C, 50 samples (R3) | `make record-write-sf` | extracted column | 47 samples written by the control's own pulse, worst 0.828 ns and next 0.214 ns; in samples 29, 33 and 50 the power-up state opened the wordline before the first edge and the cell was not written (`doc/failures.rst`, pending) |
-| read stack and sense trip mismatch at ss and sf, 100 samples (R5) | `make record-read-margin` | schematic | the replica factor of 1.55 (`doc/records/read_margin.rst`) |
+| read stack and sense trip mismatch at ss and sf, 100 samples (R5) | `make record-read-margin` | bitcell and sense schematics, first landing | the replica factor of 1.55 (`doc/records/read_margin.rst`). The bitcell and the sense are unchanged since, and the run was not repeated |
 | one write and two reads at tt and ss with inner nets, and the butterfly at 1.08 V | `make record-waveforms`, `make record-butterfly` | extracted column, bitcell schematic | the datasheet's plots |
 | two columns abutted and extracted (R13) | `make record-column-pair` | extracted | 1.2 aF between RBL1 and the next RBL0 |
 | block benches with the decoders reduced, against the full decoders and kit flip-flops (R23), previous landing | `make record-reduced-blocks` | extracted column, schematic blocks | no figure moved by more than 2.2 ps or 1 % (`doc/records/reduced_benches.rst`) |
@@ -208,9 +209,7 @@ reltol 1e-4, while the model's access did not move, so the access error went fro
 1.20 %. That error is well inside the 10 % that the row allows, and the 1.1 % stands open.
 
 The crossings are slow and cold (ss, 1.08 V, -40 C), and fast and hot at the lowest supply (ff
-and fs, 1.08 V, 125 C). Every bench ran at its nominal sample. The block benches of the
-record failed on an include path in its first run, and were run again by the same script once
-the path was mended. The design has no resistor or
+and fs, 1.08 V, 125 C). Every bench ran at its nominal sample. The design has no resistor or
 capacitor of the PDK, so the crossing of passives against transistors does not apply.
 
 | Block | Bench and figure | ss, -40 C | ff, 125 C | fs, 125 C |
