@@ -220,8 +220,8 @@ capacitor of the PDK, so the crossing of passives against transistors does not a
 | control | `control`, worst strobe level over the supply / SAE width | 1.019 / 0.425 ns | 1.006 / 0.249 ns | 1.010 / 0.320 ns |
 | whole macro | `cycle`, access and errors | 3.110 ns, 0 | 1.808 ns, 0 | 2.300 ns, 0 |
 | row decoder | `blocks/decoder.sp`, far-end rise / highest unselected line | 0.136 ns / 2.2 % | 0.109 ns / 3.0 % | 0.135 ns / 2.5 % |
-| write driver | `blocks/write_driver.sp`, swing / errors | WD_SS / 0 | 0.156 ns / 0 | 0.185 ns / 0 |
-| input register flop | `blocks/flop.sp`, clock to Q / race errors | FLOP_SS / 0 | 0.287 ns / 0 | 0.374 ns / 0 |
+| write driver | `blocks/write_driver.sp`, swing / errors | 0.258 ns / 0 | 0.156 ns / 0 | 0.185 ns / 0 |
+| input register flop | `blocks/flop.sp`, clock to Q / race errors | 0.471 ns / 0 | 0.287 ns / 0 | 0.374 ns / 0 |
 
 ## Energy by block
 
