@@ -81,7 +81,7 @@ Timing diagram
    RWL         ____/""""""""\_____________________  (read ports)
    SAE                      _/""\__
    RD0/RD1 =====old word=======X========== new word ================X
-                               |<- access, 1.2 to 3.1 ns
+                               |<- access, 1.2 to 3.0 ns
    WWL                         ____/"""\____  (only if WE, from DONE)
                                            |<- write in the cells
 
@@ -122,19 +122,19 @@ the extracted column with every other block as its schematic.
      - fs
      - Run and view
    * - read access (ns)
-     - 1.870
-     - 3.094
-     - 1.213
-     - 2.490
-     - 1.617
+     - 1.825
+     - 3.014
+     - 1.179
+     - 2.424
+     - 1.584
      - CI, cycle bench, extracted column
    * - read access, model (ns)
-     - 1.798
-     - 2.982
-     - 1.168
-     - 2.405
-     - 1.551
-     - CI, model_time bench, real-number model
+     - 1.744
+     - 2.890
+     - 1.135
+     - 2.332
+     - 1.508
+     - CI, model bench, real-number model
    * - earliest RD change (ns)
      - 1.755
      - 2.892
@@ -201,7 +201,9 @@ the extracted column with every other block as its schematic.
      - record, droop bench, extracted column
 
 The write time row of the specification is the worst of 50 mismatch samples at ss and 1.08 V:
-WRITE_CI (CI). The shortest period was searched on the control bench with the period as a
+0.234 ns at -40 C and 0.591 ns at 125 C (CI). The 0.591 ns is sample 33, in which the power-up
+state opens the wordline in the bench's first cycle before the new word is driven. The next
+worst is 0.220 ns. The shortest period was searched on the control bench with the period as a
 parameter, from 5 ns down in steps of 0.5 and then 0.25 ns, first at the nominal sample and then
 with 50 mismatch samples, and each point's result was run once on the whole macro with the
 34-cycle period sequence, which read no bit wrong at any of them. Below it the write's end is the first to fail: the
@@ -210,8 +212,8 @@ least 0.25 ns before the next edge. At 4.75 ns at ss the worst of 50 samples lea
 -40 C and 0.223 ns at 125 C, at 3.0 ns at tt 0.219 ns, and at 3.75 ns at sf the nominal sample
 0.203 ns. Setup and hold are the same for all 29 inputs to within 1 ps. A negative setup means
 that data may still change after the CLK edge, because the register's clock lags CLK by 0.35 ns
-at ss and 0.16 ns at ff. The ff access time at the CI setting moves 1.2 % at reltol 1e-4, where
-it is 1.134 ns (``doc/failures.rst``).
+at ss and 0.16 ns at ff. The access times at ss and ff move by under 1 % at half the step cap and
+at reltol 1e-4 (``make record-convergence``).
 
 .. image:: access.png
 
@@ -237,7 +239,7 @@ Real-number model
 
 ``model/regfile.sv`` models the read path from parameters with physical names. The model bench
 simulates the blocks at each corner for them, runs the model in Icarus and compares its access
-time with a three-cycle transistor read of the whole macro. The model's error was MODEL_ERR
+time with a three-cycle transistor read of the whole macro. The model's error was 2.22 to 2.90 %
 over the five corners (CI, model bench), against the 10 % that the specification allows. At ss
 half the time-step caps moved the transistors' read by 0.9 % and reltol 1e-4 by 1.1 %, while
 the model's access did not move (``make record-model-convergence``). The model also
