@@ -295,7 +295,7 @@ On a fresh machine, two commands do all the set-up:
 
 ```
 make typical    # builds the netlists, the column layout and the stimuli, then writes and reads the checkerboard at tt
-make test       # the unit tests of the SNM fit, the stimulus, the readout, the model bench, the pin-timing sweep and the layout rule script
+make test       # the unit tests of the SNM fit, the stimulus, the readout, the model bench, the pin-timing sweep, the period search's judge and the layout rule script
 ```
 
 CI runs `.ci/run`, which installs what is missing, runs `make test` and `make rules` (our own
@@ -313,7 +313,7 @@ configuration in `signoff/`, and prints the pending list.
 | `rtl/` | the march-C self-test controller |
 | `flow/` | the controller's OpenROAD flow settings, SDC and the macro's pin figures |
 | `benches/` | the signoff benches (snm, write, droop, read_margin, control, cycle, checkerboard, power, model, model_time, bist, bist_reset, flow, column_droop), block benches and recorded runs |
-| `python/regfile/` | the butterfly SNM fit, the whole-macro stimulus and sequences, the readout of its waveforms, the model bench's parameters and figures, the pin-timing sweep, the energy split by block, the layout rule script and the datasheet plots |
+| `python/regfile/` | the butterfly SNM fit, the whole-macro stimulus and sequences, the readout of its waveforms, the model bench's parameters and figures, the pin-timing sweep, the period search's judge, the energy split by block, the layout rule script and the datasheet plots |
 | `signoff/` | the configurations of the macro and the drawn column, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet with its plots, design review table, design failures, recorded results |
