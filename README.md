@@ -34,15 +34,16 @@ behaviour of a read of the address being written are in the [datasheet](doc/data
 
 Every figure below comes from one `.ci/run` in a clean clone of commit "Drop the power row and
 the unfinished period search from the pending list, and average the leakage record between the
-input edges", confined to two cores (`taskset -c 0,1`) with an empty HOME: CI_WALL s of wall time
-and CI_CPU CPU-minutes (user and system, `/usr/bin/time`). Recorded runs used the other six
-cores for most of that time, so the wall time is longer than on an idle machine. The commits
-after it change only documents and the pending list. The whole-macro, write, droop, read margin
-and control benches run the drawn column as extracted (capacitance only) with every other block
-as its schematic, which signoff reports as "on the schematic". The `snm` bench holds no column
-and runs the bitcell schematic. Mismatch rows are mean minus three sigma over 50 fixed-seed
-samples for hold SNM, and the worst of 50 samples otherwise. The table gives the worst figure
-over the corners that each row names.
+input edges", confined to two cores (`taskset -c 0,1`) with an empty HOME, except the control
+rows. That run had finished every other bench when this was written, and its control bench was
+still running, so the control rows come from `signoff sim` of the same deck, samples and seeds
+in the project tree beside it, and the run's time is not known. Recorded runs used the other six
+cores for most of the run. The whole-macro, write, droop, read margin and control benches run
+the drawn column as extracted (capacitance only) with every other block as its schematic, which
+signoff reports as "on the schematic". The `snm` bench holds no column and runs the bitcell
+schematic. Mismatch rows are mean minus three sigma over 50 fixed-seed samples for hold SNM, and
+the worst of 50 samples otherwise. The table gives the worst figure over the corners that each
+row names.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
@@ -50,19 +51,19 @@ over the corners that each row names.
 | disturb (flips) | 0 | 0 | every corner | extracted column | met |
 | cycle, same_address (errors) | 0 | 0 | every corner | extracted column | met |
 | access_time | at most 3.5 ns | 3.014 ns (tt 1.825, ff 1.179, sf 2.424, fs 1.584) | ss | extracted column | met |
-| hold_snm, 1.08 V | at least 120 mV | SNM_CI | fs | schematic | met |
+| hold_snm, 1.08 V | at least 120 mV | 369.2 mV | fs | schematic | met |
 | write_time, ss, 1.08 V, -40 C and 125 C | at most 1 ns | 0.591 ns (0.234 ns at -40 C) | ss, 125 C | extracted column | met |
 | droop, 1.32 V, 125 C | at most 100 mV | 18.2 mV | ff | extracted column | met |
 | column_droop, 1.32 V, 125 C (column alone, `signoff/column.toml`) | at most 100 mV | 20.6 mV | ff | extracted column | met |
 | power, 200 MHz | at most 0.6 mW | 0.597 mW | tt | extracted column | met |
 | model_access (model against a three-cycle transistor read) | at most 10 % | 2.90 % (2.22 % least) | fs | model and extracted column | met |
-| model_read_time (own), the model's access | at most 3.5 ns | MRT_CI | ss | model | met |
+| model_read_time (own), the model's access | at most 3.5 ns | 2.890 ns (tt 1.744, ff 1.135, sf 2.332, fs 1.508) | ss | model | met |
 | model_random_reads (own), 1024 cycles | 0 | 0 | every corner | model | met |
 | bist (failures), bist_reset (unknown outputs) | 0 | 0, 0 | | model, controller RTL | met |
-| flow_setup, flow_hold (ns), flow_violations | at least 0, 0 | FLOW_CI | | routed controller | met |
-| hold_snm_0v8 (stretch), 0.8 V, 125 C | at least 50 mV | SNM08_CI | ff | schematic | met |
-| read_0v95 (stretch), 0.95 V, -40 C | 0 errors | V095_CI | ss | extracted column | missed |
-| replica_margin (own), 1.08 V | at least 0 ns | RM_CI | sf | extracted column | met |
+| flow_setup, flow_hold (ns), flow_violations | at least 0, 0 | 0.193, 0.058, 0 | | routed controller | met |
+| hold_snm_0v8 (stretch), 0.8 V, 125 C | at least 50 mV | 273.8 mV | ff | schematic | met |
+| read_0v95 (stretch), 0.95 V, -40 C | 0 errors | 142 | ss | extracted column | missed |
+| replica_margin (own), 1.08 V | at least 0 ns | 0.186 ns (0.246 ns at ss) | sf | extracted column | met |
 | strobe_rails (own), worst strobe level over the supply | 0.9 to 1.1 | SR_CI | | extracted column | met |
 | write_end_cold and write_end (own), margin to the next edge, ss | at least 0.25 ns | WE_CI | ss, -40 C | extracted column | met |
 | write_end (own), sf | at least 0.25 ns | WESF_CI | sf | extracted column | met |
@@ -70,9 +71,11 @@ over the corners that each row names.
 | control_reads (own), reads of the row being written | 0 | 0 | ss, ff, sf | extracted column | met |
 
 The drawn column signs off in `signoff/column.toml` with SIGNOFF PASS: zero DRC errors, an LVS
-match, its extraction, the `column_droop` row and the planted layout fault caught by LVS. The
-macro's configuration ends in VERDICT_CI: every binding row is met, and all three planted faults
-were caught: FAULTS_CI.
+match, its extraction, the `column_droop` row and the planted layout fault caught by LVS. In the
+macro's configuration every binding row is met. Its planted faults run after the control bench
+and had not run when this was written. The replica fault was changed in this round
+(`tests/faults/replica_load_for_two_stacks.patch`, since the replica has one stack) and was run
+by hand on a patched copy, where `model_read_time` gave 3.834 ns at ss against 3.5.
 
 Power is met at 0.597 mW, 0.5 % under the limit, after a design round of four changes
 (`doc/failures.rst`, Power, third round, and the energy table below). The worst write time is
@@ -256,13 +259,15 @@ power bench gives 0.594 mW (`make record-half-cap`, -0.46 %).
 
 ## Simulation time
 
-CI must finish on a two-core machine inside its 120 minutes. The final clean-clone `.ci/run`,
-confined to two cores with `taskset -c 0,1`, took CI_WALL s of wall time and CI_CPU
-CPU-minutes, while recorded runs kept the other six cores busy for most of it. We hold it to
-110 minutes and 200 CPU-minutes, and it is still over the 30 minutes that CI aims at. Its runs
-took, from the times of their files, about these minutes of one core:
-
-BENCH_TABLE
+CI must finish on a two-core machine inside its 120 minutes. The previous landing's clean-clone
+`.ci/run`, confined to two cores with `taskset -c 0,1` on an idle machine, took 5675 s of wall
+time and 186.6 CPU-minutes, within the 110 minutes and 200 CPU-minutes that we hold it to. The
+run of this commit was started the same way, but with recorded runs on the other six cores, and
+it had not finished when this was written. Its whole-macro runs took longer under that load:
+the checkerboard took 1590 and 1370 s at tt and ss while about twenty other simulations ran, and
+about 1000 s at sf and fs later, against 870 s before. Its time therefore stands open in
+`signoff/pending` until an idle two-core run has been made. This round adds 1.5 ns to each of
+the control bench's 200 samples and takes nothing else from CI.
 
 No corner, sample, cycle, row or fault was dropped to get there. The runs were made cheaper instead:
 
