@@ -64,10 +64,10 @@ row names.
 | hold_snm_0v8 (stretch), 0.8 V, 125 C | at least 50 mV | 273.8 mV | ff | schematic | met |
 | read_0v95 (stretch), 0.95 V, -40 C | 0 errors | 142 | ss | extracted column | missed |
 | replica_margin (own), 1.08 V | at least 0 ns | 0.186 ns (0.246 ns at ss) | sf | extracted column | met |
-| strobe_rails (own), worst strobe level over the supply | 0.9 to 1.1 | SR_CI | | extracted column | met |
-| write_end_cold and write_end (own), margin to the next edge, ss | at least 0.25 ns | WE_CI | ss, -40 C | extracted column | met |
-| write_end (own), sf | at least 0.25 ns | WESF_CI | sf | extracted column | met |
-| control_order (own), orders inside the cycle | at least 0.05 ns | CO_CI | ff | extracted column | met |
+| strobe_rails (own), worst strobe level over the supply | 0.9 to 1.1 | 1.007 to 1.016 | ff, sf | extracted column | met |
+| write_end_cold and write_end (own), margin to the next edge, ss | at least 0.25 ns | 0.318 ns (0.472 ns at 125 C) | ss, -40 C | extracted column | met |
+| write_end (own), sf | at least 0.25 ns | 1.291 ns | sf | extracted column | met |
+| control_order (own), orders inside the cycle | at least 0.05 ns | 0.077 ns | ff | extracted column | met |
 | control_reads (own), reads of the row being written | 0 | 0 | ss, ff, sf | extracted column | met |
 
 The drawn column signs off in `signoff/column.toml` with SIGNOFF PASS: zero DRC errors, an LVS
@@ -104,13 +104,13 @@ over four cycles: a write of 1, a write of 0 while the row is read on both ports
 without a write and a write after it. Each decoder is cut to the selected row's driver with the
 other rows' enable devices as its load, and the RD loads to the kit flip-flop's input stage.
 Against the full decoders and flip-flops no figure moved by more than 2.2 ps at the nominal
-sample of its four corners (`doc/records/reduced_benches.rst`). Its figures, worst of 50 samples each (CI run):
+sample of its four corners (`doc/records/reduced_benches.rst`). Its figures, worst of 50 samples each (`signoff sim` beside the CI run, the same samples):
 
 | Figure | Meaning | ss, 125 C | ss, -40 C | sf | ff |
 |---|---|---|---|---|---|
-| end_margin_ns | next edge to the later of the row below 10 % and WDEN low, and the previous DONE low to the end of STP and STP0 | 0.504 | 0.380 | 1.340 | |
-| order_ns | the least of: the row's nodes cross after both read wordlines are below 10 %; the low write bitline passes 40 % of the supply after the row is below 10 %; the replica's target changes after WDEN falls and before it rises | 0.148 | | 0.128 | 0.071 |
-| read_errors | bits read wrong on both ports in the four cycles | 0 | | 0 | 0 |
+| end_margin_ns | next edge to the later of the row below 10 % and WDEN low, and the previous DONE low to the end of STP and STP0 | 0.472 | 0.318 | 1.291 | |
+| order_ns | the least of: the row's nodes cross after both read wordlines are below 10 %; the low write bitline passes 40 % of the supply after the row is below 10 %; the replica's target changes after WDEN falls and before it rises | 0.164 | 0.181 | 0.142 | 0.077 |
+| read_errors | bits read wrong on both ports in the four cycles | 0 | 0 | 0 | 0 |
 
 At ss and 125 C (nominal sample, the 5 ns run of `make record-period`) the later of the write
 row below 10 % and WDEN low comes 0.64 ns before the next edge, and DONE has fallen 1.25 ns
