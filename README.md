@@ -35,9 +35,9 @@ behaviour of a read of the address being written are in the [datasheet](doc/data
 Every figure below comes from one `.ci/run` in a clean clone of commit "Drop the power row and
 the unfinished period search from the pending list, and average the leakage record between the
 input edges", confined to two cores (`taskset -c 0,1`) with an empty HOME, except the control
-rows. That run had finished every other bench when this was written, and its control bench was
-still running, so the control rows come from `signoff sim` of the same deck, samples and seeds
-in the project tree beside it, and the run's time is not known. Recorded runs used the other six
+rows and the two `model_time` rows. That run was still in its control bench when this was
+written, so those rows come from `signoff sim` of the same decks, samples and seeds in the
+project tree beside it, and the run's time is not known. Recorded runs used the other six
 cores for most of the run. The whole-macro, write, droop, read margin and control benches run
 the drawn column as extracted (capacitance only) with every other block as its schematic, which
 signoff reports as "on the schematic". The `snm` bench holds no column and runs the bitcell
