@@ -204,8 +204,9 @@ The write time row of the specification is the worst of 50 mismatch samples at s
 0.234 ns at -40 C and 0.591 ns at 125 C (CI). The 0.591 ns is sample 33, in which the power-up
 state opens the wordline in the bench's first cycle before the new word is driven. The next
 worst is 0.220 ns. The shortest period was searched on the control bench with the period as a
-parameter, from 5 ns down in steps of 0.5 and then 0.25 ns, first at the nominal sample and then
-with 50 mismatch samples, and each point's result was run once on the whole macro with the
+parameter, from 5 ns down in steps of 0.5 and then 0.25 ns (and at 4.75 ns at ss in a second
+run with ``POINTS`` and ``PERIODS`` set), first at the nominal sample and then with 50 mismatch
+samples, and each point's result was run once on the whole macro with the
 34-cycle period sequence, which read no bit wrong at any of them. Below it the write's end is the first to fail: the
 write row below 10 % and WDEN low, with the previous DONE low before the start pulses end, at
 least 0.25 ns before the next edge. At 4.75 ns at ss the worst of 50 samples leaves 0.068 ns at
