@@ -1,6 +1,6 @@
 """Setup and hold of every input at the macro's pins, by bisection on the input register with its clock path.
 
-usage: python3 -m regfile.pin_timing OUT TABLE [--corners ss ff] [--cap PS] [--steps N]
+usage: python3 -m regfile.pin_timing OUT TABLE [--corners ss ss_-40 sf ff] [--cap PS] [--steps N]
 """
 
 import argparse
@@ -34,7 +34,11 @@ class Corner:
     extremes: str  # res, cap and hbt section
 
 
+# The register's clock path is slowest at ss and -40 C, which sets hold, and sf at -40 C pairs
+# slow clock inverters with fast data.
 CORNERS = {"ss": Corner("ss", 1.08, 125, "wcs"),
+           "ss_-40": Corner("ss", 1.08, -40, "wcs"),
+           "sf": Corner("sf", 1.08, -40, "typ"),
            "ff": Corner("ff", 1.32, -40, "bcs")}
 
 # PINS AND REGISTER OUTPUTS, in the register's bit order
@@ -420,7 +424,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m regfile.pin_timing")
     parser.add_argument("out", help="folder for the runs, one below it for each corner")
     parser.add_argument("table", help="file for the table, written only when every corner has finished")
-    parser.add_argument("--corners", nargs="+", default=["ss", "ff"], choices=sorted(CORNERS))
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=sorted(CORNERS))
     parser.add_argument("--cap", type=float, default=CAP * 1e12, help="time step cap in ps")
     parser.add_argument("--steps", type=int, default=STEPS)
     args = parser.parse_args(argv)
