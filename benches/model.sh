@@ -55,8 +55,16 @@ trip=$(sed -n 's/^sense_trip_v *= *\([-0-9.e+]*\).*/\1/p' sense_trip/run.log)
 [ -n "$trip" ] || { echo "model: no sense trip in $SIGNOFF_DIR/sense_trip/run.log" >&2; exit 1; }
 block read_current "$root/benches/model/read_current.inc" ".param sense_trip=$trip"
 block bitline "$root/benches/model/bitline.inc" ".param sense_trip=$trip"
+
+# The replica's own trip sets the swing of its current and bitline runs and the start of its gate
+# delay in the read path.
+block replica_trip "$root/benches/model/replica_trip.inc"
+replica_trip=$(sed -n 's/^replica_trip_v *= *\([-0-9.e+]*\).*/\1/p' replica_trip/run.log)
+[ -n "$replica_trip" ] || { echo "model: no replica trip in $SIGNOFF_DIR/replica_trip/run.log" >&2; exit 1; }
+block replica_current "$root/benches/model/replica_current.inc" ".param replica_trip=$replica_trip"
+block replica_bitline "$root/benches/model/replica_bitline.inc" ".param replica_trip=$replica_trip"
 block read_path "$root/benches/read_path.inc $root/benches/model/read_path.ctl" \
-    ".include $root/benches/read_path_reduced.inc"
+    ".include $root/benches/read_path_reduced.inc" ".param replica_trip=$replica_trip"
 
 # FIGURES
 figures=("$root" "$SIGNOFF_VDD")
