@@ -12,7 +12,8 @@ python=(env PYTHONPATH="$root/python" python3)
 
 # PARAMETERS
 "${python[@]}" -m regfile.model_bench parameters "$vdd" \
-    sense_trip/run.log read_current/run.log bitline/run.log read_path/run.log > parameters.txt
+    sense_trip/run.log read_current/run.log bitline/run.log \
+    replica_trip/run.log replica_current/run.log replica_bitline/run.log read_path/run.log > parameters.txt
 
 # MODEL
 defines=()

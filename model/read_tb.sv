@@ -7,7 +7,10 @@ module read_tb #(
   parameter real read_current_ua = 20.0,
   parameter real bitline_capacitance_ff = 20.0,
   parameter real sense_trip_v = 0.70,
-  parameter real replica_delay_ns = 0.60,
+  parameter real replica_capacitance_ff = 30.0,
+  parameter real replica_current_ua = 50.0,
+  parameter real replica_trip_v = 0.70,
+  parameter real replica_trip_to_done_ns = 0.30,
   parameter real strobe_width_ns = 0.30,
   parameter real strobe_to_output_ns = 0.30
 );
@@ -24,7 +27,9 @@ module read_tb #(
   regfile #(
     .supply_v(supply_v), .clock_to_wordline_ns(clock_to_wordline_ns), .read_current_ua(read_current_ua),
     .bitline_capacitance_ff(bitline_capacitance_ff), .sense_trip_v(sense_trip_v),
-    .replica_delay_ns(replica_delay_ns), .strobe_width_ns(strobe_width_ns),
+    .replica_capacitance_ff(replica_capacitance_ff), .replica_current_ua(replica_current_ua),
+    .replica_trip_v(replica_trip_v), .replica_trip_to_done_ns(replica_trip_to_done_ns),
+    .strobe_width_ns(strobe_width_ns),
     .strobe_to_output_ns(strobe_to_output_ns)
   ) dut (.*);
 

@@ -4,14 +4,17 @@
 module regfile #(
   // defaults are the model bench's block runs at tt on the extracted column
   parameter real supply_v = 1.20,
-  parameter real clock_to_wordline_ns = 0.844,   // CLK 50 % to the far cell's RWL 50 %
-  parameter real read_current_ua = 45.2,         // one read stack, averaged from VDD down to the trip
-  parameter real bitline_capacitance_ff = 19.9,  // extracted RBL with its stacks, precharge and sense gate
-  parameter real sense_trip_v = 0.706,           // skewed inverter of rbl_sense
-  parameter real replica_delay_ns = 0.594,       // replica RWL 50 % to DONE 50 %
-  parameter real strobe_width_ns = 0.315,        // SAE high, the latch's open window
-  parameter real strobe_to_output_ns = 0.250,    // DONE 50 % to RD 50 % at the flip-flop load
-  parameter real write_done_ns = 3.75            // the written word is in the cells, WDEN low
+  parameter real clock_to_wordline_ns = 0.844,    // CLK 50 % to the far cell's RWL 50 %
+  parameter real read_current_ua = 45.2,          // one read stack, averaged from VDD down to the trip
+  parameter real bitline_capacitance_ff = 19.9,   // extracted RBL with its stacks, precharge and sense gate
+  parameter real sense_trip_v = 0.706,            // skewed inverter of rbl_sense
+  parameter real replica_capacitance_ff = 31.2,   // replica bitline, 1.55 bitlines' load with its inverter gate
+  parameter real replica_current_ua = 45.2,       // replica stack, averaged from VDD down to its trip
+  parameter real replica_trip_v = 0.706,          // skewed inverter of the replica
+  parameter real replica_trip_to_done_ns = 0.254, // replica bitline at its trip to DONE 50 %
+  parameter real strobe_width_ns = 0.315,         // SAE high, the latch's open window
+  parameter real strobe_to_output_ns = 0.250,     // DONE 50 % to RD 50 % at the flip-flop load
+  parameter real write_done_ns = 3.75             // the written word is in the cells, WDEN low
 ) (
   input  logic        clk,
   input  logic        we,
@@ -30,6 +33,11 @@ module regfile #(
   // constant current. fF times V over uA is ns.
   localparam real bitline_fall_ns = bitline_capacitance_ff * (supply_v - sense_trip_v) / read_current_ua;
   localparam real trip_ns = clock_to_wordline_ns + bitline_fall_ns;
+
+  // The replica's bitline falls in the same way from its own RWL, taken to rise with the far
+  // cell's, and its inverter then raises DONE, which opens the strobe.
+  localparam real replica_fall_ns = replica_capacitance_ff * (supply_v - replica_trip_v) / replica_current_ua;
+  localparam real replica_delay_ns = replica_fall_ns + replica_trip_to_done_ns;
   localparam real strobe_ns = clock_to_wordline_ns + replica_delay_ns;
   localparam real close_ns = strobe_ns + strobe_width_ns;
   localparam bit tripped_in_time = trip_ns <= close_ns;

@@ -20,10 +20,13 @@ def test_each_parameter_takes_the_slower_port():
     assert found["read_current_ua"] == 41.0
     assert found["bitline_capacitance_ff"] == pytest.approx(19.8967)
     assert found["clock_to_wordline_ns"] == pytest.approx(0.850)
-    assert found["replica_delay_ns"] == pytest.approx(0.60)
     assert found["strobe_width_ns"] == pytest.approx(0.30)
     assert found["strobe_to_output_ns"] == pytest.approx(0.25)
     assert found["sense_trip_v"] == pytest.approx(0.7059148)
+    assert found["replica_capacitance_ff"] == pytest.approx(31.2083)
+    assert found["replica_current_ua"] == pytest.approx(45.249)
+    assert found["replica_trip_v"] == pytest.approx(0.7059157)
+    assert found["replica_trip_to_done_ns"] == pytest.approx(0.26)
     assert found["supply_v"] == 1.2
 
 
@@ -35,10 +38,38 @@ def test_the_worst_does_not_depend_on_the_order_of_the_ports():
             == model_bench.parameters(1.2, [("blocks", case("blocks.log"))]))
 
 
-@pytest.mark.parametrize("name", ["no_replica.log", "not_finite.log"])
+@pytest.mark.parametrize("order", [("blocks.log", "replica_again.log"), ("replica_again.log", "blocks.log")])
+def test_a_replica_figure_given_twice_takes_the_later_strobe(order):
+    found = model_bench.parameters(1.2, [(name, case(name)) for name in order])
+    assert found["replica_capacitance_ff"] == pytest.approx(31.2083)
+    assert found["replica_current_ua"] == pytest.approx(40.0)
+    assert found["replica_trip_v"] == pytest.approx(0.7059157)
+    assert found["replica_trip_to_done_ns"] == pytest.approx(0.31)
+
+
+@pytest.mark.parametrize("name", ["no_replica.log", "not_finite.log", "replica_garbled.log"])
 def test_a_missing_or_garbled_parameter_fails(name):
     with pytest.raises(model_bench.ModelBenchError):
         model_bench.parameters(1.2, [(name, case(name))])
+
+
+@pytest.mark.parametrize("name", ["replica_capacitance_ff", "replica_current_ua", "replica_trip_v",
+                                  "replica_trip_to_done_ns"])
+def test_each_replica_figure_is_needed(name):
+    text = "\n".join(line for line in case("blocks.log").splitlines() if not line.startswith(name))
+    with pytest.raises(model_bench.ModelBenchError, match=name):
+        model_bench.parameters(1.2, [("blocks", text)])
+
+
+@pytest.mark.parametrize("line, bad", [("replica_current_ua = 45.249", "replica_current_ua = -45.249"),
+                                       ("replica_capacitance_ff = 31.2083", "replica_capacitance_ff = 0"),
+                                       ("replica_trip_to_done_ns = 0.26", "replica_trip_to_done_ns = -0.26"),
+                                       ("replica_trip_v      =  7.059157e-01", "replica_trip_v = 1.25")])
+def test_a_replica_figure_of_the_wrong_sign_or_range_fails(line, bad):
+    # every value is checked, not only the one taken
+    text = case("blocks.log").replace(line, f"{line}\n{bad}")
+    with pytest.raises(model_bench.ModelBenchError, match=bad.split()[0]):
+        model_bench.parameters(1.2, [("blocks", text)])
 
 
 def test_a_trip_outside_the_supply_fails():
@@ -117,9 +148,25 @@ def run_model(tmp_path, bench, **parameters):
 
 def test_a_strobed_read_takes_wordline_replica_and_output(tmp_path):
     found = run_model(tmp_path, "model_read",
-                      clock_to_wordline_ns=0.9, replica_delay_ns=0.6, strobe_to_output_ns=0.3)
+                      clock_to_wordline_ns=0.9, strobe_to_output_ns=0.3)
     assert found["access_ns"] == [pytest.approx(1.8)]
     assert found["errors"] == [0]
+
+
+def test_the_replica_delay_is_its_bitline_fall_and_its_gate(tmp_path):
+    # 30 fF over 0.5 V at 50 uA is 0.3 ns, then 0.25 ns to DONE
+    found = run_model(tmp_path, "model_read", clock_to_wordline_ns=0.9, strobe_to_output_ns=0.3, supply_v=1.2,
+                      replica_capacitance_ff=30.0, replica_current_ua=50.0, replica_trip_v=0.7,
+                      replica_trip_to_done_ns=0.25)
+    assert found["access_ns"] == [pytest.approx(1.75, abs=1e-3)]
+    assert found["errors"] == [0]
+
+
+def test_a_replica_bitline_loaded_twice_strobes_one_fall_later(tmp_path):
+    found = run_model(tmp_path, "model_read", clock_to_wordline_ns=0.9, strobe_to_output_ns=0.3, supply_v=1.2,
+                      replica_capacitance_ff=60.0, replica_current_ua=50.0, replica_trip_v=0.7,
+                      replica_trip_to_done_ns=0.25)
+    assert found["access_ns"] == [pytest.approx(2.05, abs=1e-3)]
 
 
 def test_a_late_bitline_sets_the_access(tmp_path):
@@ -145,6 +192,9 @@ def test_the_random_sequence_reads_right_on_good_parameters(tmp_path):
 
 # BENCH SCRIPT
 
+BLOCKS = ("sense_trip", "read_current", "bitline", "replica_trip", "replica_current", "replica_bitline", "read_path")
+
+
 def bench_folder(tmp_path):
     root = tmp_path / "root"
     (root / "build" / "vectors").mkdir(parents=True)
@@ -153,7 +203,7 @@ def bench_folder(tmp_path):
     for bench in ("model_read", "random"):
         (root / "build" / "vectors" / f"{bench}.txt").write_text("\n".join(vectors.lines(bench, 1)) + "\n")
     folder = tmp_path / "run"
-    for block in ("sense_trip", "read_current", "bitline", "read_path"):
+    for block in BLOCKS:
         (folder / block).mkdir(parents=True)
         (folder / block / "run.log").write_text(case("blocks.log"))
     return root, folder
@@ -169,14 +219,15 @@ def test_the_bench_script_runs_the_model_alone(tmp_path):
     run = run_figures(folder, root, 1.2)
     assert run.returncode == 0, run.stderr
     found = model_bench.figures_in(run.stdout)
-    assert found["access_ns"] == [pytest.approx(0.85 + 0.60 + 0.25)]
+    assert found["access_ns"] == [pytest.approx(0.85 + 31.2083 * (1.2 - 0.7059157) / 45.249 + 0.26 + 0.25, abs=1e-3)]
     assert found["random_errors"] == [0]
     assert "transistor_access_ns" not in found and "access_error_pct" not in found
 
 
-def test_the_bench_script_fails_on_a_missing_block_log(tmp_path):
+@pytest.mark.parametrize("block", BLOCKS)
+def test_the_bench_script_fails_on_a_missing_block_log(tmp_path, block):
     root, folder = bench_folder(tmp_path)
-    (folder / "read_path" / "run.log").unlink()
+    (folder / block / "run.log").unlink()
     assert run_figures(folder, root, 1.2).returncode != 0
 
 

@@ -10,9 +10,15 @@ import sys
 from pathlib import Path
 
 # Each parameter takes the slower of the two ports: the longer delay, the larger load, the weaker
-# stack and the shorter strobe.
-WORST = {"clock_to_wordline_ns": max, "replica_delay_ns": max, "strobe_to_output_ns": max,
-         "bitline_capacitance_ff": max, "read_current_ua": min, "strobe_width_ns": min, "sense_trip_v": min}
+# stack, the lower trip and the shorter strobe. The replica serves both ports and prints each of
+# its figures once, and should it print one twice, the later strobe is taken in the same way.
+WORST = {"clock_to_wordline_ns": max, "strobe_to_output_ns": max,
+         "bitline_capacitance_ff": max, "read_current_ua": min, "strobe_width_ns": min, "sense_trip_v": min,
+         "replica_capacitance_ff": max, "replica_current_ua": min, "replica_trip_v": min,
+         "replica_trip_to_done_ns": max}
+POSITIVE = ("read_current_ua", "bitline_capacitance_ff", "strobe_width_ns",
+            "replica_capacitance_ff", "replica_current_ua", "replica_trip_to_done_ns")
+TRIPS = ("sense_trip_v", "replica_trip_v")
 LINE = re.compile(r"^\s*(\w+)(?:\.port\d)?\s*=\s*(\S+)")
 
 
@@ -46,13 +52,15 @@ def parameters(vdd, texts):
     missing = sorted(set(WORST) - set(found))
     if missing:
         raise ModelBenchError(f"no figure for {', '.join(missing)} in the block logs")
-    chosen = {name: WORST[name](found[name]) for name in WORST}
-    for name in ("read_current_ua", "bitline_capacitance_ff", "strobe_width_ns", "replica_delay_ns"):
-        if chosen[name] <= 0:
-            raise ModelBenchError(f"{name} is {chosen[name]:g}, not positive")
-    if not 0 < chosen["sense_trip_v"] < vdd:
-        raise ModelBenchError(f"sense_trip_v is {chosen['sense_trip_v']:g}, outside the supply of {vdd:g} V")
-    return {"supply_v": vdd, **chosen}
+    for name in POSITIVE:
+        for value in found[name]:
+            if value <= 0:
+                raise ModelBenchError(f"{name} is {value:g}, not positive")
+    for name in TRIPS:
+        for value in found[name]:
+            if not 0 < value < vdd:
+                raise ModelBenchError(f"{name} is {value:g}, outside the supply of {vdd:g} V")
+    return {"supply_v": vdd, **{name: WORST[name](found[name]) for name in WORST}}
 
 
 def only(found, name, source):
