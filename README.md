@@ -162,6 +162,18 @@ on `model_time`, the same bench without its transistor read (`benches/model.sh -
 so the planted replica fault, which fails the model's access row, reruns no whole-macro
 transient.
 
+The replica's delay is formed as the bitline's fall is. Its bitline capacitance is discharged
+from VDD to the trip of its skewed inverter at its stack's current, averaged over that swing,
+and each of the three comes from a block run on the replica's netlist
+(`benches/model/replica_trip.inc`, `replica_current.inc` and `replica_bitline.inc`), so a change
+to the replica's load moves the model's strobe. The one measured lump is
+`replica_trip_to_done_ns`, the gate delay from the replica bitline crossing that trip to DONE at
+50 %, taken in the reduced read path. The model bench at tt gave 31.2 fF, 45.2 uA, 0.706 V and
+0.254 ns, a fall of 0.341 ns against 0.388 ns from the replica's RWL to its trip on transistors.
+The fall starts at RWL's 50 % point at full current in the model, while the stack's current is
+still rising with RWL, so the model's fall is 11 to 12 % short and its access 4.6 to 5.3 % early
+at the five corners (`signoff sim signoff/regfile.toml model --corner` each).
+
 `rtl/march_c.sv` runs march C over the 16 words in 97 cycles. Each read-then-write element takes
 one cycle an address by the read-before-write rule, and both ports are compared on every read,
 one cycle later. The `bist` bench runs it around the model on a good memory and with two cells
