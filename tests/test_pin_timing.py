@@ -177,8 +177,8 @@ def test_source_edges_follow_the_offsets():
 @pytest.mark.parametrize("corner, words", [
     ("ss", ["mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", ".temp 125", ".param vdd=1.08"]),
     ("ff", ["mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", ".temp -40", ".param vdd=1.32"]),
-    ("ss_-40", ["mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", ".temp -40", ".param vdd=1.08"]),
-    ("sf", ["mos_sf", "res_typ", "cap_typ", "hbt_typ", ".temp -40", ".param vdd=1.08"]),
+    ("ss_-40", ["mos_ss", "dio_ss", "res_wcs", "cap_wcs", "hbt_wcs", ".temp -40", ".param vdd=1.08"]),
+    ("sf", ["mos_sf", "res_typ", "cap_typ", "hbt_typ", "dio_tt", ".temp -40", ".param vdd=1.08"]),
 ])
 def test_deck_names_its_corner_and_caps_its_step(corner, words):
     offsets = {pin: {test.name: 0.0 for test in pin_timing.TESTS} for pin in pin_timing.PINS}

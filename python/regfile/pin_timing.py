@@ -32,14 +32,15 @@ class Corner:
     vdd: float
     temp: float
     extremes: str  # res, cap and hbt section
+    diode: str  # the kit has no skewed diode corner
 
 
 # The register's clock path is slowest at ss and -40 C, which sets hold, and sf at -40 C pairs
 # slow clock inverters with fast data.
-CORNERS = {"ss": Corner("ss", 1.08, 125, "wcs"),
-           "ss_-40": Corner("ss", 1.08, -40, "wcs"),
-           "sf": Corner("sf", 1.08, -40, "typ"),
-           "ff": Corner("ff", 1.32, -40, "bcs")}
+CORNERS = {"ss": Corner("ss", 1.08, 125, "wcs", "ss"),
+           "ss_-40": Corner("ss", 1.08, -40, "wcs", "ss"),
+           "sf": Corner("sf", 1.08, -40, "typ", "tt"),
+           "ff": Corner("ff", 1.32, -40, "bcs", "ff")}
 
 # PINS AND REGISTER OUTPUTS, in the register's bit order
 PINS = ["we", *(f"wa{n}" for n in range(4)), *(f"wd{n}" for n in range(16)),
@@ -121,7 +122,7 @@ def deck_text(corner, offsets_by_pin, cap, title):
              f".lib cornerRES.lib res_{c.extremes}",
              f".lib cornerCAP.lib cap_{c.extremes}",
              f".lib cornerHBT.lib hbt_{c.extremes}",
-             f".lib cornerDIO.lib dio_{c.process}",
+             f".lib cornerDIO.lib dio_{c.diode}",
              f".temp {c.temp:g}",
              f".param vdd={c.vdd:g}",
              ".option method=gear reltol=1e-4",
