@@ -211,12 +211,17 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 
 all: layout
 
-layout: build/layout/column.gds
+layout: build/layout/column.gds build/layout/write_driver.gds
 
 build/layout/column.gds: layout/column.tcl
 	@mkdir -p build/layout
 	LAYOUT_DIR=build/layout $(MAGIC) layout/column.tcl > build/layout/column.log 2>&1
 	grep -q 'Generating output for cell column' build/layout/column.log
+
+build/layout/write_driver.gds: layout/write_driver.tcl
+	@mkdir -p build/layout
+	LAYOUT_DIR=build/layout $(MAGIC) layout/write_driver.tcl > build/layout/write_driver.log 2>&1
+	grep -q 'Generating output for cell write_driver' build/layout/write_driver.log
 
 # Coupling between RBL1 of one column and RBL0 of the next, across the shared edge shield.
 record-column-pair: layout
