@@ -30,9 +30,10 @@ load write_driver -silent
 rect nwell -310 2370 [expr {$width + 310}] $height
 
 # NMOS ROW
-# From the left: the data inverter, then tail, D, WBLB, WDEN complement, WBL, data complement,
-# tail, WDEN, VSS, WDEN and WDEN complement. The 0.15 um devices take 140 nm between contact and
-# gate so that the 0.30 um contact pads stay 70 nm off the gate (Gat.d).
+# The data inverter is on the left. The strip to its right holds the pull-downs, the equalizer,
+# the tail and the local inverter, with WBLB and WBL contacted under their stubs. The 0.15 um
+# devices take 140 nm between contact and gate so that their 0.30 um contact pads stay 70 nm off
+# the gate (Gat.d).
 rect ndiff 105 1660 405 1960
 rect ndiff 405 1735 675 1885
 rect ndiff 675 1660 975 1960
@@ -42,9 +43,9 @@ rect ndiff 3665 1735 3935 1885
 rect ndiff 3935 1660 4235 1960
 
 # PMOS ROW
-# The same gates as the NMOS row below it, except that the WDEN and WDEN complement gates of the
-# equalizer and the tail swap places in the header. The contact pads at both ends reach as far up
-# and down as the other end's device, so that the pSD of abutted slices meets without a notch.
+# The PMOS row shares the gate columns of the NMOS row, except that WDEN and its complement trade
+# places between the equalizer and the tail or header. The pads at both ends are stretched towards
+# the device at the far end, so that the pSD of abutted slices meets without a notch (pSD.b).
 rect pdiff 105 2680 975 2980
 rect pdiff 105 2980 405 3100
 rect pdiff 1185 2890 4235 3190
