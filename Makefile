@@ -203,7 +203,8 @@ rules: $(VENV_PYTHON)
 	$(PYTHON_PATH) $(VENV_PYTHON) -m regfile.rules build/layout/column.gds
 
 # LAYOUT
-# The column is drawn by our own Magic script and judged by signoff/column.toml.
+# The column and the read sense are drawn by our own Magic scripts and judged by signoff/column.toml
+# and signoff/rbl_sense.toml.
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -211,12 +212,17 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 
 all: layout
 
-layout: build/layout/column.gds
+layout: build/layout/column.gds build/layout/rbl_sense.gds
 
 build/layout/column.gds: layout/column.tcl
 	@mkdir -p build/layout
 	LAYOUT_DIR=build/layout $(MAGIC) layout/column.tcl > build/layout/column.log 2>&1
 	grep -q 'Generating output for cell column' build/layout/column.log
+
+build/layout/rbl_sense.gds: layout/rbl_sense.tcl
+	@mkdir -p build/layout
+	LAYOUT_DIR=build/layout $(MAGIC) layout/rbl_sense.tcl > build/layout/rbl_sense.log 2>&1
+	grep -q 'Generating output for cell rbl_sense' build/layout/rbl_sense.log
 
 # Coupling between RBL1 of one column and RBL0 of the next, across the shared edge shield.
 record-column-pair: layout
