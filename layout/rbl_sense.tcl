@@ -45,24 +45,29 @@ load rbl_sense -silent
 
 # COLUMNS
 # NMOS strip on the left, PMOS strip in the well on the right, gate pads in the gap between them
-# and right of the PMOS strip. Metal2 tracks: A over the NMOS contacts, B over the gap pads,
-# C over the PMOS contacts.
-set n_left 310
-set n_channel 460
-set n_pad 610
-set n_contact 460
-set p_left 1230
-set p_narrow 1380
-set p_wide 1530
-set p_contact 1380
-set gap_pad 830
+# and right of the PMOS strip. Metal2 runs on track A over the NMOS contacts, B over the gap pads
+# and C over the PMOS contacts, and metal1 on column R (x 1650 to 1850) carries OUTP.
+# Poly ends 100 nm in from the left edge, 0.2 um from the mirrored neighbour's. The PMOS strip
+# starts two well spacings (0.31 um each) right of the NMOS pads, and its 0.5 um parts end at 1700
+# so that their pSD, grown 0.3 um round a PMOS gate, keeps 0.34 um from the neighbour's.
+set n_left 280
+set n_channel 430
+set n_pad 580
+set n_contact 430
+set p_left 1200
+set p_narrow 1350
+set p_mid 1500
+set p_wide 1700
+set p_contact 1350
+set gap_pad 800
 set right_pad 1750
 set left_pad 550
-set track_a 460
+set track_a 450
 set track_b 900
 set track_c 1350
 set stub_x 940
-set well_left 920
+set well_left 890
+set poly_left 100
 
 # ROWS
 # Contact rows and gate rows alternate at 420 nm, so a via pad in one row clears the metal1 of the
@@ -80,24 +85,23 @@ set t0 [expr {$mfp1 + $pitch}]
 set t1 [expr {$t0 + $pitch}]
 set t2 [expr {$t1 + $pitch}]
 set t3 [expr {$t2 + 500}]
-for {set row 4} {$row <= 17} {incr row} {
+for {set row 4} {$row <= 13} {incr row} {
     set t$row [expr {[set t[expr {$row - 1}]] + $pitch}]
 }
-set height [expr {$t17 + 150 + 310 + 400}]
+set well_top [expr {$t13 + 150 + 310}]
+set height [expr {$well_top + 400}]
 set stub_top [expr {$height + 5000}]
 
 # WELLS AND TIES
-# One substrate tie and one well tie at the bottom edge serve the whole cell (LU.a, LU.b).
-set well_bottom 460
-set well_top [expr {$t17 + 150 + 310}]
-rect nwell $well_left $well_bottom $width $well_top
-rect nwell 820 [expr {$t15 - 600}] $well_left $well_top
+# One substrate tie and one well tie at the bottom edge serve the whole cell (LU.a, LU.b). The well
+# tie under the PMOS strip sets the first row at 1500.
+rect nwell $well_left 460 $width $well_top
 
 rect psd 200 500 600 1000
 contact psc 400 750
 rect m1 0 660 560 840
 
-rect nsd $p_left 700 $p_wide 1120
+rect nsd $p_left 700 $p_mid 1120
 contact nsc $p_contact 910
 rect m1 1150 765 1520 1055
 via via1 $track_c 910
@@ -105,89 +109,91 @@ via via1 $track_c 910
 # OUTPUT AND LATCH INVERTERS
 # MON and MOP (gate OUTP), MLN and MLP (gate store), sharing their gates across the well edge.
 rect ndiff $n_left [expr {$s0 - 150}] $n_channel [expr {$s4 + 150}]
-rect pdiff $p_left [expr {$s0 - 150}] $p_wide [expr {$s4 + 150}]
+rect pdiff $p_left [expr {$s0 - 150}] $p_mid [expr {$s4 + 150}]
 foreach y [list $s0 $s2 $s4] {
     rect ndiff $n_left [expr {$y - 150}] $n_pad [expr {$y + 150}]
     contact ndc $n_contact $y
     contact pdc $p_contact $y
 }
-gate 130 1900 $s1
+gate $poly_left 1900 $s1
 gate_pad $gap_pad $s1
 gate_pad $right_pad $s1
-gate 130 1710 $s3
+gate $poly_left 1680 $s3
 gate_pad $gap_pad $s3
 
 # OUTN across, down to the pin on track A
-rect m1 355 [expr {$s0 - 85}] 1510 [expr {$s0 + 85}]
-rect m1 355 [expr {$s0 - 145}] 600 [expr {$s0 + 145}]
+rect m1 345 [expr {$s0 - 85}] 1480 [expr {$s0 + 85}]
+rect m1 345 [expr {$s0 - 145}] 555 [expr {$s0 + 145}]
 via via1 $track_a $s0
-rect m2 360 0 560 [expr {$s0 + 145}]
+rect m2 350 0 550 [expr {$s0 + 145}]
 
 # OUTP gate pad, down to the pin on track B
-rect m1 700 [expr {$s1 - 105}] 1130 [expr {$s1 + 105}]
+rect m1 670 [expr {$s1 - 105}] 1100 [expr {$s1 + 105}]
 via via1 $track_b $s1
 rect m2 800 0 1000 [expr {$s1 + 145}]
 
 # supplies
-rect m1 0 [expr {$s2 - 85}] 590 [expr {$s2 + 85}]
+rect m1 0 [expr {$s2 - 85}] 560 [expr {$s2 + 85}]
 rect m1 1000 [expr {$s2 - 85}] 1460 [expr {$s2 + 85}]
 rect m1 1240 [expr {$s2 - 145}] 1460 [expr {$s2 + 145}]
 via via1 $track_c $s2
 
 # store gate pad up track B
-rect m1 700 [expr {$s3 - 105}] 1130 [expr {$s3 + 105}]
+rect m1 670 [expr {$s3 - 105}] 1100 [expr {$s3 + 105}]
 via via1 $track_b $s3
 
-# OUTP across, out to the right-hand column R
-rect m1 355 [expr {$s4 - 85}] 1850 [expr {$s4 + 85}]
-rect m1 380 [expr {$s4 - 130}] 540 [expr {$s4 + 130}]
+# OUTP across, out to column R
+rect m1 345 [expr {$s4 - 85}] 1850 [expr {$s4 + 85}]
+rect m1 350 [expr {$s4 - 130}] 510 [expr {$s4 + 130}]
 
 # TRANSMISSION GATE AND KEEPER
 # The PMOS chain runs the other way from the NMOS chain, so SAE (MTN, MFP2) and SAEB (MFN2, MTP)
 # each cross both strips on one gate line.
-rect pdiff $p_left [expr {$vdd_low - 150}] $p_wide [expr {$vdd_low + 150}]
+rect pdiff $p_left [expr {$vdd_low - 150}] $p_mid [expr {$vdd_low + 150}]
 rect pdiff $p_left [expr {$vdd_low + 150}] $p_narrow [expr {$t4 - 150}]
-rect pdiff $p_left [expr {$t2 - 150}] $p_wide [expr {$t2 + 150}]
-rect pdiff $p_left [expr {$t4 - 150}] $p_wide [expr {$t15 - 150}]
+rect pdiff $p_left [expr {$t2 - 150}] $p_mid [expr {$t2 + 150}]
+rect pdiff $p_left [expr {$t4 - 150}] $p_mid [expr {$t5 - 100}]
 foreach y [list $vdd_low $t2 $t4] {
     contact pdc $p_contact $y
 }
 
-rect ndiff $n_left [expr {$t0 - 150}] $n_channel [expr {$t11 + 150}]
-foreach y [list $t0 $t2 $t6 $t11] {
+# The last NMOS contact sits 40 nm low in its pad, so its metal1 clears the PCH_B pad above.
+set n_top [expr {$t11 - 40}]
+rect ndiff $n_left [expr {$t0 - 150}] $n_channel [expr {$n_top + 150}]
+foreach y [list $t0 $t2 $t6 $n_top] {
     rect ndiff $n_left [expr {$y - 150}] $n_pad [expr {$y + 150}]
     contact ndc $n_contact $y
 }
 
-# MFP1, OUTP from the right-hand column
-gate 1050 1900 $mfp1
+# MFP1, OUTP from column R
+gate 1020 1900 $mfp1
 gate_pad $right_pad $mfp1
 
 # SAE, brought down through the gap to a pad left of the strips and up track A
-gate 130 1560 $t1
+gate $poly_left 1530 $t1
 rect poly 680 [expr {$sae_pad - 65}] 810 [expr {$t1 + 65}]
 rect poly 400 [expr {$sae_pad - 65}] 810 [expr {$sae_pad + 65}]
 gate_pad $left_pad $sae_pad
-rect m1 355 [expr {$sae_pad - 145}] 800 [expr {$sae_pad + 145}]
+rect m1 345 [expr {$sae_pad - 145}] 800 [expr {$sae_pad + 145}]
 via via1 $track_a $sae_pad
-rect m2 360 [expr {$sae_pad - 575}] 560 [expr {$sae_pad + 145}]
+rect m2 350 [expr {$sae_pad - 575}] 550 [expr {$sae_pad + 145}]
 via via2 $track_a $sae_pad
 
 # SAEB, up track B
-gate 130 1560 $t3
+gate $poly_left 1530 $t3
 gate_pad $gap_pad $t3
-rect m1 700 [expr {$t3 - 105}] 1130 [expr {$t3 + 105}]
+rect m1 670 [expr {$t3 - 105}] 1100 [expr {$t3 + 105}]
 via via1 $track_b $t3
 rect m2 800 [expr {$t3 - 145}] 1000 [expr {$t3 + 575}]
 set saeb_line [expr {$t3 + 300}]
 via via2 $track_b $saeb_line
 
-# MFN1, OUTP across to the right-hand column
-gate 130 980 $t5
+# MFN1, OUTP across to column R
+gate $poly_left 950 $t5
 gate_pad $gap_pad $t5
-rect m1 700 [expr {$t5 - 85}] 1850 [expr {$t5 + 85}]
+rect m1 670 [expr {$t5 - 85}] 1850 [expr {$t5 + 85}]
 
-# right-hand column R carries OUTP
+# column R
 rect m1 1650 [expr {$s1 - 130}] 1850 [expr {$t5 + 85}]
 
 # low PMOS supply
@@ -196,72 +202,70 @@ rect m1 1240 [expr {$vdd_low - 145}] 1460 [expr {$vdd_low + 145}]
 via via1 $track_c $vdd_low
 
 # sense of MTN on track A
-rect m1 355 [expr {$t0 - 145}] 800 [expr {$t0 + 145}]
+rect m1 345 [expr {$t0 - 145}] 800 [expr {$t0 + 145}]
 via via1 $track_a $t0
 
 # store across, down track B to the latch inverter gates
-rect m1 355 [expr {$t2 - 85}] 1460 [expr {$t2 + 85}]
-rect m1 380 [expr {$t2 - 130}] 540 [expr {$t2 + 130}]
-rect m1 1300 [expr {$t2 - 130}] 1460 [expr {$t2 + 130}]
+rect m1 345 [expr {$t2 - 85}] 1430 [expr {$t2 + 85}]
+rect m1 350 [expr {$t2 - 130}] 510 [expr {$t2 + 130}]
+rect m1 1270 [expr {$t2 - 130}] 1430 [expr {$t2 + 130}]
 rect m1 790 [expr {$t2 - 145}] 1010 [expr {$t2 + 145}]
 via via1 $track_b $t2
 rect m2 800 [expr {$s3 - 145}] 1000 [expr {$t2 + 145}]
 
 # sense of MTP and MSP across to track A
-# These rows end at the contact, with its metal1 end cap upward, to keep clear of column R.
-foreach y [list $t4 $t9 $t13] {
-    rect m1 355 [expr {$y - 85}] 1460 [expr {$y + 85}]
-    rect m1 1300 [expr {$y - 130}] 1460 [expr {$y + 130}]
-    rect m1 355 [expr {$y - 145}] 600 [expr {$y + 145}]
+# These rows end at the PMOS contact, with its metal1 end cap upward, to keep clear of column R.
+foreach y [list $t4 $t9] {
+    rect m1 345 [expr {$y - 85}] 1430 [expr {$y + 85}]
+    rect m1 1270 [expr {$y - 130}] 1430 [expr {$y + 130}]
+    rect m1 345 [expr {$y - 145}] 555 [expr {$y + 145}]
     via via1 $track_a $y
 }
 
 # VSS of MFN1 and MSN2
-rect m1 0 [expr {$t6 - 85}] 590 [expr {$t6 + 85}]
+rect m1 0 [expr {$t6 - 85}] 560 [expr {$t6 + 85}]
 
 # TRIP INVERTER AND PRECHARGE
-# MSP is five fingers of 0.3 um between sense and VDD, because a wider strip would bring its
-# pSD within 0.31 um of the mirrored neighbour's. The two NMOS of the stack share the middle gates.
-foreach y [list $t7 $t9 $t11 $t13 $t15] {
+# MSP is three fingers of 0.5 um between sense and VDD, because a single 1.5 um strip would bring
+# its pSD within 0.31 um of the mirrored neighbour's. The two NMOS of the stack share the outer
+# fingers' gates. A spine right of the strip ties all three to the bitline at the MPRE drain, so the
+# stub starts at the top row and crosses none of the metal3 lines.
+rect pdiff $p_left [expr {$t5 - 100}] $p_wide [expr {$t13 + 150}]
+foreach y [list $t7 $t9 $t11 $t13] {
     contact pdc $p_contact $y
 }
-gate 1050 1730 $t6
-gate 130 1730 $t8
-gate 130 1730 $t10
-gate 1050 1730 $t12
-gate 680 1730 $t14
-rect poly 1600 [expr {$t6 - 65}] 1730 [expr {$t14 + 65}]
-gate_pad $gap_pad $t14
-rect m1 700 [expr {$t14 - 105}] 1130 [expr {$t14 + 105}]
-via via1 $stub_x $t14
+gate 1020 1900 $t6
+gate $poly_left 1900 $t8
+gate $poly_left 1900 $t10
+rect poly 1770 [expr {$t6 - 65}] 1900 [expr {$t11 + 150}]
+gate_pad 1920 $t11
+rect m1 1840 [expr {$t11 - 130}] 2000 [expr {$t13 + 105}]
 
-foreach y [list $t7 $t11 $t15] {
-    rect m1 1240 [expr {$y - 85}] 1700 [expr {$y + 85}]
+foreach y [list $t7 $t11] {
+    rect m1 1240 [expr {$y - 85}] 1620 [expr {$y + 85}]
     rect m1 1240 [expr {$y - 145}] 1460 [expr {$y + 145}]
     via via1 $track_c $y
 }
 
 # sense of MSN1 on track A
-rect m1 355 [expr {$t11 - 145}] 800 [expr {$t11 + 145}]
-via via1 $track_a $t11
+rect m1 345 [expr {$n_top - 305}] 555 [expr {$n_top + 130}]
+via via1 $track_a [expr {$n_top - 110}]
 
-# MPRE, 0.5 um, past the end of the NMOS strip so it can sit further left
-rect pdiff 1130 [expr {$t15 - 150}] 1630 [expr {$t17 + 150}]
-contact pdc $p_contact $t17
-gate 400 1810 $t16
-gate_pad $left_pad $t16
-rect m1 355 [expr {$t16 - 145}] 700 [expr {$t16 + 145}]
-via via1 $track_a $t16
-rect m2 360 [expr {$t16 - 145}] 560 [expr {$t16 + 575}]
-via via2 $track_a $t16
+# MPRE, 0.5 um
+gate 400 1880 $t12
+gate_pad $left_pad $t12
+rect m1 345 [expr {$t12 - 145}] 700 [expr {$t12 + 145}]
+via via1 $track_a $t12
+rect m2 350 [expr {$t12 - 145}] 550 [expr {$t12 + 575}]
+via via2 $track_a $t12
 
-rect m1 790 [expr {$t17 - 105}] 1510 [expr {$t17 + 105}]
-via via1 $stub_x $t17
+rect m1 790 [expr {$t13 - 105}] 2000 [expr {$t13 + 105}]
+via via1 $stub_x $t13
 
 # METAL2 TRACKS
-rect m2 360 [expr {$t0 - 145}] 560 [expr {$t13 + 145}]
-rect m2 1250 765 1450 [expr {$t15 + 145}]
-rect m2 840 [expr {$t14 - 145}] 1040 $stub_top
+rect m2 350 [expr {$t0 - 145}] 550 [expr {$n_top + 35}]
+rect m2 1250 765 1450 [expr {$t11 + 145}]
+rect m2 840 [expr {$t13 - 145}] 1040 $stub_top
 
 # VSS RAIL
 # Metal1 on the left edge, shared with the mirrored neighbour, with its via stack to the VSS line.
@@ -275,16 +279,16 @@ via via2 210 $s2
 # METAL3 LINES
 set vdd_line $t8
 via via2 $track_c $vdd_line
-foreach y [list $s2 $sae_pad $saeb_line $vdd_line $t16] {
+foreach y [list $s2 $sae_pad $saeb_line $vdd_line $t12] {
     rect m3 0 [expr {$y - 150}] $width [expr {$y + 150}]
 }
 
 # PORTS
 tag RBL m2 840 [expr {$height - 400}] 1040 [expr {$height - 200}] signal
-tag PCH_B m3 0 [expr {$t16 - 150}] 200 [expr {$t16 + 150}] signal
+tag PCH_B m3 0 [expr {$t12 - 150}] 200 [expr {$t12 + 150}] signal
 tag SAE m3 0 [expr {$sae_pad - 150}] 200 [expr {$sae_pad + 150}] signal
 tag SAEB m3 0 [expr {$saeb_line - 150}] 200 [expr {$saeb_line + 150}] signal
-tag OUTN m2 360 0 560 200 signal
+tag OUTN m2 350 0 550 200 signal
 tag OUTP m2 800 0 1000 200 signal
 tag VDD m3 0 [expr {$vdd_line - 150}] 200 [expr {$vdd_line + 150}] power
 tag VSS m3 0 [expr {$s2 - 150}] 200 [expr {$s2 + 150}] ground
