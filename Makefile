@@ -199,11 +199,13 @@ typical: all
 
 .PHONY: rules
 
-rules: $(VENV_PYTHON)
-	$(PYTHON_PATH) $(VENV_PYTHON) -m regfile.rules build/layout/column.gds
+rules: layout build/layout/slices.gds $(VENV_PYTHON)
+	for gds in $(DRAWN) slices; do \
+	  $(PYTHON_PATH) $(VENV_PYTHON) -m regfile.rules build/layout/$$gds.gds || exit 1; done
 
 # LAYOUT
-# The column is drawn by our own Magic script and judged by signoff/column.toml.
+# The column, the read sense and the write driver are drawn by our own Magic scripts, and each is
+# judged by its own configuration in signoff/.
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -211,17 +213,14 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 
 all: layout
 
-layout: build/layout/column.gds build/layout/write_driver.gds
+DRAWN := column rbl_sense write_driver
 
-build/layout/column.gds: layout/column.tcl
-	@mkdir -p build/layout
-	LAYOUT_DIR=build/layout $(MAGIC) layout/column.tcl > build/layout/column.log 2>&1
-	grep -q 'Generating output for cell column' build/layout/column.log
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/write_driver.gds: layout/write_driver.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	LAYOUT_DIR=build/layout $(MAGIC) layout/write_driver.tcl > build/layout/write_driver.log 2>&1
-	grep -q 'Generating output for cell write_driver' build/layout/write_driver.log
+	LAYOUT_DIR=build/layout $(MAGIC) $< > build/layout/$*.log 2>&1
+	grep -q 'Generating output for cell $*' build/layout/$*.log
 
 # Coupling between RBL1 of one column and RBL0 of the next, across the shared edge shield.
 record-column-pair: layout
