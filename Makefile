@@ -230,3 +230,37 @@ record-column-pair: layout
 
 layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/column.gds -rd png=doc/column_layout.png
+
+# SLICE
+# A column with its write driver and two senses is one slice, placed by layout/slice.py. Sixteen
+# slices abutted go through the kit's three KLayout decks, with the options that signoff uses for
+# a drawn cell.
+
+KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
+SLICE_DRC := build/layout/slices_drc
+DRC_OPTIONS := -rd input=$(abspath build/layout/slices.gds) -rd top_cell=slices -rd topcell=slices -rd thr=1 -rd threads=1 -rd log=/dev/null -rd no_recommended=false
+
+.PHONY: slices slice-drc slice-plot
+
+slices: build/layout/slices.gds
+
+build/layout/slices.gds: layout/slice.py build/layout/column.gds build/layout/write_driver.gds build/layout/rbl_sense.gds $(VENV_PYTHON)
+	$(VENV_PYTHON) layout/slice.py build/layout/column.gds build/layout/write_driver.gds build/layout/rbl_sense.gds \
+	  build/layout/slice.gds $@ > build/layout/slice.log
+	cat build/layout/slice.log
+
+slice-drc: build/layout/slices.gds
+	rm -rf $(SLICE_DRC) && mkdir -p $(SLICE_DRC)
+	klayout -b -r $(KIT_DRC)/ihp-sg13g2.drc -rd report=$(abspath $(SLICE_DRC))/front.lyrdb $(DRC_OPTIONS) \
+	  -rd run_mode=deep -rd no_beol=true -rd no_offgrid=true -rd no_angle=true -rd no_pin=true -rd no_forbidden=true \
+	  > $(SLICE_DRC)/front.log 2>&1
+	klayout -b -r $(KIT_DRC)/ihp-sg13g2.drc -rd report=$(abspath $(SLICE_DRC))/back.lyrdb $(DRC_OPTIONS) \
+	  -rd run_mode=flat -rd no_feol=true > $(SLICE_DRC)/back.log 2>&1
+	klayout -b -r $(KIT_DRC)/rule_decks/sg13g2_maximal.drc -rd report=$(abspath $(SLICE_DRC))/extra.lyrdb $(DRC_OPTIONS) \
+	  -rd run_mode=flat > $(SLICE_DRC)/extra.log 2>&1
+	$(PYTHON_PATH) $(VENV_PYTHON) -m regfile.drc_report $(SLICE_DRC)/front.lyrdb $(SLICE_DRC)/back.lyrdb \
+	  $(SLICE_DRC)/extra.lyrdb | tee $(SLICE_DRC)/errors.txt; exit $${PIPESTATUS[0]}
+
+slice-plot: build/layout/slices.gds
+	klayout -zz -r layout/plot.py -rd gds=build/layout/slice.gds -rd png=doc/slice_layout.png \
+	  -rd box=$(SLICE_PLOT_BOX) -rd size=$(SLICE_PLOT_SIZE)

@@ -10,6 +10,8 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
-# lower tie row and the first four rows, where the row mirroring shows
-view.zoom_box(pya.DBox(-0.6, -1.2, 4.95, 8.3))
-view.save_image(png, 620, 1060)  # noqa: F821
+# Without a box, the column's lower tie row and its first four rows, where the row mirroring shows.
+corners = [float(value) for value in globals().get("box", "-0.6,-1.2,4.95,8.3").split(",")]
+width, height = (int(value) for value in globals().get("size", "620,1060").split(","))
+view.zoom_box(pya.DBox(*corners))
+view.save_image(png, width, height)  # noqa: F821
