@@ -13,12 +13,12 @@ C {opin.sym} -200 200 0 0 {name=p6 lab=OUTP}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -200 280 0 0 {name=p8 lab=VSS}
 T {PRECHARGE} 0 -60 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPRE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPRE l=0.13u w=0.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=PCH_B}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {restores a discharged bitline to 95 % in 0.5 ns at ss} -20 50 0 0 0.2 0.2 {}
+T {0.65 um restores the drawn column to 95 % in 0.5 ns at ss} -20 50 0 0 0.2 0.2 {}
 T {SKEWED INVERTER} 0 140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MSP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l5 sig_type=std_logic lab=sense}

@@ -85,9 +85,16 @@ set t0 [expr {$mfp1 + $pitch}]
 set t1 [expr {$t0 + $pitch}]
 set t2 [expr {$t1 + $pitch}]
 set t3 [expr {$t2 + 500}]
-for {set row 4} {$row <= 13} {incr row} {
+for {set row 4} {$row <= 11} {incr row} {
     set t$row [expr {[set t[expr {$row - 1}]] + $pitch}]
 }
+
+# The 0.65 um precharge PMOS reaches left of the strip, into a well notch that must keep 0.31 um
+# from the last NMOS pad, so its gate sits 1050 nm above the top MSP contact.
+set t12 [expr {$t11 + 1050}]
+set t13 [expr {$t12 + $pitch}]
+set pre_left 1050
+set pre_well [expr {$pre_left - 310}]
 set well_top [expr {$t13 + 150 + 310}]
 set height [expr {$well_top + 400}]
 set stub_top [expr {$height + 5000}]
@@ -96,6 +103,7 @@ set stub_top [expr {$height + 5000}]
 # One substrate tie and one well tie at the bottom edge serve the whole cell (LU.a, LU.b). The well
 # tie under the PMOS strip sets the first row at 1500.
 rect nwell $well_left 460 $width $well_top
+rect nwell $pre_well [expr {$t12 - 300 - 310}] $well_left $well_top
 
 rect psd 200 500 600 1000
 contact psc 400 750
@@ -251,7 +259,8 @@ foreach y [list $t7 $t11] {
 rect m1 345 [expr {$n_top - 305}] 555 [expr {$n_top + 130}]
 via via1 $track_a [expr {$n_top - 110}]
 
-# MPRE, 0.5 um
+# MPRE, 0.65 um
+rect pdiff $pre_left [expr {$t12 - 300}] $p_wide [expr {$t13 + 150}]
 gate 400 1880 $t12
 gate_pad $left_pad $t12
 rect m1 345 [expr {$t12 - 145}] 700 [expr {$t12 + 145}]
