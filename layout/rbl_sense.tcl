@@ -87,7 +87,7 @@ set right_via 1755
 # metal2 tracks
 set track_outn 450
 set track_store 490
-set track_outp 900
+set track_outp 950
 set track_sae 900
 set track_vdd 1340
 set stub_x 940
@@ -118,7 +118,6 @@ rect m1 0 660 560 840
 rect nsd $p_left 700 $p_mid 1120
 contact nsc $p_contact 910
 rect m1 1150 765 1520 1055
-via via1 $track_vdd 910
 
 # DIFFUSION
 # NMOS: OUTN, VSS | OUTP, VSS, hold, store, sense, stack, VSS
@@ -192,7 +191,7 @@ foreach y [list $r1 $r7] {
 rect m1 345 [expr {$r4 - 85}] 1480 [expr {$r4 + 85}]
 rect m1 350 [expr {$r4 - 130}] 510 [expr {$r4 + 130}]
 rect m1 1270 [expr {$r4 - 130}] 1430 [expr {$r4 + 130}]
-rect m1 755 [expr {$r4 - 105}] 1045 [expr {$r4 + 105}]
+rect m1 805 [expr {$r4 - 105}] 1270 [expr {$r4 + 105}]
 via via1 $track_outp $r4
 rect m2 [expr {$track_outp - 100}] 0 [expr {$track_outp + 100}] [expr {$r7 + 145}]
 
@@ -207,17 +206,23 @@ via via1 $track_store $r10
 rect m2 [expr {$track_store - 100}] [expr {$r5 - 145}] [expr {$track_store + 100}] [expr {$r10 + 145}]
 
 # SAE AND SAEB
+# Each line sits at the far end of the metal2 its pads need for area anyway, which keeps the
+# metal3 lines apart. SAE stops 40 nm under row 10 so its metal2 clears the SAEB pad's.
+set sae_line [expr {$r10 - 40}]
+set saeb_line [expr {$r11 + 475}]
 set pad_m1_left [expr {$right_via - 150}]
 foreach y [list $r9 $r11] {
     rect m1 $pad_m1_left [expr {$y - 105}] 2040 [expr {$y + 105}]
-    stack $right_via $y
+    via via1 $right_via $y
 }
-rect m2 [expr {$right_via - 100}] [expr {$r9 - 575}] [expr {$right_via + 100}] $r9
-rect m2 [expr {$right_via - 100}] $r11 [expr {$right_via + 100}] [expr {$r11 + 575}]
+rect m2 [expr {$right_via - 100}] [expr {$r9 - 195}] [expr {$right_via + 100}] [expr {$sae_line + 145}]
+via via2 $right_via $sae_line
+rect m2 [expr {$right_via - 100}] [expr {$r11 - 145}] [expr {$right_via + 100}] [expr {$saeb_line + 145}]
+via via2 $right_via $saeb_line
 rect m1 520 [expr {$r11 - 105}] 1050 [expr {$r11 + 105}]
 via via1 $track_sae $r11
-rect m2 [expr {$track_sae - 100}] [expr {$r9 - 145}] [expr {$track_sae + 100}] [expr {$r11 + 145}]
-via via2 $track_sae $r9
+rect m2 [expr {$track_sae - 100}] [expr {$sae_line - 145}] [expr {$track_sae + 100}] [expr {$r11 + 145}]
+via via2 $track_sae $sae_line
 
 # SENSE
 # MTN, MTP and the first MSP finger share row 12, and a column right of the strip brings in the
@@ -242,15 +247,27 @@ stack 450 $r19
 rect m2 350 $r19 550 [expr {$r19 + 575}]
 
 # VDD
-# A metal2 spine over the PMOS contacts joins the well tie and every VDD contact. It steps 10 nm
-# right above row 15 to keep 0.21 um from the RBL stub.
-foreach y [list $r2 $r6 $r14 $r18] {
+# The lower contacts and the well tie are joined on metal1 right of the strip, which keeps the
+# metal2 spine off the OUTP pin. The spine starts at row 8 and steps 10 nm right above row 15
+# to keep 0.21 um from the RBL stub.
+set vdd_line $r5
+foreach y [list $r2 $r6] {
+    rect m1 1230 [expr {$y - 145}] 1860 [expr {$y + 145}]
+}
+rect m1 1700 765 1860 [expr {$r8 + 105}]
+rect m1 1150 765 1860 1055
+rect m1 1190 [expr {$r8 - 105}] 1860 [expr {$r8 + 105}]
+via via1 $track_vdd $r8
+rect m1 $pad_m1_left [expr {$vdd_line - 105}] 2040 $r6
+via via1 $right_via $vdd_line
+rect m2 [expr {$right_via - 100}] [expr {$vdd_line - 360}] [expr {$right_via + 100}] [expr {$vdd_line + 360}]
+via via2 $right_via $vdd_line
+foreach y [list $r14 $r18] {
     rect m1 1230 [expr {$y - 145}] 1560 [expr {$y + 145}]
     via via1 [expr {$y == $r18 ? $track_vdd + 10 : $track_vdd}] $y
 }
-rect m2 [expr {$track_vdd - 100}] 765 [expr {$track_vdd + 100}] [expr {$r15 + 300}]
+rect m2 [expr {$track_vdd - 100}] [expr {$r8 - 145}] [expr {$track_vdd + 100}] [expr {$r15 + 300}]
 rect m2 [expr {$track_vdd - 90}] $r15 [expr {$track_vdd + 110}] [expr {$r18 + 145}]
-via via2 $track_vdd $r6
 
 # VSS
 # Metal1 on the left edge, shared with the mirrored neighbour, with its via stack to the VSS line.
@@ -266,18 +283,18 @@ rect m2 0 [expr {$r2 - 360}] 315 [expr {$r2 + 360}]
 via via2 210 $r2
 
 # METAL3 LINES
-foreach y [list $r2 $r6 $r9 $r11 $r19] {
+foreach y [list $r2 $vdd_line $sae_line $saeb_line $r19] {
     rect m3 0 [expr {$y - 150}] $width [expr {$y + 150}]
 }
 
 # PORTS
 tag RBL m2 840 [expr {$height - 400}] 1040 [expr {$height - 200}] signal
 tag PCH_B m3 0 [expr {$r19 - 150}] 200 [expr {$r19 + 150}] signal
-tag SAE m3 0 [expr {$r9 - 150}] 200 [expr {$r9 + 150}] signal
-tag SAEB m3 0 [expr {$r11 - 150}] 200 [expr {$r11 + 150}] signal
+tag SAE m3 0 [expr {$sae_line - 150}] 200 [expr {$sae_line + 150}] signal
+tag SAEB m3 0 [expr {$saeb_line - 150}] 200 [expr {$saeb_line + 150}] signal
 tag OUTN m2 350 0 550 200 signal
-tag OUTP m2 800 0 1000 200 signal
-tag VDD m3 0 [expr {$r6 - 150}] 200 [expr {$r6 + 150}] power
+tag OUTP m2 850 0 1050 200 signal
+tag VDD m3 0 [expr {$vdd_line - 150}] 200 [expr {$vdd_line + 150}] power
 tag VSS m3 0 [expr {$r2 - 150}] 200 [expr {$r2 + 150}] ground
 
 puts "rbl_sense height $height nm"
