@@ -142,8 +142,8 @@ diff_pad pdiff $shift_pad $shift_right $shift_contact $r10
 
 # GATES
 # OUTP (MON, MOP), store (MLN, MLP), OUTP (MFN1, MFP1)
-foreach y [list $r1 $r5 $r7] {
-    gate $poly_left 1680 $y
+foreach y [list $r1 $r5 $r7] end [list 1680 1680 1530] {
+    gate $poly_left $end $y
     gate_pad $gap_pad $y
 }
 
@@ -225,14 +225,12 @@ rect m2 [expr {$track_sae - 100}] [expr {$sae_line - 145}] [expr {$track_sae + 1
 via via2 $track_sae $sae_line
 
 # SENSE
-# MTN, MTP and the first MSP finger share row 12, and a column right of the strip brings in the
-# middle finger's drain.
-rect m1 345 [expr {$r12 - 85}] 1920 [expr {$r12 + 85}]
+# MTN, MTP and the first MSP finger share row 12, and a column in the gap brings in the middle
+# finger's drain.
+rect m1 345 [expr {$r12 - 85}] 1480 [expr {$r12 + 85}]
 rect m1 350 [expr {$r12 - 130}] 510 [expr {$r12 + 130}]
-rect m1 1270 [expr {$r12 - 130}] 1430 [expr {$r12 + 130}]
-rect m1 1270 [expr {$r16 - 85}] 1920 [expr {$r16 + 85}]
-rect m1 1270 [expr {$r16 - 130}] 1430 [expr {$r16 + 130}]
-rect m1 1760 [expr {$r12 - 85}] 1920 [expr {$r16 + 85}]
+rect m1 760 [expr {$r16 - 85}] 1480 [expr {$r16 + 85}]
+rect m1 760 [expr {$r12 - 85}] 920 [expr {$r16 + 85}]
 
 # RBL
 rect m1 640 [expr {$r17 - 105}] 1090 [expr {$r17 + 105}]
@@ -244,12 +242,12 @@ rect m2 840 [expr {$r17 - 145}] 1040 $stub_top
 # PCH_B
 rect m1 345 [expr {$r19 - 145}] 700 [expr {$r19 + 145}]
 stack 450 $r19
-rect m2 350 $r19 550 [expr {$r19 + 575}]
+rect m2 0 [expr {$r19 - 145}] 550 [expr {$r19 + 145}]
 
 # VDD
-# The lower contacts and the well tie are joined on metal1 right of the strip, which keeps the
-# metal2 spine off the OUTP pin. The spine starts at row 8 and steps 10 nm right above row 15
-# to keep 0.21 um from the RBL stub.
+# The well tie and the contacts below the transmission gate, and those above it, are joined on
+# metal1 right of the strip. A metal2 spine from row 8 to row 14 joins the two groups, which keeps
+# it off the OUTP pin and the RBL stub.
 set vdd_line $r5
 foreach y [list $r2 $r6] {
     rect m1 1230 [expr {$y - 145}] 1860 [expr {$y + 145}]
@@ -263,11 +261,11 @@ via via1 $right_via $vdd_line
 rect m2 [expr {$right_via - 100}] [expr {$vdd_line - 360}] [expr {$right_via + 100}] [expr {$vdd_line + 360}]
 via via2 $right_via $vdd_line
 foreach y [list $r14 $r18] {
-    rect m1 1230 [expr {$y - 145}] 1560 [expr {$y + 145}]
-    via via1 [expr {$y == $r18 ? $track_vdd + 10 : $track_vdd}] $y
+    rect m1 1230 [expr {$y - 145}] 1860 [expr {$y + 145}]
 }
-rect m2 [expr {$track_vdd - 100}] [expr {$r8 - 145}] [expr {$track_vdd + 100}] [expr {$r15 + 300}]
-rect m2 [expr {$track_vdd - 90}] $r15 [expr {$track_vdd + 110}] [expr {$r18 + 145}]
+rect m1 1700 $r14 1860 $r18
+via via1 $track_vdd $r14
+rect m2 [expr {$track_vdd - 100}] [expr {$r8 - 145}] [expr {$track_vdd + 100}] [expr {$r14 + 145}]
 
 # VSS
 # Metal1 on the left edge, shared with the mirrored neighbour, with its via stack to the VSS line.
