@@ -58,8 +58,8 @@ load rbl_sense -silent
 
 # COLUMNS
 # The NMOS strip is on the left and the PMOS strip in the well on the right, both running up the
-# cell in the same order, so a gate line crosses both and every net sits in one row. Gate pads go
-# in the gap between the strips or right of the PMOS strip.
+# cell in the same order, so most gate lines cross both and the OUTP, store and sense contacts
+# each sit in one row. Gate pads go in the gap between the strips or right of the PMOS strip.
 set n_left 280
 set n_channel 430
 set n_pad 580
@@ -240,6 +240,7 @@ via via1 $stub_x $r20
 rect m2 840 [expr {$r17 - 145}] 1040 $stub_top
 
 # PCH_B
+# The via's metal2 runs out to the left edge and merges with the mirrored neighbour's PCH_B.
 rect m1 345 [expr {$r19 - 145}] 700 [expr {$r19 + 145}]
 stack 450 $r19
 rect m2 0 [expr {$r19 - 145}] 550 [expr {$r19 + 145}]
