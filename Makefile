@@ -261,6 +261,9 @@ slice-drc: build/layout/slices.gds
 	$(PYTHON_PATH) $(VENV_PYTHON) -m regfile.drc_report $(SLICE_DRC)/front.lyrdb $(SLICE_DRC)/back.lyrdb \
 	  $(SLICE_DRC)/extra.lyrdb | tee $(SLICE_DRC)/errors.txt; exit $${PIPESTATUS[0]}
 
+SLICE_PLOT_BOX := -0.4,-16.1,4.75,4.5
+SLICE_PLOT_SIZE := 360,1440
+
 slice-plot: build/layout/slices.gds
 	klayout -zz -r layout/plot.py -rd gds=build/layout/slice.gds -rd png=doc/slice_layout.png \
 	  -rd box=$(SLICE_PLOT_BOX) -rd size=$(SLICE_PLOT_SIZE)

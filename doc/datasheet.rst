@@ -222,10 +222,36 @@ Area
 ----
 
 The bitcell is 4.34 um by 2.02 um (8.77 um2). A drawn column of 16 cells with a tie row at each
-end is 4.55 um by 34.32 um, 9.76 um2 a bit, so the array of 16 columns is 72.8 um by 34.3 um
-(2499 um2). The periphery is not drawn, so the macro's area is not known yet.
+end takes 4.34 um by 34.32 um at its pitch, 9.31 um2 a bit, so the array of 16 columns is
+69.4 um by 34.3 um (2383 um2). Each column's write driver and two read senses are drawn under
+it as one slice of the same pitch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size
+     - Area
+     - Per bit
+   * - column
+     - 4.34 um by 34.32 um
+     - 148.9 um2
+     - 9.31 um2
+   * - slice (column, write driver, two senses)
+     - 4.34 um by 49.12 um
+     - 213.2 um2
+     - 13.32 um2
+   * - array with its column periphery, 16 slices
+     - 69.44 um by 49.12 um
+     - 3411 um2
+     - 13.32 um2
+
+The decoders, the control and the input register are not drawn, so the macro's area is not
+known yet.
 
 .. image:: column_layout.png
+
+.. image:: slice_layout.png
 
 Hold butterfly
 --------------

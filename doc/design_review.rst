@@ -228,6 +228,21 @@ three-cycle read at ss and a seeded random sequence at ss with a 3.5 ns period.
        period is searched with a 34-cycle sequence.
      - ``done_start_ns`` in the ``write_end`` rows. ``make record-period`` is built but its
        search was not finished on this control, and stands in ``signoff/pending``.
+   * - R20
+     - Pin hold was swept at ss and 125 C and at ff only, while the register's clock path is
+       slowest at ss and -40 C, so the hold in the datasheet and the flow could be optimistic.
+     - minor
+     - The pin-timing sweep runs at ss at both temperatures, sf and ff, and the worst setup and
+       hold go into ``flow/macro_timing.tcl``, the flow's rows and the datasheet.
+     - ``make record-pin-timing`` (R20_RECORD), and the ``flow_setup`` and ``flow_hold`` rows.
+   * - R21
+     - The model's replica delay was one measured lump, so its agreement with the transistors
+       did not depend on its read current, bitline capacitance or sense trip.
+     - minor
+     - The replica's delay is its bitline's capacitance times its swing to its own trip over its
+       stack's current, each from a block run on the replica's netlist, plus the gate delay from
+       that trip to DONE, the one measured lump.
+     - ``model_access`` at every corner, and the replica fault caught by ``model_read_time``.
    * - R22
      - The planted replica fault reran the model bench, with its three-cycle whole-macro read,
        at five corners.

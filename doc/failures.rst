@@ -182,6 +182,48 @@ Bitlines heavier than estimated
    against 0.75 fF. The replica's bitline and row loads and the write replica's loads now follow
    those figures, so the read and write timing still track the array.
 
+Write bitline rise over its budget
+   The plan gives the write driver 0.3 ns at ss to take a write bitline full swing, a budget
+   written when the pair was held high between writes. With the pair equalized at mid-rail the
+   falling line is below 10 % in 0.25 ns, but the rising line starts from 0.51 V and reaches 90 %
+   0.94 ns after WDEN through the 0.3 um pull-up in series with the 0.4 um header
+   (``write_swing`` row, 0.973 ns on the extracted driver and column). Three drivers were run:
+
+   - As drawn: 0.973 ns, power 0.597 mW at tt.
+   - Pull-ups 1.3 um, header 2.0 um, the local inverter's NMOS 0.3 um and pull-downs 0.6 um:
+     0.290 ns on the schematic, power 0.631 mW at tt (schematic power bench).
+   - Each pull-up a single 0.8 um PMOS gated by a NAND of WDEN and its data, with no header:
+     0.292 ns on the schematic, power 0.621 mW at tt.
+
+   The power row leaves 3 uW, about 0.45 um of gate toggled in every column each cycle, while
+   the rise needs about three times the pull-up's present drive, so no driver of these kinds
+   meets both. The write itself is set by the falling line (write time 0.22 ns at ss), so the
+   drawn driver is kept and the row stands in ``signoff/pending`` with its 0.973 ns.
+
+Power over its limit once the periphery was drawn
+   With the drawn senses and write drivers extracted in the macro, the power bench at tt gave
+   0.644 mW against 0.597 mW with their schematics. The energy split put 0.159 pJ a cycle of the
+   0.235 pJ rise in the senses, where the sense, store, OUTP and OUTN nodes flip on every read of
+   alternating data and each carried 0.7 to 2.5 fF of wiring, 0.033 pJ in the drivers and 0.036
+   pJ in the control's drivers of the heavier lines. Three drawn versions were run on the power
+   bench at tt:
+
+   - As first drawn: 0.644 mW.
+   - The driver's WDEN line moved off its VSS line and its signal metal1 at minimum width
+     (wiring 6.10 to 5.90 fF), with the precharge PMOS widened for the precharge row: 0.645 mW.
+   - The sense redrawn with both device strips in one order on shared gate lines, every OUTP
+     gate beside the OUTP drains (wiring 8.51 to 7.22 fF): 0.639 mW.
+
+   Side coupling at minimum spacing costs about 0.2 fF/um in the kit's extraction, against 0.07
+   fF/um of fringe to the substrate, so the five lines across each sense, the via stacks and the
+   two output pins set a floor near the present wiring. The row stands in ``signoff/pending``
+   with the last figure.
+
+Strobe line short of the supply at ff
+   The redrawn sense carries 1.31 fF of SAE wiring, so SAE across 32 senses reached only 0.897 of
+   the supply at ff in its seven-stage pulse (control bench, nominal sample), under the 0.9 of
+   ``strobe_rails``. SAE is now driven by two 4x inverters, which gave 0.969.
+
 Simulation
 ----------
 

@@ -57,11 +57,13 @@ xd9 d8 d9 VPWR VSS inv_min
 
 * STROBES
 * SAE and SAEB are each made by a gate of their own from the chain, one stage apart, so neither
-* is a narrowed copy of the other. Each line serves the senses of both ports. Both drivers are 4x
-* because the pulses are seven stages wide and must swing the whole line at ff. A 2x SAEB driver
-* left the line 61 mV above ground there.
+* is a narrowed copy of the other. Each line serves the senses of both ports. The drivers are
+* sized so that the seven-stage pulses swing the whole line at ff: a 2x SAEB driver left the line
+* 61 mV above ground there, and one 4x SAE driver left the drawn senses' line at 0.90 of the
+* supply, so SAE takes two.
 xsaen DONE d7 saen VPWR VSS nand2
-xsae saen SAE VPWR VSS inv_4
+xsae1 saen SAE VPWR VSS inv_4
+xsae2 saen SAE VPWR VSS inv_4
 xsaebp d1 d8 saebp VPWR VSS nor2
 xsaeb saebp SAEB VPWR VSS inv_4
 

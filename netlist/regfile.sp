@@ -87,11 +87,4 @@ xsense1_15 RBL1_15 PCH_B SAE SAEB spare1_15 RD1_15 VPWR VSS rbl_sense
 xrwl VPWR VPWR RWLEN0 RRWL VPWR VSS wordline_driver
 xreplica RRWL PCH_B DONE VPWR VSS replica
 
-* LINES ACROSS THE COLUMNS
-* Each runs over the sixteen columns, about 73 um at 0.2 fF/um, until it is drawn. PCH_B, SAE and
-* SAEB each serve the senses of both ports.
-cpch_b PCH_B VSS 15f
-csae SAE VSS 15f
-csaeb SAEB VSS 15f
-cwden WDEN VSS 15f
 .ends regfile

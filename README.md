@@ -128,7 +128,7 @@ PDK's deck, a unique LVS match, and the `column_droop` row on the extracted colu
 | Item | Figure |
 |---|---|
 | bitcell pitch | 4.34 um by 2.02 um, 8.77 um2 |
-| column with its tie rows | 4.55 um by 34.32 um, 156.2 um2, 9.76 um2 a bit |
+| column with its tie rows | 4.34 um pitch by 34.32 um, 148.9 um2, 9.31 um2 a bit (4.55 um over its edge shields, which it shares with its neighbours) |
 | PDK's two-port macros, 256x16 and 64x32 (SRAM datasheets) | 14.0 and 25.7 um2 a bit |
 | read bitline, extracted wiring to all other nets | 14.3 fF (RBL0), 14.4 fF (RBL1) |
 | write bitline | 18.5 fF (WBL), 18.8 fF (WBLB) |
@@ -144,6 +144,63 @@ than the 9 fF estimate, and the replicas' bitline and row loads now follow the e
 write wordline). The column layout is shown in `doc/column_layout.png`.
 
 ![column](doc/column_layout.png)
+
+## The drawn periphery
+
+Each column's two read senses and its write driver are drawn under it by two more Magic scripts
+of our own, `layout/rbl_sense.tcl` and `layout/write_driver.tcl`, so that a column with its
+periphery is one slice of 4.34 um, the column's pitch. `layout/slice.py` places one slice and
+sixteen side by side. Under the column's tie row sits the write driver, 4.0 um high, whose WBL
+and WBLB stubs meet the column's write bitlines straight on. Under the driver sit the two
+senses, each 2.17 um wide, port 1's mirrored about the slice's centre line, and each sense's
+RBL stub runs straight up past the driver to its read bitline. PCH_B, SAE, SAEB, WDEN, VPWR and
+VSS cross every slice on Metal3, so sixteen slices abut into whole lines. D enters each driver
+on Metal2 between the two senses.
+
+| Cell | Size | Devices | Lines across |
+|---|---|---|---|
+| `rbl_sense` | 2.17 um by 10.8 um, with a 5 um RBL stub above | 14 (the trip PMOS in three 0.5 um fingers) | PCH_B, SAE, SAEB, VPWR, VSS |
+| `write_driver` | 4.34 um by 4.0 um | 12 | WDEN, VPWR, VSS |
+
+Each drawn cell signs off in a configuration of its own, with the drawn column as its load:
+
+| Configuration | Row of our own | Limit | Figure | Status |
+|---|---|---|---|---|
+| `signoff/rbl_sense.toml` | `precharge`: PCH_B 50 % to a read bitline restored from 0 V to 95 % of VDD | at most 0.5 ns at ss | 0.470 ns | met |
+| `signoff/write_driver.toml` | `write_swing`: WDEN 50 % to the falling line below 10 % and the rising one above 90 %, after a cycle of equalization | at most 0.3 ns at ss | 0.973 ns | missed, pending |
+
+The precharge PMOS is 0.65 um, widened from 0.5 um, because the drawn column and the sense's own
+stub took 0.589 ns with 0.5 um. The write driver's rising line is slow because it climbs from
+the equalized mid-rail through a 0.3 um pull-up and a 0.4 um header. Every driver that met
+0.3 ns cost the power row (`doc/failures.rst`), so the drawn driver is kept and the row stands in
+`signoff/pending`.
+
+`signoff/regfile.toml` lists both cells with their layouts, so every bench that holds a sense or
+a driver (the whole-macro benches, the control, write, droop, read margin and model benches)
+runs it extracted, capacitance only. The 15 fF estimates on PCH_B, SAE, SAEB and WDEN have left
+the macro, since each cell's extraction carries its share of each line. The block benches still
+load the lines for the 30 senses and 15 drivers that they leave out, now with those cells'
+extracted wiring (`benches/line_loads.inc`). The replica's bitline carries 1.55 times the drawn
+sense's 1.3 fF of read bitline wiring and its precharge is 1.55 times the new 0.65 um, so it
+still stands for 1.55 read bitlines. The trip of the drawn sense is 6 mV lower than the
+schematic's (638.0 against 644.5 mV at ss, 699.3 against 705.9 mV at tt, DC sweep of the
+extracted cell), because the trip PMOS is fingered, and the replica keeps the schematic's single
+device.
+
+| Item | Figure |
+|---|---|
+| slice (column, write driver, two senses) | 4.34 um by 49.12 um, 213.2 um2, 13.32 um2 a bit |
+| array of 16 slices | 69.44 um by 49.12 um, 3411 um2, 13.32 um2 a bit |
+| column alone, at its pitch | 4.34 um by 34.32 um, 148.9 um2, 9.31 um2 a bit |
+| extracted wiring, sense / write driver (signoff's pex) | 7.22 fF / 5.90 fF |
+| lines across 16 slices, extracted | PCH_B 14.9 fF, SAE 42.0 fF, SAEB 29.6 fF, WDEN 25.6 fF |
+| sixteen slices abutted, the kit's three DRC decks (`make slice-drc`) | 0 errors |
+| LU.b and wide metal, our own script on each cell and on the sixteen slices (`make rules`) | no violation |
+
+The supply straps between the cells, the register's D wiring below the senses and the routes
+from the control to the first slice are not drawn. The slice is shown in `doc/slice_layout.png`.
+
+![slice](doc/slice_layout.png)
 
 ## The model, the self-test and the flow
 
@@ -357,8 +414,18 @@ configuration in `signoff/`, and prints the pending list.
   the supply only after the row is below 10 %. WDEN is held low by the flipped replica until the
   replica's target has changed at the next edge.
 - Both ports share one precharge line (PCH_B) and one strobe pair (SAE, SAEB), where the plan
-  had a set a port. The lines across the columns (PCH_B, SAE, SAEB, WDEN) carry 15 fF each in the
-  macro, 73 um at 0.2 fF/um, until they are drawn.
+  had a set a port. The lines across the columns (PCH_B, SAE, SAEB, WDEN) are drawn in the
+  senses and write drivers and carry their extracted wiring, 15 to 42 fF a line, in place of the
+  plan's 0.2 fF/um estimate. SAE is driven by two 4x inverters.
+- The columns, and the slices with their senses and write driver, repeat at 4.34 um, the drawn
+  column's pitch. The plan's 4.55 um is the column's extent over the edge shields that
+  neighbouring columns share.
+- The write driver's budget of a full swing within 0.3 ns at ss was set for a pair held high
+  between writes. With the pair equalized at mid-rail the rising line takes 0.97 ns at ss, the
+  falling one 0.25 ns, and the write is set by the falling line (0.22 ns write time at ss). The
+  row stands in `signoff/pending`, because every faster driver tried cost the power row.
+- The sense's precharge PMOS is 0.65 um rather than 0.5 um, so that it restores the drawn
+  column's read bitline to 95 % within 0.5 ns at ss.
 - The register's clock phases are driven by two 4x inverters each, for the power row.
 - The write replica is a cell of its own, `write_replica`, a copy of the bitcell core that brings
   its storage nodes out through two minimum inverters, with the row and column load beside it.
