@@ -241,7 +241,8 @@ at 5 ns with the slow and fast libraries, a 5 % derate and the macro's measured 
 
 | Planted fault | Patch | Caught by |
 |---|---|---|
-| precharge source on VSS in the read sense | `tests/faults/precharge_source_on_vss.patch` | `droop` row |
+| precharge drain left without its contact in the drawn read sense | `tests/faults/precharge_drain_contact_missing.patch` | `droop` row |
+| precharge source on VSS in the read sense's schematic | `tests/faults/precharge_source_on_vss.patch` | LVS in `signoff/rbl_sense.toml` |
 | replica bitline still loaded for two stacks after the second was removed | `tests/faults/replica_load_for_two_stacks.patch` | `model_read_time` row (the model's access time, on the `model_time` bench) |
 | march-C down elements stop at address 1 | `tests/faults/march_c_down_skips_address_0.patch` | `bist` row |
 | column rows mirrored the wrong way | `tests/faults/column_rows_mirrored.patch` | LVS in `signoff/column.toml` |
