@@ -108,8 +108,10 @@ Corners are those of the specification: tt (1.20 V, 25 C), ss (1.08 V, 125 C), f
 -40 C), sf (1.08 V, -40 C) and fs (1.32 V, 125 C). Each figure names the run that made it and
 its view. "CI" is the final clean-clone run of ``.ci/run`` (its rows, in the README's results
 table). "Record" is ``make record-datasheet``, which runs the signoff benches at nominal
-samples and copies of the model bench's three-cycle transistor read. Whole-macro figures are on
-the extracted column with every other block as its schematic.
+samples and copies of the model bench's three-cycle transistor read. CI figures are on the
+extracted column, read senses and write drivers, with every other block as its schematic. The
+records ran before the senses and write drivers were drawn, on the extracted column with every
+other block as its schematic, and have not been repeated on the drawn periphery.
 
 .. list-table::
    :header-rows: 1

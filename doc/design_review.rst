@@ -201,7 +201,8 @@ three-cycle read at ss and a seeded random sequence at ss with a 3.5 ns period.
        them no wire load, so the power, cycle, checkerboard and model benches ran them bare.
      - serious
      - 15 fF on each line in the macro (73 um at 0.2 fF/um), and the same loads with the gates of
-       the other 15 columns in the control, write and read path benches, from one include.
+       the other 15 columns in the control, write and read path benches, from one include. The
+       lines are now drawn in the senses and write drivers and carry their extracted wiring.
      - ``power``, ``access_time`` and ``strobe_rails`` rows.
    * - R17
      - At ss and 5 ns WDEN fell 0.50 ns after the next edge (0.46 ns at -40 C), pulled down by

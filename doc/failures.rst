@@ -216,8 +216,8 @@ Power over its limit once the periphery was drawn
 
    Side coupling at minimum spacing costs about 0.2 fF/um in the kit's extraction, against 0.07
    fF/um of fringe to the substrate, so the five lines across each sense, the via stacks and the
-   two output pins set a floor near the present wiring. The row stands in ``signoff/pending``
-   with the last figure.
+   two output pins set a floor near the present wiring. SAE's second driver (below) then gave
+   0.643 mW, 3.216 pJ a cycle. The row stands in ``signoff/pending`` with that figure.
 
 Strobe line short of the supply at ff
    The redrawn sense carries 1.31 fF of SAE wiring, so SAE across 32 senses reached only 0.897 of

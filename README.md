@@ -140,8 +140,8 @@ PDK's deck, a unique LVS match, and the `column_droop` row on the extracted colu
 The edge shield leaves 1.2 aF of the 3 fF that the schematic had assumed between neighbouring
 read bitlines, so the array adds no coupling between columns. The extracted bitlines are heavier
 than the 9 fF estimate, and the replicas' bitline and row loads now follow the extracted figures
-(23.7 fF on the replica bitline for one stack at 1.55 bitlines, 23 fF and 35 fF of read and
-write wordline). The column layout is shown in `doc/column_layout.png`.
+(25.7 fF on the replica bitline for one stack at 1.55 bitlines with the drawn sense, 23 fF and
+35 fF of read and write wordline). The column layout is shown in `doc/column_layout.png`.
 
 ![column](doc/column_layout.png)
 
@@ -195,7 +195,7 @@ device.
 | extracted wiring, sense / write driver (signoff's pex) | 7.22 fF / 5.90 fF |
 | lines across 16 slices, extracted | PCH_B 14.9 fF, SAE 42.0 fF, SAEB 29.6 fF, WDEN 25.6 fF |
 | sixteen slices abutted, the kit's three DRC decks (`make slice-drc`) | 0 errors |
-| LU.b and wide metal, our own script on each cell and on the sixteen slices (`make rules`) | no violation |
+| LU.b and wide metal, our own script on each cell and on the sixteen slices (`make rules`) | no violation; worst N+ point 7.41 um (sense), 1.67 um (driver), 16.6 um (sixteen slices, in the column) from a substrate tie, limit 20 um |
 
 The supply straps between the cells, the register's D wiring below the senses and the routes
 from the control to the first slice are not drawn. The slice is shown in `doc/slice_layout.png`.
@@ -249,18 +249,24 @@ at 5 ns with the slow and fast libraries, a 5 % derate and the macro's measured 
 
 ## Recorded runs
 
-These runs are longer than CI allows or lie outside the rows. Each is a make target. Rows marked
-"previous landing" ran on the circuit before this round's power changes (write bitlines
-restored high, a precharge and strobe set a port, two replica stacks, three register clock
-drivers a phase) and compare bench settings rather than the circuit.
+These runs are longer than CI allows or lie outside the rows. Each is a make target. The rows
+marked "drawn periphery", the pin-timing sweep and the slice's DRC ran on the present circuit.
+Every other run in this table ran before the senses and write drivers were drawn, with their
+schematics, the extracted column and the 15 fF line estimates, and has not been repeated. The
+drawn periphery's figures at every corner are the CI rows above. Rows marked "previous landing" ran on the circuit before the last power
+changes (write bitlines restored high, a precharge and strobe set a port, two replica stacks,
+three register clock drivers a phase) and compare bench settings rather than the circuit.
 
 | Run | Command | View | Result |
 |---|---|---|---|
+| cycle bench at ss at half its 40 ps cap and at reltol 1e-4, drawn periphery | `make record-convergence` (ss) | extracted column, senses and drivers | access 3.280, 3.254 (-0.79 %) and 3.251 ns (-0.88 %), 0 errors and 0 same-address errors in each |
+| power bench at tt at half its cap, drawn periphery | `make record-half-cap` (power:tt) | extracted column, senses and drivers | 0.64329 and 0.64216 mW (-0.18 %) |
+| energy by block, drawn periphery | `make record-energy` | extracted column, senses and drivers | the table below |
 | shortest working period (R25) | `make record-period` | extracted column | control bench, nominal then 50 samples: 3.25 ns at tt, 5.0 ns at ss (125 C and -40 C), 4.0 ns at sf; the 34-cycle sequence on the whole macro at each read no bit wrong. Below each, the write's end margin is the first to fail (the datasheet) |
 | energy by block, power bench at tt | `make record-energy` | extracted column | the table below |
 | whole-macro benches at half their 40 ps step cap | `make record-half-cap` for power at tt and cycle at ss | extracted column | power 0.59697 and 0.59422 mW (-0.46 %), ss access 3.014 and 2.990 ns (-0.8 %), no error count changed. The other points (every cycle corner, checkerboard, model) are from the previous landing, within 0.61 % (`doc/records/reduced_macro.rst`) |
 | cycle bench at half the 40 ps step cap and at reltol 1e-4, ss and ff (R10) | `make record-convergence` | extracted column | ss: access 3.014, 2.990 (-0.8 %) and 2.986 ns (-0.9 %). ff: 1.179, 1.182 (+0.3 %) and 1.169 ns (-0.8 %). Every run read with 0 errors and 0 same-address errors. |
-| model bench at ss at half its step caps and at reltol 1e-4 | `make record-model-convergence` | extracted column, model | model access 2.890 ns in all three; transistors 2.958, 2.931 (-0.9 %) and 2.925 ns (-1.1 %); access error 2.30, 1.40 and 1.20 %; no wrong bit in any run. The 1.1 % stands open in `signoff/pending` |
+| model bench at ss at half its step caps and at reltol 1e-4, drawn periphery | `make record-model-convergence` | extracted column, senses and drivers, model | model access 3.049, 3.048 and 3.049 ns; transistors 3.224, 3.197 (-0.84 %) and 3.194 ns (-0.93 %); access error 5.43, 4.66 and 4.54 %; no wrong bit in any run |
 | energy, write time, droop, leakage, earliest RD change at every corner | `make record-datasheet` | extracted column | the datasheet's corner table |
 | setup and hold of every input at the pins, ss and ff (R8) | `make record-pin-timing` | control and input register schematics, 10 ps cap | setup -0.146 ns (ss) and -0.074 ns (ff), hold 0.169 ns (ss) and 0.081 ns (ff), the same for all 29 inputs |
 | shortest bench of each block at the crossings (below) | `make record-crossings` | extracted column, schematic blocks | every block works at every crossing |
@@ -268,6 +274,7 @@ drivers a phase) and compare bench settings rather than the circuit.
 | read stack and sense trip mismatch at ss and sf, 100 samples (R5) | `make record-read-margin` | bitcell and sense schematics, first landing | the replica factor of 1.55 (`doc/records/read_margin.rst`). The bitcell and the sense are unchanged since, and the run was not repeated |
 | one write and two reads at tt and ss with inner nets, and the butterfly at 1.08 V | `make record-waveforms`, `make record-butterfly` | extracted column, bitcell schematic | the datasheet's plots |
 | two columns abutted and extracted (R13) | `make record-column-pair` | extracted | 1.2 aF between RBL1 and the next RBL0 |
+| sixteen slices abutted, the kit's three DRC decks | `make slice-drc` (also in CI) | drawn | 0 errors |
 | block benches with the decoders reduced, against the full decoders and kit flip-flops (R23), previous landing | `make record-reduced-blocks` | extracted column, schematic blocks | no figure moved by more than 2.2 ps or 1 % (`doc/records/reduced_benches.rst`) |
 | block benches at half their step caps, the same points, previous landing | `make record-reduced-convergence` | extracted column, schematic blocks | worst the control's write end margin at ss, 0.6069 ns against 0.6125 ns (-0.92 %, trapezoidal at 20 and 10 ps) |
 | RD loads as the kit flip-flop's input stage against the whole cell, tt (R23), previous landing | `make record-read-loads` | extracted column | access 1.8702 ns both, power 0.68877 against 0.68872 mW (`doc/records/reduced_macro.rst`) |
@@ -279,9 +286,9 @@ the cap and at reltol 1e-4, so the whole-macro benches keep reltol 1e-3. The sta
 of the first landing (R4) was not run again, because it rewrites the cycle stimulus that the
 other records read, and it is no longer given.
 
-In the model bench at ss the transistor read moved by 0.9 % at half the caps and by 1.1 % at
-reltol 1e-4, while the model's access did not move, so the access error went from 2.30 to
-1.20 %. That error is well inside the 10 % that the row allows, and the 1.1 % stands open.
+In the model bench at ss the transistor read moves by 0.84 % at half the caps and by 0.93 % at
+reltol 1e-4 with the drawn periphery, while the model's access does not move, so the access
+error goes from 5.43 to 4.54 %. On the schematic periphery it had moved by 1.1 % at reltol 1e-4.
 
 The crossings are slow and cold (ss, 1.08 V, -40 C), and fast and hot at the lowest supply (ff
 and fs, 1.08 V, 125 C). Every bench ran at its nominal sample. The design has no resistor or
@@ -301,31 +308,38 @@ capacitor of the PDK, so the crossing of passives against transistors does not a
 ## Energy by block
 
 `make record-energy` splits the power bench's supply into one zero-volt source for each block
-and integrates each current over cycles 2 to 9 (extracted column, tt, 1.2 V, 200 MHz,
-alternating data). "Before" is the previous landing's circuit, split by the same tool on the
-same bench. "After" is the present circuit. Each change is in `doc/failures.rst` (Power, third
-round) with the power that it gave alone.
+and integrates each current over cycles 2 to 9 (tt, 1.2 V, 200 MHz, alternating data). "Before"
+is the previous landing's circuit and "schematic periphery" the last power round's, both with
+the senses and write drivers as schematics and the 15 fF line estimates. "Drawn periphery" is
+the present circuit, with the senses and write drivers drawn and extracted
+(`benches/records/energy.sh` on commit "Plant the precharge fault in the drawn sense's layout for
+the droop row, and catch the schematic one by the sense's LVS").
 
-| Block | Before, pJ a cycle | After, pJ a cycle | Budget |
-|---|---|---|---|
-| control, with its line drivers (WDEN, PCH_B, SAE, SAEB, RWLEN0/1, WWLEN) and the write replica | 1.064 | 0.930 | 0.935 |
-| read senses, with the precharge of 32 read bitlines | 0.703 | 0.689 | 0.690 |
-| input register and its clock | 0.483 | 0.464 | 0.465 |
-| write drivers and write bitlines | 0.631 | 0.378 | 0.380 |
-| read decoders and wordlines | 0.223 | 0.223 | 0.225 |
-| read replica | 0.176 | 0.131 | 0.132 |
-| write decoder and wordlines | 0.126 | 0.126 | 0.127 |
-| array (leakage and cell switching) | 0.045 | 0.044 | 0.045 |
-| total | 3.451 (0.690 mW) | 2.985 (0.597 mW) | 2.999 (0.600 mW) |
+| Block | Before, pJ a cycle | Schematic periphery | Drawn periphery | Budget |
+|---|---|---|---|---|
+| control, with its line drivers (WDEN, PCH_B, SAE, SAEB, RWLEN0/1, WWLEN) and the write replica | 1.064 | 0.930 | 1.018 | 0.935 |
+| read senses, with the precharge of 32 read bitlines | 0.703 | 0.689 | 0.793 | 0.690 |
+| input register and its clock | 0.483 | 0.464 | 0.470 | 0.465 |
+| write drivers and write bitlines | 0.631 | 0.378 | 0.409 | 0.380 |
+| read decoders and wordlines | 0.223 | 0.223 | 0.223 | 0.225 |
+| read replica | 0.176 | 0.131 | 0.133 | 0.132 |
+| write decoder and wordlines | 0.126 | 0.126 | 0.126 | 0.127 |
+| array (leakage and cell switching) | 0.045 | 0.044 | 0.045 | 0.045 |
+| total | 3.451 (0.690 mW) | 2.985 (0.597 mW) | 3.216 (0.643 mW) | 2.999 (0.600 mW) |
 
-The write bitlines gave most of the saving: each write used to pull one line of every column to
-ground and restore it, and now a changing column swings each line by half the supply from the
-equalized level. Every column of the power bench changes in every cycle, so a column that keeps
-its data still costs the same half swing. Sharing the pair only when the data changes, as the
-cited scheme does, would spare those columns but not this bench. The budget above replaces the
-previous one. It is each block's present figure rounded up, and it adds up to the 0.6 mW of the
-specification, so a block that grows past its budget must be paid for by another. At half the 40 ps step cap the
-power bench gives 0.594 mW (`make record-half-cap`, -0.46 %).
+The write bitlines gave most of the last round's saving: each write used to pull one line of
+every column to ground and restore it, and now a changing column swings each line by half the
+supply from the equalized level. Every column of the power bench changes in every cycle, so a
+column that keeps its data still costs the same half swing. Sharing the pair only when the data
+changes, as the cited scheme does, would spare those columns but not this bench.
+
+The drawn periphery costs 0.231 pJ a cycle over its schematics. The senses take 0.104 pJ of it,
+in the wiring of the nodes that flip on every read (sense, store, OUTP and OUTN, 0.7 to 1.7 fF
+each) and of their read bitline stubs. The control takes 0.088 pJ, because the extracted lines
+carry 15 to 42 fF where 15 fF was estimated, and SAE now has two drivers. The drivers take the
+rest. The macro misses the power row at 0.643 mW, and the budget, which adds up to the 0.6 mW of
+the specification, is not met by the control, the senses or the drivers (`doc/failures.rst`,
+Power over its limit once the periphery was drawn).
 
 ## Simulation time
 
@@ -369,13 +383,14 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 On a fresh machine, two commands do all the set-up:
 
 ```
-make typical    # builds the netlists, the column layout and the stimuli, then writes and reads the checkerboard at tt
-make test       # the unit tests of the SNM fit, the stimulus, the readout, the model bench, the pin-timing sweep, the period search's judge and the layout rule script
+make typical    # builds the netlists, the drawn cells and the stimuli, then writes and reads the checkerboard at tt
+make test       # the unit tests of the SNM fit, the stimulus, the readout, the model bench, the pin-timing sweep, the period search's judge, the layout rule script and the DRC report reader
 ```
 
-CI runs `.ci/run`, which installs what is missing, runs `make test` and `make rules` (our own
-LU.b and wide-metal spacing script on the drawn column) and then `signoff run` on every
-configuration in `signoff/`, and prints the pending list.
+CI runs `.ci/run`, which installs what is missing, runs `make test`, `make rules` (our own
+LU.b and wide-metal spacing script on each drawn cell and on sixteen slices) and `make slice-drc`
+(the kit's DRC decks on sixteen slices) and then `signoff run` on every configuration in
+`signoff/`, and prints the pending list.
 
 ## Layout of the project
 
@@ -383,13 +398,13 @@ configuration in `signoff/`, and prints the pending list.
 |---|---|
 | `cells/` | leaf cells, xschem schematics (bitcell, predecoder, wordline_driver, write_driver, rbl_sense, replica, write_replica, flop and the control's gates) |
 | `netlist/` | SPICE levels: column, array, row_decoder, input_register, control, regfile |
-| `layout/` | the Magic script of the column, its abutted pair and the plot script |
+| `layout/` | the Magic scripts of the column, the read sense and the write driver, the column pair, the slice placement and the plot script |
 | `model/` | the real-number SystemVerilog model of the macro and its read testbench |
 | `rtl/` | the march-C self-test controller |
 | `flow/` | the controller's OpenROAD flow settings, SDC and the macro's pin figures |
-| `benches/` | the signoff benches (snm, write, droop, read_margin, control, cycle, checkerboard, power, model, model_time, bist, bist_reset, flow, column_droop), block benches and recorded runs |
-| `python/regfile/` | the butterfly SNM fit, the whole-macro stimulus and sequences, the readout of its waveforms, the model bench's parameters and figures, the pin-timing sweep, the period search's judge, the energy split by block, the layout rule script and the datasheet plots |
-| `signoff/` | the configurations of the macro and the drawn column, the locked limits and the pending list |
+| `benches/` | the signoff benches (snm, write, droop, read_margin, control, cycle, checkerboard, power, model, model_time, bist, bist_reset, flow, column_droop, precharge, write_swing), block benches and recorded runs |
+| `python/regfile/` | the butterfly SNM fit, the whole-macro stimulus and sequences, the readout of its waveforms, the model bench's parameters and figures, the pin-timing sweep, the period search's judge, the energy split by block, the layout rule script, the DRC report reader and the datasheet plots |
+| `signoff/` | the configurations of the macro, the drawn column, the read sense and the write driver, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet with its plots, design review table, design failures, recorded results |
 
