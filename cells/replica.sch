@@ -40,11 +40,11 @@ C {lab_pin.sym} -20 400 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 430 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l26 sig_type=std_logic lab=VSS}
 T {off device standing for 24 access drains} -20 450 0 0 0.2 0.2 {}
-C {capa.sym} 260 400 0 0 {name=CWIRE m=1 value=25.7f}
+C {capa.sym} 260 400 0 0 {name=CWIRE m=1 value=23.7f}
 C {lab_pin.sym} 260 370 0 0 {name=l27 sig_type=std_logic lab=rbl}
 C {lab_pin.sym} 260 430 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {1.55 extracted read bitlines of 14.3 fF with the drawn sense's 1.3 fF, and 0.55 more sense inverter gates, so that the stack sees 1.55 bitlines} 240 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MPRE l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.55 extracted read bitlines of 14.3 fF and 0.55 more sense inverter gates, so that the stack sees 1.55 bitlines} 240 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MPRE l=0.13u w=0.775u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 430 0 0 {name=l29 sig_type=std_logic lab=rbl}
 C {lab_pin.sym} 500 400 0 1 {name=l30 sig_type=std_logic lab=PCH_B}
 C {lab_pin.sym} 540 370 0 0 {name=l31 sig_type=std_logic lab=VDD}

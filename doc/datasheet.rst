@@ -86,10 +86,9 @@ Timing diagram
                                            |<- write in the cells
 
 The value that an edge samples must be on each input from 0.074 ns after the edge until
-0.169 ns after it, the worse of ss and ff (pin setup and hold below). A register on the same
-clock that launches the inputs therefore needs a clock-to-output of at least 0.17 ns. The
-OpenROAD flow of the self-test controller still holds the previous record's 0.189 ns, which is
-the stricter of the two.
+0.169 ns after it, the worst of ss at 125 C and -40 C, sf and ff (pin setup and hold below). A
+register on the same clock that launches the inputs therefore needs a clock-to-output of at
+least 0.17 ns. The OpenROAD flow of the self-test controller takes these two figures.
 RD is valid from the access time until the next cycle's first RD change, so a flip-flop on the
 same clock samples it at the next rising edge.
 
@@ -156,16 +155,16 @@ other block as its schematic, and have not been repeated on the drawn periphery.
      -
      - -0.146
      - -0.074
+     - -0.121
      -
-     -
-     - ``make record-pin-timing``, control and input register schematics
+     - ``make record-pin-timing``, control and input register schematics; ss at -40 C -0.139
    * - pin hold (ns)
      -
      - 0.169
      - 0.081
+     - 0.157
      -
-     -
-     - ``make record-pin-timing``, control and input register schematics
+     - ``make record-pin-timing``, control and input register schematics; ss at -40 C 0.157
    * - energy a cycle, 200 MHz, alternating data (pJ)
      - 2.98
      - 2.36

@@ -235,7 +235,8 @@ three-cycle read at ss and a seeded random sequence at ss with a 3.5 ns period.
      - minor
      - The pin-timing sweep runs at ss at both temperatures, sf and ff, and the worst setup and
        hold go into ``flow/macro_timing.tcl``, the flow's rows and the datasheet.
-     - ``make record-pin-timing`` (R20_RECORD), and the ``flow_setup`` and ``flow_hold`` rows.
+     - ``make record-pin-timing``: hold 0.169 ns at ss and 125 C, 0.157 ns at ss and -40 C and at
+       sf, 0.081 ns at ff, so the worst is still hot, and the ``flow_setup`` and ``flow_hold`` rows.
    * - R21
      - The model's replica delay was one measured lump, so its agreement with the transistors
        did not depend on its read current, bitline capacitance or sense trip.

@@ -224,6 +224,24 @@ Strobe line short of the supply at ff
    the supply at ff in its seven-stage pulse (control bench, nominal sample), under the 0.9 of
    ``strobe_rails``. SAE is now driven by two 4x inverters, which gave 0.969.
 
+Write end short at ss and -40 C with the replica loaded for the drawn sense
+   The replica's bitline was first given 1.55 times the drawn sense's 1.3 fF of read bitline
+   wiring (25.7 fF) and 1.55 times its wider precharge (1.0 um). DONE then came later, and with
+   the extracted write driver in the write replica the write ended 0.227 ns before the next edge
+   at ss and -40 C (CI, sample 43), under the 0.25 ns of ``write_end_cold``. A third 4x WDEN
+   driver moved WDEN's fall by 1 ps, because WDEN follows WWLEN's fall through its gate. The
+   replica went back to its load for the column alone (23.7 fF, 0.775 um), which gave 0.261 ns
+   worst of 50 samples there (control bench), and ``replica_margin`` keeps the read's margin.
+
+Port 1 reads lost at ff with the drawn senses
+   At ff the whole macro read 40 wrong bits in the cycle bench and 8 in the checkerboard, all on
+   port 1 and all bits that had to go from 0 to 1. Port 1 takes RD from OUTP, which also drives
+   the latch's feedback, and with the drawn sense's wiring and the flip-flop load OUTP had not
+   risen past the feedback's trip when the seven-stage SAE pulse closed (0.147 ns at ff), so
+   the latch fell back. Two more stages in the DONE chain ahead of the SAE and SAEB taps widen
+   both strobes, and the precharge still starts after they close. The cycle bench at ff then
+   read no bit wrong (access 1.279 ns).
+
 Simulation
 ----------
 

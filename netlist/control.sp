@@ -44,21 +44,25 @@ xren0 rqb DONE RWLEN0 VPWR VSS nor2_2
 xren1 rqb DONE RWLEN1 VPWR VSS nor2_2
 
 * DONE CHAIN
-* The first stage stays at unit size because it starts SAEB.
+* The first stage stays at unit size because it starts SAEB. Stages d6a and d6b widen both
+* strobes by two stages, so that port 1's latch, whose OUTP carries RD and the drawn sense's
+* wiring, settles before SAE closes at ff. The precharge still follows the strobes' close.
 xd1 DONE d1 VPWR VSS inv_1
 xd2 d1 d2 VPWR VSS inv_min
 xd3 d2 d3 VPWR VSS inv_min
 xd4 d3 d4 VPWR VSS inv_min
 xd5 d4 d5 VPWR VSS inv_min
 xd6 d5 d6 VPWR VSS inv_min
-xd7 d6 d7 VPWR VSS inv_min
+xd6a d6 d6a VPWR VSS inv_min
+xd6b d6a d6b VPWR VSS inv_min
+xd7 d6b d7 VPWR VSS inv_min
 xd8 d7 d8 VPWR VSS inv_min
 xd9 d8 d9 VPWR VSS inv_min
 
 * STROBES
 * SAE and SAEB are each made by a gate of their own from the chain, one stage apart, so neither
 * is a narrowed copy of the other. Each line serves the senses of both ports. The drivers are
-* sized so that the seven-stage pulses swing the whole line at ff: a 2x SAEB driver left the line
+* sized so that the nine-stage pulses swing the whole line at ff: a 2x SAEB driver left the line
 * 61 mV above ground there, and one 4x SAE driver left the drawn senses' line at 0.90 of the
 * supply, so SAE takes two.
 xsaen DONE d7 saen VPWR VSS nand2

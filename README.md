@@ -90,7 +90,7 @@ factor, would give up the read margin that the replica keeps for a weak cell.
 
 One replica row times both read ports. STP sets the read latch, whose first gate raises RWLEN0
 and RWLEN1, and the replica's DONE ends both through one gate each. The DONE chain opens SAE
-and SAEB for seven stages, then turns the precharge on, and DONE falls once the replica
+and SAEB for nine stages, then turns the precharge on, and DONE falls once the replica
 bitline is restored. DONE also sets the write latch, when WE was sampled high. The write
 wordline rises as the read wordlines close, and the write replica at the far end of a loaded
 row resets the latch once it has flipped. WDEN, which has driven the write bitlines since the
@@ -140,8 +140,8 @@ PDK's deck, a unique LVS match, and the `column_droop` row on the extracted colu
 The edge shield leaves 1.2 aF of the 3 fF that the schematic had assumed between neighbouring
 read bitlines, so the array adds no coupling between columns. The extracted bitlines are heavier
 than the 9 fF estimate, and the replicas' bitline and row loads now follow the extracted figures
-(25.7 fF on the replica bitline for one stack at 1.55 bitlines with the drawn sense, 23 fF and
-35 fF of read and write wordline). The column layout is shown in `doc/column_layout.png`.
+(23.7 fF on the replica bitline for one stack at 1.55 bitlines, 23 fF and 35 fF of read and
+write wordline). The column layout is shown in `doc/column_layout.png`.
 
 ![column](doc/column_layout.png)
 
@@ -180,9 +180,12 @@ a driver (the whole-macro benches, the control, write, droop, read margin and mo
 runs it extracted, capacitance only. The 15 fF estimates on PCH_B, SAE, SAEB and WDEN have left
 the macro, since each cell's extraction carries its share of each line. The block benches still
 load the lines for the 30 senses and 15 drivers that they leave out, now with those cells'
-extracted wiring (`benches/line_loads.inc`). The replica's bitline carries 1.55 times the drawn
-sense's 1.3 fF of read bitline wiring and its precharge is 1.55 times the new 0.65 um, so it
-still stands for 1.55 read bitlines. The trip of the drawn sense is 6 mV lower than the
+extracted wiring (`benches/line_loads.inc`). The replica keeps its load of 1.55 bitlines of the
+column alone (23.7 fF and a 0.775 um precharge). With the drawn sense's 1.3 fF of read bitline
+wiring and its wider precharge it stands for about 1.46 drawn bitlines: loaded for the drawn
+sense too (25.7 fF, 1.0 um), it delayed DONE and left the write end 0.227 ns before the next
+edge at ss and -40 C, under the 0.25 ns of `write_end_cold`, while `replica_margin` keeps room
+with the lighter replica (CI rows above). The trip of the drawn sense is 6 mV lower than the
 schematic's (638.0 against 644.5 mV at ss, 699.3 against 705.9 mV at tt, DC sweep of the
 extracted cell), because the trip PMOS is fingered, and the replica keeps the schematic's single
 device.
@@ -268,7 +271,7 @@ three register clock drivers a phase) and compare bench settings rather than the
 | cycle bench at half the 40 ps step cap and at reltol 1e-4, ss and ff (R10) | `make record-convergence` | extracted column | ss: access 3.014, 2.990 (-0.8 %) and 2.986 ns (-0.9 %). ff: 1.179, 1.182 (+0.3 %) and 1.169 ns (-0.8 %). Every run read with 0 errors and 0 same-address errors. |
 | model bench at ss at half its step caps and at reltol 1e-4, drawn periphery | `make record-model-convergence` | extracted column, senses and drivers, model | model access 3.049, 3.048 and 3.049 ns; transistors 3.224, 3.197 (-0.84 %) and 3.194 ns (-0.93 %); access error 5.43, 4.66 and 4.54 %; no wrong bit in any run |
 | energy, write time, droop, leakage, earliest RD change at every corner | `make record-datasheet` | extracted column | the datasheet's corner table |
-| setup and hold of every input at the pins, ss and ff (R8) | `make record-pin-timing` | control and input register schematics, 10 ps cap | setup -0.146 ns (ss) and -0.074 ns (ff), hold 0.169 ns (ss) and 0.081 ns (ff), the same for all 29 inputs |
+| setup and hold of every input at the pins, ss at 125 C and -40 C, sf and ff (R8, R20) | `make record-pin-timing` | control and input register schematics, 10 ps cap | setup -0.146 ns (ss), -0.139 ns (ss, -40 C), -0.121 ns (sf) and -0.074 ns (ff); hold 0.169, 0.157, 0.157 and 0.081 ns; the same for all 29 inputs. ss and ff ran in one sweep on the present register, ss at -40 C and sf in a second (182.6 min) |
 | shortest bench of each block at the crossings (below) | `make record-crossings` | extracted column, schematic blocks | every block works at every crossing |
 | write at sf, 1.08 V, -40 C, 50 samples (R3) | `make record-write-sf` | extracted column | 47 samples written by the control's own pulse, worst 0.828 ns and next 0.214 ns; in samples 29, 33 and 50 the power-up state opened the wordline before the first edge and the cell was not written (`doc/failures.rst`, pending) |
 | read stack and sense trip mismatch at ss and sf, 100 samples (R5) | `make record-read-margin` | bitcell and sense schematics, first landing | the replica factor of 1.55 (`doc/records/read_margin.rst`). The bitcell and the sense are unchanged since, and the run was not repeated |
@@ -438,7 +441,7 @@ LU.b and wide-metal spacing script on each drawn cell and on sixteen slices) and
   neighbouring columns share.
 - The write driver's budget of a full swing within 0.3 ns at ss was set for a pair held high
   between writes. With the pair equalized at mid-rail the rising line takes 0.97 ns at ss, the
-  falling one 0.25 ns, and the write is set by the falling line (0.22 ns write time at ss). The
+  falling one 0.25 ns, and the write is set by the falling line (0.23 ns write time at ss). The
   row stands in `signoff/pending`, because every faster driver tried cost the power row.
 - The sense's precharge PMOS is 0.65 um rather than 0.5 um, so that it restores the drawn
   column's read bitline to 95 % within 0.5 ns at ss.
