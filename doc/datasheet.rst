@@ -81,7 +81,7 @@ Timing diagram
    RWL         ____/""""""""\_____________________  (read ports)
    SAE                      _/""\__
    RD0/RD1 =====old word=======X========== new word ================X
-                               |<- access, 1.2 to 3.0 ns
+                               |<- access, 1.3 to 3.2 ns
    WWL                         ____/"""\____  (only if WE, from DONE)
                                            |<- write in the cells
 
@@ -123,18 +123,18 @@ other block as its schematic, and have not been repeated on the drawn periphery.
      - fs
      - Run and view
    * - read access (ns)
-     - 1.825
-     - 3.014
-     - 1.179
-     - 2.424
-     - 1.584
-     - CI, cycle bench, extracted column
+     - 1.933
+     - 3.212
+     - 1.253
+     - 2.569
+     - 1.684
+     - CI, cycle bench, extracted column, senses and write drivers
    * - read access, model (ns)
-     - 1.744
-     - 2.890
-     - 1.135
-     - 2.332
-     - 1.508
+     - 1.795
+     - 2.985
+     - 1.169
+     - 2.394
+     - 1.558
      - CI, model bench, real-number model
    * - earliest RD change (ns)
      - 1.755
@@ -201,10 +201,8 @@ other block as its schematic, and have not been repeated on the drawn periphery.
      - 11.7
      - record, droop bench, extracted column
 
-The write time row of the specification is the worst of 50 mismatch samples at ss and 1.08 V:
-0.234 ns at -40 C and 0.591 ns at 125 C (CI). The 0.591 ns is sample 33, in which the power-up
-state opens the wordline in the bench's first cycle before the new word is driven. The next
-worst is 0.220 ns. The shortest period was searched on the control bench with the period as a
+The write time row of the specification is the worst of 50 mismatch samples at ss and 1.08 V,
+at -40 C and 125 C: 0.235 ns at -40 C (CI, with the drawn senses and write drivers). The shortest period was searched on the control bench with the period as a
 parameter, from 5 ns down in steps of 0.5 and then 0.25 ns (and at 4.75 ns at ss in a second
 run with ``POINTS`` and ``PERIODS`` set), first at the nominal sample and then with 50 mismatch
 samples, and each point's result was run once on the whole macro with the
@@ -267,9 +265,12 @@ Real-number model
 
 ``model/regfile.sv`` models the read path from parameters with physical names. The model bench
 simulates the blocks at each corner for them, runs the model in Icarus and compares its access
-time with a three-cycle transistor read of the whole macro. The model's error was 2.22 to 2.90 %
-over the five corners (CI, model bench), against the 10 % that the specification allows. At ss
-half the time-step caps moved the transistors' read by 0.9 % and reltol 1e-4 by 1.1 %, while
+time with a three-cycle transistor read of the whole macro. The replica's delay is formed from
+its bitline capacitance, its stack's current and its trip, with the gate delay from that trip
+to DONE as the one measured lump. The model reads 5.39 to 6.26 % early over the five corners
+(CI, model bench, drawn senses and write drivers), against the 10 % that the specification
+allows, because its replica bitline starts falling at full current at RWL's 50 % point. At ss
+half the time-step caps moved the transistors' read by 0.84 % and reltol 1e-4 by 0.93 %, while
 the model's access did not move (``make record-model-convergence``). The model also
 carries the march-C self-test and a seeded sequence of 1024 writes and dual reads, a quarter of
 them reading the row being written, with no wrong bit at any corner.

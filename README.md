@@ -32,59 +32,56 @@ behaviour of a read of the address being written are in the [datasheet](doc/data
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit "Drop the power row and
-the unfinished period search from the pending list, and average the leakage record between the
-input edges", confined to two cores (`taskset -c 0,1`) with an empty HOME, except the control
-rows and the two `model_time` rows. That run was still in its control bench when this was
-written, so those rows come from `signoff sim` of the same decks, samples and seeds in the
-project tree beside it, and the run's time is not known. Recorded runs used the other six
-cores for most of the run. The whole-macro, write, droop, read margin and control benches run
-the drawn column as extracted (capacitance only) with every other block as its schematic, which
-signoff reports as "on the schematic". The `snm` bench holds no column and runs the bitcell
-schematic. Mismatch rows are mean minus three sigma over 50 fixed-seed samples for hold SNM, and
-the worst of 50 samples otherwise. The table gives the worst figure over the corners that each
-row names.
+Every figure below comes from one `.ci/run` in a clean clone of commit "Widen both strobes by
+two stages for port 1's latch at ff, keep the replica's load for the column alone, and take the
+pin figures of all four sweep corners into the flow", with an empty HOME, on all eight cores.
+The whole-macro, write, droop, read margin, control and model benches run the drawn column, read
+senses and write drivers as extracted (capacitance only) with every other block as its
+schematic, which signoff reports as "on the schematic". The `snm` bench holds no column and runs
+the bitcell schematic. Mismatch rows are mean minus three sigma over 50 fixed-seed samples for
+hold SNM, and the worst of 50 samples otherwise. The table gives the worst figure over the
+corners that each row names.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
-| function_typical, checkerboard (errors) | 0 | 0 | every corner | extracted column | met |
-| disturb (flips) | 0 | 0 | every corner | extracted column | met |
-| cycle, same_address (errors) | 0 | 0 | every corner | extracted column | met |
-| access_time | at most 3.5 ns | 3.014 ns (tt 1.825, ff 1.179, sf 2.424, fs 1.584) | ss | extracted column | met |
+| function_typical, checkerboard (errors) | 0 | 0 | every corner | extracted column, senses, drivers | met |
+| disturb (flips) | 0 | 0 | every corner | extracted column, senses, drivers | met |
+| cycle, same_address (errors) | 0 | 0 | every corner | extracted column, senses, drivers | met |
+| access_time | at most 3.5 ns | 3.212 ns (tt 1.933, ff 1.253, sf 2.569, fs 1.684) | ss | extracted column, senses, drivers | met |
 | hold_snm, 1.08 V | at least 120 mV | 369.2 mV | fs | schematic | met |
-| write_time, ss, 1.08 V, -40 C and 125 C | at most 1 ns | 0.591 ns (0.234 ns at -40 C) | ss, 125 C | extracted column | met |
-| droop, 1.32 V, 125 C | at most 100 mV | 18.2 mV | ff | extracted column | met |
+| write_time, ss, 1.08 V, -40 C and 125 C | at most 1 ns | 0.235 ns | ss, -40 C | extracted column, senses, drivers | met |
+| droop, 1.32 V, 125 C | at most 100 mV | 17.8 mV | ff | extracted column, senses, drivers | met |
 | column_droop, 1.32 V, 125 C (column alone, `signoff/column.toml`) | at most 100 mV | 20.6 mV | ff | extracted column | met |
-| power, 200 MHz | at most 0.6 mW | 0.597 mW | tt | extracted column | met |
-| model_access (model against a three-cycle transistor read) | at most 10 % | 2.90 % (2.22 % least) | fs | model and extracted column | met |
-| model_read_time (own), the model's access | at most 3.5 ns | 2.890 ns (tt 1.744, ff 1.135, sf 2.332, fs 1.508) | ss | model | met |
+| precharge (own, `signoff/rbl_sense.toml`), sense alone on the column's read bitline | at most 0.5 ns | 0.470 ns | ss | extracted sense and column | met |
+| write_swing (own, `signoff/write_driver.toml`), driver alone on the column's write bitlines | at most 0.3 ns | 0.974 ns | ss | extracted driver and column | missed, pending |
+| power, 200 MHz | at most 0.6 mW | 0.645 mW | tt | extracted column, senses, drivers | missed, pending |
+| model_access (model against a three-cycle transistor read) | at most 10 % | 6.26 % (5.39 % least) | fs | model and extracted column, senses, drivers | met |
+| model_read_time (own), the model's access | at most 3.5 ns | 2.985 ns (tt 1.795, ff 1.169, sf 2.394, fs 1.558) | ss | model | met |
 | model_random_reads (own), 1024 cycles | 0 | 0 | every corner | model | met |
 | bist (failures), bist_reset (unknown outputs) | 0 | 0, 0 | | model, controller RTL | met |
-| flow_setup, flow_hold (ns), flow_violations | at least 0, 0 | 0.193, 0.058, 0 | | routed controller | met |
+| flow_setup, flow_hold (ns), flow_violations | at least 0, 0 | 0.105, 0.052, 0 | | routed controller | met |
 | hold_snm_0v8 (stretch), 0.8 V, 125 C | at least 50 mV | 273.8 mV | ff | schematic | met |
-| read_0v95 (stretch), 0.95 V, -40 C | 0 errors | 142 | ss | extracted column | missed |
-| replica_margin (own), 1.08 V | at least 0 ns | 0.186 ns (0.246 ns at ss) | sf | extracted column | met |
-| strobe_rails (own), worst strobe level over the supply | 0.9 to 1.1 | 1.007 to 1.016 | ff, sf | extracted column | met |
-| write_end_cold and write_end (own), margin to the next edge, ss | at least 0.25 ns | 0.318 ns (0.472 ns at 125 C) | ss, -40 C | extracted column | met |
-| write_end (own), sf | at least 0.25 ns | 1.291 ns | sf | extracted column | met |
-| control_order (own), orders inside the cycle | at least 0.05 ns | 0.077 ns | ff | extracted column | met |
-| control_reads (own), reads of the row being written | 0 | 0 | ss, ff, sf | extracted column | met |
+| read_0v95 (stretch), 0.95 V, -40 C | 0 errors | 149 | ss | extracted column, senses, drivers | missed |
+| replica_margin (own), 1.08 V | at least 0 ns | 0.214 ns | sf | extracted column, senses, drivers | met |
+| strobe_rails (own), worst strobe level over the supply | 0.9 to 1.1 | 1.000 to 1.013 | sf | extracted column, senses, drivers | met |
+| write_end_cold and write_end (own), margin to the next edge, ss and sf | at least 0.25 ns | 0.261 ns (0.429 ns at 125 C) | ss, -40 C | extracted column, senses, drivers | met |
+| control_order (own), orders inside the cycle | at least 0.05 ns | 0.073 ns | ff | extracted column, senses, drivers | met |
+| control_reads (own), reads of the row being written | 0 | 0 | ss, ff, sf | extracted column, senses, drivers | met |
 
-The drawn column signs off in `signoff/column.toml` with SIGNOFF PASS: zero DRC errors, an LVS
-match, its extraction, the `column_droop` row and the planted layout fault caught by LVS. In the
-macro's configuration every binding row is met. Its planted faults run after the control bench
-and had not run when this was written. The replica fault was changed in this round
-(`tests/faults/replica_load_for_two_stacks.patch`, since the replica has one stack) and was run
-by hand on a patched copy, where `model_read_time` gave 3.834 ns at ss against 3.5.
+The drawn column and the drawn read sense sign off in `signoff/column.toml` and
+`signoff/rbl_sense.toml` with SIGNOFF PASS: zero DRC errors, an LVS match, their extraction,
+their rows and their planted faults caught by LVS. The write driver's configuration and the
+macro's end in SIGNOFF OPEN: every row is met except `write_swing` and `power`, which stand in
+`signoff/pending`. The macro's three planted faults are caught (the droop row by the sense's
+missing precharge contact, `model_read_time` by the replica's load, `bist` by the march).
 
-Power is met at 0.597 mW, 0.5 % under the limit, after a design round of four changes
-(`doc/failures.rst`, Power, third round, and the energy table below). The worst write time is
-sample 33 at ss and 125 C, in which the power-up state opens the write wordline in the bench's
-first cycle, just after the edge and before the new word has been driven. The next worst is
-0.220 ns. The same start leaves 3 of 50 samples unwritten in the recorded run at sf (pending).
-The stretch read at 0.95 V, ss and -40 C still misses, because the read settles about 5 ns
-after CLK. Nothing was changed for it, because the one lever with room, a smaller replica
-factor, would give up the read margin that the replica keeps for a weak cell.
+Power was met at 0.597 mW with the senses and write drivers as schematics. Drawn and extracted
+they add 0.23 pJ a cycle, and the macro takes 0.645 mW (`doc/failures.rst`, Power over its limit
+once the periphery was drawn, and the energy table below). The write driver's rising line is
+the other miss. The stretch read at 0.95 V, ss and -40 C still misses, because the read settles
+about 5 ns after CLK. Nothing was changed for it, because the one lever with room, a smaller
+replica factor, would give up the read margin that the replica keeps for a weak cell. The
+recorded write run at sf leaves 3 of 50 samples unwritten in a power-up first cycle (pending).
 
 ## The control
 
@@ -104,13 +101,10 @@ over four cycles: a write of 1, a write of 0 while the row is read on both ports
 without a write and a write after it. Each decoder is cut to the selected row's driver with the
 other rows' enable devices as its load, and the RD loads to the kit flip-flop's input stage.
 Against the full decoders and flip-flops no figure moved by more than 2.2 ps at the nominal
-sample of its four corners (`doc/records/reduced_benches.rst`). Its figures, worst of 50 samples each (`signoff sim` beside the CI run, the same samples):
-
-| Figure | Meaning | ss, 125 C | ss, -40 C | sf | ff |
-|---|---|---|---|---|---|
-| end_margin_ns | next edge to the later of the row below 10 % and WDEN low, and the previous DONE low to the end of STP and STP0 | 0.472 | 0.318 | 1.291 | |
-| order_ns | the least of: the row's nodes cross after both read wordlines are below 10 %; the low write bitline passes 40 % of the supply after the row is below 10 %; the replica's target changes after WDEN falls and before it rises | 0.164 | 0.181 | 0.142 | 0.077 |
-| read_errors | bits read wrong on both ports in the four cycles | 0 | 0 | 0 | 0 |
+sample of its four corners (`doc/records/reduced_benches.rst`). Its figures, worst of 50 samples
+each in the CI run, are the `write_end`, `write_end_cold`, `control_order`, `control_reads` and
+`strobe_rails` rows above: the write ends 0.429 ns before the next edge at ss and 125 C and
+0.261 ns at ss and -40 C, the orders inside the cycle keep 0.073 ns at ff, and no read is wrong.
 
 At ss and 125 C (nominal sample, the 5 ns run of `make record-period`) the later of the write
 row below 10 % and WDEN low comes 0.64 ns before the next edge, and DONE has fallen 1.25 ns
@@ -346,15 +340,16 @@ Power over its limit once the periphery was drawn).
 
 ## Simulation time
 
-CI must finish on a two-core machine inside its 120 minutes. The previous landing's clean-clone
-`.ci/run`, confined to two cores with `taskset -c 0,1` on an idle machine, took 5675 s of wall
-time and 186.6 CPU-minutes, within the 110 minutes and 200 CPU-minutes that we hold it to. The
-run of this commit was started the same way, but with recorded runs on the other six cores, and
-it had not finished when this was written. Its whole-macro runs took longer under that load:
-the checkerboard took 1590 and 1370 s at tt and ss while about twenty other simulations ran, and
-about 1000 s at sf and fs later, against 870 s before. Its time therefore stands open in
-`signoff/pending` until an idle two-core run has been made. This round adds 1.5 ns to each of
-the control bench's 200 samples and takes nothing else from CI.
+CI must finish on a two-core machine inside its 120 minutes. The clean-clone `.ci/run` of the
+commit before the last circuit change ("Plant the precharge fault in the drawn sense's layout
+for the droop row, and catch the schematic one by the sense's LVS"), confined to two cores with
+`taskset -c 0,1` and an empty HOME while recorded runs used the other six, took 5884 s of wall
+time and 192.9 CPU-minutes (11471 s user, 102 s system), within the 110 minutes and 200
+CPU-minutes that we hold it to, but well over the 30 minutes that CI aims at. The last commit
+adds two inverter stages to the control and runs in the same benches. Its own run used all eight
+cores: 1620 s of wall time and 200.7 CPU-minutes (11935 s user, 109 s system), 0.7 over the 200
+that we hold it to, which stands in `signoff/pending`. The previous landing took 186.6
+CPU-minutes on two cores, before the senses and write drivers were drawn.
 
 No corner, sample, cycle, row or fault was dropped to get there. The runs were made cheaper instead:
 
@@ -471,8 +466,10 @@ LU.b and wide-metal spacing script on each drawn cell and on sixteen slices) and
 - The model's parameters are the plan's five (clock to wordline, read current, bitline
   capacitance, sense trip, strobe delay as the replica's delay) and two more, the strobe width,
   which decides whether a late bitline is read, and the strobe to RD delay.
-- The flow takes RD's latest arrival from the worst measured access time (2.901 ns at ss), not
-  from the 3.5 ns limit, and its earliest from the fastest measured RD change (1.09 ns at ff).
+- The flow takes RD's latest arrival from the worst measured access time, rounded up to 3.30 ns
+  (3.212 ns at ss in CI, 3.28 ns with the replica loaded for the drawn sense), not from the
+  3.5 ns limit, and its earliest from the fastest measured RD change (1.09 ns at ff), with the
+  pin setup and hold of the worst of the four sweep corners.
 - The checkerboard bench runs its 34 cycles as one deck. It ran as two halves side by side while
   CI had eight cores, which cost a second power-up cycle and start for each corner.
 - The block benches (control, write, read margin and the model's read path) cut each decoder to
