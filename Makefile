@@ -217,7 +217,7 @@ DRAWN := column rbl_sense write_driver
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	LAYOUT_DIR=build/layout $(MAGIC) $< > build/layout/$*.log 2>&1
 	grep -q 'Generating output for cell $*' build/layout/$*.log

@@ -13,26 +13,12 @@ foreach prefix {WWL RWL0_ RWL1_} {
 }
 lappend ports RBL0 RBL1 WBL WBLB VPWR VSS
 
-# coordinates in nm
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {$x1 / 1000.0}]um [expr {$y1 / 1000.0}]um [expr {$x2 / 1000.0}]um [expr {$y2 / 1000.0}]um
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc both {layer x1 y1 x2 y2} {
     global width height
     rect $layer $x1 $y1 $x2 $y2
     rect $layer [expr {$width - $x2}] [expr {$height - $y2}] [expr {$width - $x1}] [expr {$height - $y1}]
-}
-
-proc tag {name layer x1 y1 x2 y2 {use ""}} {
-    global ports
-    box [expr {$x1 / 1000.0}]um [expr {$y1 / 1000.0}]um [expr {$x2 / 1000.0}]um [expr {$y2 / 1000.0}]um
-    label $name c $layer
-    if {$use ne ""} {
-        port make [expr {[lsearch -exact $ports $name] + 1}]
-        port use $use
-    }
 }
 
 # BITCELL

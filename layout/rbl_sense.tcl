@@ -7,19 +7,7 @@ set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"
 # port order of the schematic
 set ports {RBL PCH_B SAE SAEB OUTN OUTP VDD VSS}
 
-# coordinates in nm
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {$x1 / 1000.0}]um [expr {$y1 / 1000.0}]um [expr {$x2 / 1000.0}]um [expr {$y2 / 1000.0}]um
-    paint $layer
-}
-
-proc tag {name layer x1 y1 x2 y2 use} {
-    global ports
-    box [expr {$x1 / 1000.0}]um [expr {$y1 / 1000.0}]um [expr {$x2 / 1000.0}]um [expr {$y2 / 1000.0}]um
-    label $name c $layer
-    port make [expr {[lsearch -exact $ports $name] + 1}]
-    port use $use
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Diffusion and poly contacts are drawn at the cut size, vias at 200 nm (190 nm cut).
 proc contact {layer cx cy} {

@@ -396,7 +396,7 @@ LU.b and wide-metal spacing script on each drawn cell and on sixteen slices) and
 |---|---|
 | `cells/` | leaf cells, xschem schematics (bitcell, predecoder, wordline_driver, write_driver, rbl_sense, replica, write_replica, flop and the control's gates) |
 | `netlist/` | SPICE levels: column, array, row_decoder, input_register, control, regfile |
-| `layout/` | the Magic scripts of the column, the read sense and the write driver, the column pair, the slice placement and the plot script |
+| `layout/` | the Magic scripts of the column, the read sense and the write driver with their shared drawing helpers, the column pair, the slice placement and the plot script |
 | `model/` | the real-number SystemVerilog model of the macro and its read testbench |
 | `rtl/` | the march-C self-test controller |
 | `flow/` | the controller's OpenROAD flow settings, SDC and the macro's pin figures |
