@@ -54,10 +54,9 @@ def main(argv):
                                     SLICES, 1))
 
     layout.write(slices_path)
-    slice_only = db.Layout()
-    slice_only.dbu = layout.dbu
-    slice_only.create_cell("slice").copy_tree(slice_cell)
-    slice_only.write(slice_path)
+    one_slice = db.SaveLayoutOptions()
+    one_slice.select_cell(slice_cell.cell_index())
+    layout.write(slice_path, one_slice)
 
     box = slice_cell.dbbox()
     print(f"slice_um = {PITCH:.3f} x {box.height():.3f}")
