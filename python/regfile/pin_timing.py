@@ -35,8 +35,8 @@ class Corner:
     diode: str  # the kit has no skewed diode corner
 
 
-# The register's clock path is slowest at ss and -40 C, which sets hold, and sf at -40 C pairs
-# slow clock inverters with fast data.
+# ss at -40 C and sf test whether the register's slow cold clock path sets hold. It does not:
+# hold is worst at ss and 125 C.
 CORNERS = {"ss": Corner("ss", 1.08, 125, "wcs", "ss"),
            "ss_-40": Corner("ss", 1.08, -40, "wcs", "ss"),
            "sf": Corner("sf", 1.08, -40, "typ", "tt"),
