@@ -270,7 +270,7 @@ its bitline capacitance, its stack's current and its trip, with the gate delay f
 to DONE as the one measured lump. The model reads 5.39 to 6.26 % early over the five corners
 (CI, model bench, drawn senses and write drivers), against the 10 % that the specification
 allows, because its replica bitline starts falling at full current at RWL's 50 % point. At ss
-half the time-step caps moved the transistors' read by 0.84 % and reltol 1e-4 by 0.93 %, while
+half the time-step caps moved the transistors' read by 0.82 % and reltol 1e-4 by 0.95 %, while
 the model's access did not move (``make record-model-convergence``). The model also
 carries the march-C self-test and a seeded sequence of 1024 writes and dual reads, a quarter of
 them reading the row being written, with no wrong bit at any corner.

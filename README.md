@@ -263,7 +263,7 @@ three register clock drivers a phase) and compare bench settings rather than the
 | energy by block, power bench at tt | `make record-energy` | extracted column | the table below |
 | whole-macro benches at half their 40 ps step cap | `make record-half-cap` for power at tt and cycle at ss | extracted column | power 0.59697 and 0.59422 mW (-0.46 %), ss access 3.014 and 2.990 ns (-0.8 %), no error count changed. The other points (every cycle corner, checkerboard, model) are from the previous landing, within 0.61 % (`doc/records/reduced_macro.rst`) |
 | cycle bench at half the 40 ps step cap and at reltol 1e-4, ss and ff (R10) | `make record-convergence` | extracted column | ss: access 3.014, 2.990 (-0.8 %) and 2.986 ns (-0.9 %). ff: 1.179, 1.182 (+0.3 %) and 1.169 ns (-0.8 %). Every run read with 0 errors and 0 same-address errors. |
-| model bench at ss at half its step caps and at reltol 1e-4, drawn periphery | `make record-model-convergence` | extracted column, senses and drivers, model | model access 3.049, 3.048 and 3.049 ns; transistors 3.224, 3.197 (-0.84 %) and 3.194 ns (-0.93 %); access error 5.43, 4.66 and 4.54 %; no wrong bit in any run |
+| model bench at ss at half its step caps and at reltol 1e-4, drawn periphery | `make record-model-convergence` | extracted column, senses and drivers, model | model access 2.985 ns in all three; transistors 3.155, 3.129 (-0.82 %) and 3.125 ns (-0.95 %); access error 5.39, 4.60 and 4.48 %; no wrong bit in any run |
 | energy, write time, droop, leakage, earliest RD change at every corner | `make record-datasheet` | extracted column | the datasheet's corner table |
 | setup and hold of every input at the pins, ss at 125 C and -40 C, sf and ff (R8, R20) | `make record-pin-timing` | control and input register schematics, 10 ps cap | setup -0.146 ns (ss), -0.139 ns (ss, -40 C), -0.121 ns (sf) and -0.074 ns (ff); hold 0.169, 0.157, 0.157 and 0.081 ns; the same for all 29 inputs. ss and ff ran in one sweep on the present register, ss at -40 C and sf in a second (182.6 min) |
 | shortest bench of each block at the crossings (below) | `make record-crossings` | extracted column, schematic blocks | every block works at every crossing |
@@ -283,9 +283,9 @@ the cap and at reltol 1e-4, so the whole-macro benches keep reltol 1e-3. The sta
 of the first landing (R4) was not run again, because it rewrites the cycle stimulus that the
 other records read, and it is no longer given.
 
-In the model bench at ss the transistor read moves by 0.84 % at half the caps and by 0.93 % at
+In the model bench at ss the transistor read moves by 0.82 % at half the caps and by 0.95 % at
 reltol 1e-4 with the drawn periphery, while the model's access does not move, so the access
-error goes from 5.43 to 4.54 %. On the schematic periphery it had moved by 1.1 % at reltol 1e-4.
+error goes from 5.39 to 4.48 %. On the schematic periphery it had moved by 1.1 % at reltol 1e-4.
 
 The crossings are slow and cold (ss, 1.08 V, -40 C), and fast and hot at the lowest supply (ff
 and fs, 1.08 V, 125 C). Every bench ran at its nominal sample. The design has no resistor or
