@@ -14,11 +14,12 @@ vdd=$(sed -n "s/^\.param vdd=//p" "$base/header.spice" | tail -n 1)
 
 # VARIANTS
 # Each block deck and the read are copied with one edit. The DC runs have no step to halve.
+blocks=(sense_trip read_current bitline replica_trip replica_current replica_bitline read_path)
 for variant in half_cap reltol; do
     folder=$base.$variant
     mkdir -p "$folder"
     cp "$base/macro_cells.spice" "$base/header.spice" "$folder/"
-    for run in sense_trip read_current bitline replica_trip replica_current replica_bitline read_path read; do
+    for run in "${blocks[@]}" read; do
         mkdir -p "$folder/$run"
         cp "$out/spice/.spiceinit" "$folder/$run/"
         sed -e "s|$base/header.spice|$folder/header.spice|" "$base/$run/run.sp" > "$folder/$run/run.sp"
@@ -44,12 +45,11 @@ fi
 
 # RUNS
 # The block decks already run at reltol 1e-4, so that variant takes their logs as they are.
-for run in sense_trip read_current bitline replica_trip replica_current replica_bitline read_path; do
+for run in "${blocks[@]}"; do
     cp "$base/$run/run.log" "$base.reltol/$run/"
 done
-for run in "half_cap/sense_trip" "half_cap/read_current" "half_cap/bitline" "half_cap/replica_trip" \
-           "half_cap/replica_current" "half_cap/replica_bitline" "half_cap/read_path" "half_cap/read" "reltol/read"; do
-    (cd "$base.${run%/*}/${run#*/}" && ngspice -b run.sp > run.log 2>&1) &
+for folder in "${blocks[@]/#/$base.half_cap/}" "$base.half_cap/read" "$base.reltol/read"; do
+    (cd "$folder" && ngspice -b run.sp > run.log 2>&1) &
 done
 wait
 
